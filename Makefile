@@ -1,0 +1,50 @@
+# ==============================================================================
+#  Makefile -- coldstart flow steps
+# ==============================================================================
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+NETLISTS = build/netlist/cp_stage1.spice
+
+.PHONY: run test install generate netlists layout tests signoff pending
+
+# ------------------------------------------------------------------------------
+#  Main job and tests
+# ------------------------------------------------------------------------------
+
+run: install generate netlists
+	signoff sim signoff/startup.toml stage --schematic --corner tt
+
+test: install generate netlists tests signoff pending
+
+install:
+	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps -e . || \
+	  $(PYTHON) -m pip install --quiet --break-system-packages --no-build-isolation --no-deps -e .
+	$(PYTHON) -c "import pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --break-system-packages pytest
+
+# ------------------------------------------------------------------------------
+#  Flow steps
+# ------------------------------------------------------------------------------
+
+generate:
+	$(PYTHON) -m coldstart.cli generate
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	$(PYTHON) -m coldstart.cli netlist $< $@
+
+tests:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/startup.toml
+	signoff run signoff/chopper.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending

@@ -1,0 +1,41 @@
+.. ============================================================================
+..  design_review.rst -- design review table of coldstart
+.. ============================================================================
+
+Design review
+=============
+
+1. Review of the plan
+---------------------
+
+The table below holds the findings of the review of the plan. A finding whose test or run does not exist yet names its row in signoff/pending.
+
+=====  ===================================================================  ========  ===========================================================  ==================================
+id     failing case                                                         severity  fix                                                          covered by
+=====  ===================================================================  ========  ===========================================================  ==================================
+DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    stage bench rows stage_fwd and stage_nw_margin (cp_stage1); build:DR1
+DR2    one gated rail cannot hold standby at ff_70c and the clock at ss_0c   high      separate switches with dynamic n-well bias                   build:DR2
+DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   build:DR3
+DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            build:DR4
+DR5    standby transient from 0 V reads capacitor charging                  medium    standby at the DC operating point                            build:DR5
+DR6    three planted faults could not fail as first entered                 medium    faults re-aimed and tried with --only faults                 build:DR6
+DR7    kick bench passes on stored charge or overruns                       medium    bisection, each run from 0 V                                 build:DR7
+DR8    RC limiter had no capacitance budget at ss_0c                        medium    scaled ring stages, resistor capacitance counted             build:DR8
+DR9    oscillator wells forward-bias at cold start on VD3                   low       oscillator isolbox NWells on VIN                             build:DR9
+DR10   full gm/ID grid too large to commit                                  low       tables built by make, slice committed                        build:DR10
+=====  ===================================================================  ========  ===========================================================  ==================================
+
+2. Second review of the plan
+----------------------------
+
+The cases below came from a second reading of the plan. None was simulated yet except where the table says so.
+
+=====  ===================================================================  ========  ===========================================================  ==================================
+case   failing case                                                         severity  fix                                                          covered by
+=====  ===================================================================  ========  ===========================================================  ==================================
+R2.1   EN low leaves the pump PMOS switches on, which discharges VOUT       high      hold each stage's PMOS gates at its output while EN is low  build:cp_dbb, build:bench:enstep
+R2.2   an isolbox NWell on the wrong net passes LVS and every bench         high      the well check traces each NWell to its drawn net           build:wells_check, build:fault:isolbox_wrong_net
+R2.3   the driver supply switch cannot carry the clock edges                high      size switch, driver and pump together before sizing          build:sizing
+R2.4   the enstep standby figure subtracts load current fed by COUT         medium    subtract the VOUT pin current                                build:bench:enstep
+R2.5   the pump selector omits VIN, so stage-1 wells forward-bias at start  high      selector takes the highest of VIN, VOUT and VD3              build:cp_dbb
+=====  ===================================================================  ========  ===========================================================  ==================================
