@@ -20,9 +20,8 @@ run: install generate netlists
 
 test: install generate netlists tests signoff pending
 
+# the package runs from the root; pip install . is for users
 install:
-	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps -e . || \
-	  $(PYTHON) -m pip install --quiet --break-system-packages --no-build-isolation --no-deps -e .
 	$(PYTHON) -c "import pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --break-system-packages pytest
 
