@@ -19,4 +19,4 @@ The flow needs ngspice, xschem, KLayout and the IHP SG13G2 kit under PDK_ROOT. S
 
 ## 3. Time budget
 
-The stage bench on the schematic netlist took 2.2 s to 2.5 s of wall time per corner (400 us of transient, run by hand with ngspice 45 on this machine, one thread per corner). The figures on the extracted netlist and the wall time of each CI step are not measured yet and stand in signoff/pending.
+The stage bench on the schematic netlist took 2.2 s to 2.5 s of wall time per corner (400 us of transient, run by hand with ngspice 45 on this machine, one thread per corner). A whole run of .ci/run on a clean clone took 4.8 s of wall time on this machine (8 cores, run by hand on 2026-12-22), with the stage bench on the schematic at three corners inside signoff. The seconds per time point on the extracted netlist and the time of each CI step on its own are not measured yet and stand in signoff/pending.
