@@ -61,7 +61,7 @@ ss_0c    543.5     336.3     -36.0
 ff_70c   522.5     358.3     -0.9
 =======  ========  ========  ============
 
-VD1 meets its row at every corner. The largest forward bias exceeds 350 mV by up to 8 mV, and the bulk nets rise above NWB by up to 36 mV at the clock edges. Both rows stand in signoff/pending until the cause is found and mended at the circuit. Widening the DSCC devices to 16 um was tried once by hand and moved the NWell margin at ss, 0 C to -10 mV but left the forward bias unchanged.
+VD1 meets its row at every corner. The largest forward bias exceeds 350 mV by up to 8 mV, and the bulk nets rise above NWB by up to 36 mV at the clock edges. Both rows stand in signoff/pending until they are mended at the circuit. A rerun of the schematic bench at tt and ss, 0 C with each junction printed apart (by hand, 2026-12-22) places both misses in the first two clock periods of the start. The worst forward bias is the drain junction of the NMOS switch (p-well BX over flying node X), 356 mV at 5.2 us at tt, at the first falling edge of CLK. X has just dumped its charge into the empty VD1, so the falling clock takes it well below VIN while BX still sits near VIN. The least NWell margin is BY over NWB at the first rising edge (10 us at ss, 0 C), while NWB is still only VIN. In the settled part of the run both figures are inside their rows. Widening the DSCC devices to 16 um was tried once by hand and moved the NWell margin at ss, 0 C to -10 mV but left the forward bias unchanged.
 
 5. Layout and extraction
 ------------------------
