@@ -18,7 +18,7 @@ NETLISTS = build/netlist/cp_stage1.spice
 run: install generate netlists
 	signoff sim signoff/startup.toml stage --schematic --corner tt
 
-test: install generate netlists tests signoff pending
+test: install generate netlists layout tests signoff pending
 
 # the package runs from the root; pip install . is for users
 install:
@@ -36,6 +36,12 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	$(PYTHON) -m coldstart.cli netlist $< $@
+
+layout: build/gds/cp_stage1.gds
+
+build/gds/cp_stage1.gds: coldstart/layout/cp_stage1.py designs/cp_stage1.toml
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd sizes=designs/cp_stage1.toml -rd out=$@
 
 tests:
 	$(PYTHON) -m pytest -q tests

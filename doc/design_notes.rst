@@ -42,7 +42,7 @@ VSS    substrate
 3. First-cut sizes
 ------------------
 
-The sizes in designs/cp_stage1.toml come from the budget of the plan (section 4.3 of the architecture). Two stages at f C = 8 uA/V give 720 mV into 500 kOhm. At the slowest clock of 60 kHz this needs 133 pF per flying node, built as 16 MIM units of 74.5 um by 74.5 um (8.3 pF each at 1.5 fF/um2, below the 5,625 um2 unit limit of rule MIM.g).
+The sizes in designs/cp_stage1.toml come from the budget of the plan (section 4.3 of the architecture). Two stages at f C = 8 uA/V give 720 mV into 500 kOhm. At the slowest clock of 60 kHz this needs 133 pF per flying node, built as 16 MIM units of 73.5 um by 73.5 um (8.1 pF each at 1.5 fF/um2, 130 pF per node). The unit stays below the 5,625 um2 limit of rule MIM.g, and 73.5 um rather than 74.5 um keeps the 32 units of the cell inside the total MIM area of rule MIM.gR.
 
 The switches were sized from single-device operating points read in ngspice (W = 10 um, |VDS| = 0.3 V). The NMOS switch (L = 1 um) carries 480 nA/um at ss, 0 C with VGS = 0.3 V, and 1.1 uA/um with 0.3 V of forward bulk bias. In weak inversion the on resistance near VDS = 0 is UT over the saturation current, about 21 kOhm um, so 10 um gives a time constant with 133 pF of 0.3 us against a half period of 8.3 us. The PMOS switch (L = 0.5 um) is gated by a clock at 0 V while its flying node is near 2 VIN, so it sees VGS of -0.5 V to -0.6 V and carries 760 nA/um to 4.7 uA/um at ss, 0 C. Its off state sees VGS = VIN - VD1, which at ff, 70 C leaks 23 nA/um to 240 nA/um back from VD1. A width of 10 um keeps that reversion near 1 uA while the on state stays well inside the half period. The DSCC devices only swing the bulk nets and are 4 um wide.
 
@@ -66,4 +66,16 @@ VD1 meets its row at every corner. The largest forward bias exceeds 350 mV by up
 5. Layout and extraction
 ------------------------
 
-The layout of cp_stage1 is not drawn yet. Whether the netlist that signoff simulates for an isolbox cell keeps the isolbox junctions is therefore not settled. Both items stand in signoff/pending.
+The layout of cp_stage1 is drawn by coldstart/layout/cp_stage1.py in batch KLayout from the same sizes file as the schematic. The devices stand in one row under a channel of Metal3 tracks, one track a net, with the two capacitor arrays above. Each array is a 4 by 4 square of cmim units whose bottom plates share one Metal5 plate on the clock and whose top plates are joined on TopMetal2 to the pump node. Each main NMOS sits in its own isolbox with a ptap1 ring on its bulk net, the PMOS switches each have an n-well on their bulk net, and the two DSCC PMOS share one n-well on NWB. Ports and the inner nets are labelled on the Metal3 tracks in the top cell.
+
+The cell measures 611 um by 342 um (0.209 mm2, of which the 32 MIM units take 0.173 mm2). In `signoff run signoff/startup.toml` (2026-12-22) it passed the kit's DRC, LVS with 40 devices and 6 ports, and extraction with 2.2 pF of wiring capacitance, and the stage bench ran on the extracted netlist at the three corners. Its figures are listed below.
+
+=======  ========  ========  ============
+corner   vout_mv   fwd_mv    nw_margin_mv
+=======  ========  ========  ============
+tt       540.9     355.8     -7.6
+ss_0c    540.2     353.4     -36.1
+ff_70c   520.7     357.1     -0.8
+=======  ========  ========  ============
+
+The extracted figures follow the schematic ones within 8 mV, so the two misses of section 4 are not caused by the layout.

@@ -9,7 +9,7 @@ The project is used through two commands.
 | command | what it does |
 |---|---|
 | `make run` | installs what is missing, builds the cp_stage1 netlist and runs the stage bench at tt |
-| `make test` | installs what is missing, builds every netlist from source, runs the tests, `signoff run` on both blocks and prints the open items |
+| `make test` | installs what is missing, builds every netlist and layout from source, runs the tests, `signoff run` on both blocks and prints the open items |
 
 CI runs `.ci/run`, which calls `make test`.
 
