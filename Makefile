@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 
 NETLISTS = build/netlist/cp_stage1.spice
 
-.PHONY: run test install generate netlists layout tests signoff pending
+.PHONY: run test install generate netlists layout tests signoff timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
@@ -18,7 +18,7 @@ NETLISTS = build/netlist/cp_stage1.spice
 run: install generate netlists
 	signoff sim signoff/startup.toml stage --schematic --corner tt
 
-test: install generate netlists layout tests signoff pending
+test: install generate netlists layout tests signoff timing pending
 
 # the package runs from the root; pip install . is for users
 install:
@@ -49,6 +49,9 @@ tests:
 signoff:
 	signoff run signoff/startup.toml
 	signoff run signoff/chopper.toml
+
+timing:
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/stage tt ss_0c ff_70c
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -56,5 +56,8 @@ let nw_margin_mv = vecmin(margin) * 1000
 echo "vout_mv = $&vout_mv"
 echo "fwd_mv = $&fwd_mv"
 echo "nw_margin_mv = $&nw_margin_mv"
+
+* run cost, read by coldstart timing
+rusage trantime accept
 .endc
 .end

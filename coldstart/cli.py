@@ -5,6 +5,7 @@
 import argparse
 import sys
 
+from . import timing
 from .schematic import cp_stage1, xschem
 
 GENERATOR = "coldstart generate"
@@ -21,6 +22,11 @@ def netlist(arguments):
     xschem.netlist(arguments.schematic, arguments.out)
 
 
+def cost(arguments):
+    costs = timing.read_bench(arguments.folder, arguments.corners)
+    print(timing.table(costs))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coldstart")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -35,10 +41,15 @@ def main(argv=None):
     verb.add_argument("out")
     verb.set_defaults(run=netlist)
 
+    verb = verbs.add_parser("timing", help="seconds per time point of a bench's runs")
+    verb.add_argument("folder", help="the bench's run folder, one subfolder a corner")
+    verb.add_argument("corners", nargs="+")
+    verb.set_defaults(run=cost)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except xschem.GeneratorError as error:
+    except (xschem.GeneratorError, timing.TimingError) as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 2
     return 0
