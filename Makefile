@@ -52,6 +52,7 @@ signoff:
 
 timing:
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/stage tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/stage_step tt ss_0c ff_70c
 
 pending:
 	@echo "open items (signoff/pending):"
