@@ -61,9 +61,41 @@ ss_0c    543.5     336.3     -36.0
 ff_70c   522.5     358.3     -0.9
 =======  ========  ========  ============
 
-VD1 meets its row at every corner. The largest forward bias exceeds 350 mV by up to 8 mV, and the bulk nets rise above NWB by up to 36 mV at the clock edges. Both rows stand in signoff/pending until they are mended at the circuit. A rerun of the schematic bench at tt and ss, 0 C with each junction printed apart (by hand, 2026-12-22) places both misses in the first two clock periods of the start. The worst forward bias is the drain junction of the NMOS switch (p-well BX over flying node X), 356 mV at 5.2 us at tt, at the first falling edge of CLK. X has just dumped its charge into the empty VD1, so the falling clock takes it well below VIN while BX still sits near VIN. The least NWell margin is BY over NWB at the first rising edge (10 us at ss, 0 C), while NWB is still only VIN. In the settled part of the run both figures are inside their rows. Widening the DSCC devices to 16 um was tried once by hand and moved the NWell margin at ss, 0 C to -10 mV but left the forward bias unchanged.
+VD1 meets its row at every corner. The largest forward bias exceeds 350 mV by up to 8 mV, and the bulk nets rise above NWB by up to 36 mV. Both rows stand in signoff/pending.
 
-5. Layout and extraction
+The two misses were placed by rerunning the schematic bench by hand in ngspice with every junction printed apart (2026-12-22). The worst forward bias is the drain junction of the NMOS switch (p-well BX over flying node X) just after CLK falls. X drops by the clock swing to about 0.22 V, below VIN, and its NMOS needs more than 0.5 us to recharge 130 pF back to VIN. Meanwhile the DSCC PMOS, whose gate is X, pulls BX up to VD1 within 0.1 us, and VD1 itself jumps up as Y dumps its charge. The peak is 356 mV at the first falling edge (5.2 us at tt) and still 339 mV in the settled part of the run (395.2 us at tt), so the settled circuit leaves only 11 mV of margin. The least NWell margin is BY over NWB at the first rising edge (10 us at ss, 0 C). In the settled part it is still -0.9 mV at tt, -7.8 mV at ss, 0 C and -0.2 mV at ff, 70 C, because the high bulk net follows VD1 through a DSCC PMOS with only about 0.23 V of gate drive and lags VD1 by a few millivolts while VD1 falls between edges.
+
+5. Stage bench from a VIN step
+------------------------------
+
+The second stage bench (benches/stage_step.spice) starts with every node at 0 V, steps VIN from 0 V in 1 us and starts the clocks at 10 us. NWB comes from a cross-coupled pair of 10 um by 0.5 um PMOS on VIN and VD1 with their n-well on NWB, a transistor stand-in for the pump's selector, which does not exist yet. The bench covers the cold-start case of the plan's selector finding (R3.2). Its figures on the extracted netlist are listed below (signoff run of signoff/startup.toml, 2026-12-22).
+
+=======  ========  ========  ============  ============
+corner   vout_mv   fwd_mv    nw_margin_mv  nwb_ready_us
+=======  ========  ========  ============  ============
+tt       540.9     355.8     -62.0         0.95
+ss_0c    540.6     297.5     -28.9         1.45
+ff_70c   520.7     364.0     -25.0         0.66
+=======  ========  ========  ============  ============
+
+NWB reaches 97% of VIN well before the first clock edge. The margin is lost at the clock edges, where VD1 jumps by more than 0.1 V in 0.2 us and the bulk net follows it through the DSCC PMOS, whose gate is then at 0.11 V, while the selector PMOS has only VD1 - VIN of gate drive and lags by 62 mV (25.2 us at tt). Both misses stand in signoff/pending.
+
+6. Attempts on the bulk-net rows
+--------------------------------
+
+Three changes were tried by hand on the schematic netlist in ngspice at the three corners (2026-12-22, runs not kept). The table below gives the range of each figure over the three corners.
+
+=======================================  ================  =================  =========================================
+change                                   fwd_mv            nw_margin_mv       outcome
+=======================================  ================  =================  =========================================
+DSCC PMOS 16 um or 40 um wide            291 to 360        -1 to -32          forward bias still 358 mV to 360 mV at ff
+1 pF from each bulk net to VIN           289 to 323        -27 to 0.6         forward bias met, the heavier bulk net lags VD1
+selector PMOS 40 um or 100 um (step)     337 to 364        -34 to -165        NWB needs 20 us to 25 us to reach VIN at ss
+=======================================  ================  =================  =========================================
+
+Capacitance on the bulk nets is the one lever that met the forward-bias row (289 mV to 323 mV with 1 pF, 279 mV to 300 mV with 5 pF), at the cost of the margin row. The margin row asks the bulk net never to pass the instantaneous higher of VIN and VD1, which the DSCC PMOS can only follow with a lag. The pump's selector takes VD2, VOUT and VD3 as well, which sit above VD1 once the pump runs, so the margin is to be judged again on cp_dbb with its real selector. Until then both rows of each stage bench stand as unmet with the figures above.
+
+7. Layout and extraction
 ------------------------
 
 The layout of cp_stage1 is drawn by coldstart/layout/cp_stage1.py in batch KLayout from the same sizes file as the schematic. The devices stand in one row under a channel of Metal3 tracks, one track a net, with the two capacitor arrays above. Each array is a 4 by 4 square of cmim units whose bottom plates share one Metal5 plate on the clock and whose top plates are joined on TopMetal2 to the pump node. Each main NMOS sits in its own isolbox with a ptap1 ring on its bulk net, the PMOS switches each have an n-well on their bulk net, and the two DSCC PMOS share one n-well on NWB. Ports and the inner nets are labelled on the Metal3 tracks in the top cell.
@@ -78,4 +110,4 @@ ss_0c    540.2     353.4     -36.1
 ff_70c   520.7     357.1     -0.8
 =======  ========  ========  ============
 
-The extracted figures follow the schematic ones within 8 mV, so the two misses of section 4 are not caused by the layout.
+The extracted figures follow the schematic ones within 8 mV, so the misses of sections 4 and 5 are not caused by the layout.
