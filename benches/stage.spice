@@ -26,6 +26,10 @@ RLOAD VD1 0 250k
 CLOAD VD1 0 20p
 XDUT  VIN VD1 CLK CLKB NWB VSS cp_stage1
 
+* The operating point finds bulk nets near -1 V once the isolbox diodes are in
+* the netlist, so every inner node is guided to VIN.
+.nodeset v(vd1)={vdd} v(xdut.x)={vdd} v(xdut.y)={vdd} v(xdut.bx)={vdd} v(xdut.by)={vdd}
+
 * ------------------------------------------------------------------------------
 *  Run: 40 periods, figures over the last 10
 * ------------------------------------------------------------------------------
