@@ -9,7 +9,13 @@ export PDK_ROOT PDK
 
 NETLISTS = build/netlist/cp_stage1.spice
 
-.PHONY: run test install generate netlists layout tests signoff timing pending
+# klayout-pex installs on Python 3.12 only, which pyenv holds
+PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
+PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12))
+KPEX_VENV   = build/kpex/venv
+KPEX        = $(KPEX_VENV)/bin/kpex
+
+.PHONY: run test install generate netlists layout extract tests signoff crosscheck timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
@@ -18,7 +24,7 @@ NETLISTS = build/netlist/cp_stage1.spice
 run: install generate netlists
 	signoff sim signoff/startup.toml stage --schematic --corner tt
 
-test: install generate netlists layout tests signoff timing pending
+test: install generate netlists layout extract tests signoff crosscheck timing pending
 
 # the package runs from the root; pip install . is for users
 install:
@@ -43,6 +49,23 @@ build/gds/cp_stage1.gds: coldstart/layout/cp_stage1.py designs/cp_stage1.toml
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd sizes=designs/cp_stage1.toml -rd out=$@
 
+extract: build/kpex/cp_stage1.spice
+
+$(KPEX):
+	@test -n "$(PYTHON312)" || { echo "no Python 3.12 for klayout-pex"; exit 1; }
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet klayout-pex==0.6.12
+
+# isolbox junctions kept, capacitance only (RC runs for hours on the MIM plates)
+build/kpex/cp_stage1.spice: build/gds/cp_stage1.gds build/netlist/cp_stage1.spice | $(KPEX)
+	rm -rf build/kpex/run
+	$(KPEX) extract --pdk ihp-sg13g2 --gds build/gds/cp_stage1.gds \
+	  --schematic build/netlist/cp_stage1.spice --cell cp_stage1 \
+	  --2.5D --mode CC --threads 1 --out-dir build/kpex/run > build/kpex/run.log 2>&1 \
+	  || { tail -20 build/kpex/run.log; exit 1; }
+	$(PYTHON) -m coldstart.cli kpex build/kpex/run/cp_stage1__cp_stage1/cp_stage1_k25d_pex_netlist.spice $@ \
+	  --ports "VIN VD1 CLK CLKB NWB VSS" --mim-from build/netlist/cp_stage1.spice
+
 tests:
 	$(PYTHON) -m pytest -q tests
 
@@ -50,9 +73,20 @@ signoff:
 	signoff run signoff/startup.toml
 	signoff run signoff/chopper.toml
 
+# signoff cannot simulate the isolbox junctions, so its stage rows are run
+# again on the klayout-pex netlist that keeps them
+crosscheck:
+	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
+	  --benches stage stage_step --netlist build/kpex/cp_stage1.spice \
+	  --signoff-netlist build/signoff/startup/netlists/cp_stage1.spice \
+	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
+	  --out build/crosscheck
+
 timing:
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/stage tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/stage_step tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/stage tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/stage_step tt ss_0c ff_70c
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -3,9 +3,10 @@
 # ==============================================================================
 
 import argparse
+import os
 import sys
 
-from . import timing
+from . import crosscheck, extract, simulate, timing
 from .schematic import cp_stage1, xschem
 
 GENERATOR = "coldstart generate"
@@ -27,6 +28,37 @@ def cost(arguments):
     print(timing.table(costs))
 
 
+def kpex(arguments):
+    text, notes = extract.convert(arguments.source, arguments.ports.split(), arguments.mim_from)
+    for note in notes:
+        print(f"coldstart kpex: {note}", file=sys.stderr)
+    extract.write(text, arguments.target)
+
+
+def cross(arguments):
+    corners, specs, decks = crosscheck.load_config(arguments.config)
+    rows = crosscheck.rows_of(specs, arguments.benches)
+    reference = crosscheck.signoff_values(arguments.values)
+    pending = crosscheck.pending_keys(arguments.pending)
+    pdk_root = os.environ.get("PDK_ROOT", "")
+
+    # own runs first reproduce signoff's figures on signoff's netlist
+    same = crosscheck.measure(rows, corners, decks, arguments.signoff_netlist,
+                              f"{arguments.out}/signoff_netlist", pdk_root)
+    failures = crosscheck.agree(rows, corners, same, reference)
+    count = len(rows) * len(corners)
+    print(f"own runs on signoff's netlist: {count - len(failures)} of {count} figures as signoff's")
+
+    measured = crosscheck.measure(rows, corners, decks, arguments.netlist,
+                                  f"{arguments.out}/isolbox_netlist", pdk_root)
+    lines, misses = crosscheck.judge(rows, corners, measured, reference, pending)
+    failures += misses
+    print("\n".join(lines))
+    for failure in failures:
+        print(f"FAIL {failure}")
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coldstart")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -46,13 +78,32 @@ def main(argv=None):
     verb.add_argument("corners", nargs="+")
     verb.set_defaults(run=cost)
 
+    verb = verbs.add_parser("kpex", help="klayout-pex netlist to the cell's netlist")
+    verb.add_argument("source", help="kpex *_k25d_pex_netlist.spice")
+    verb.add_argument("target")
+    verb.add_argument("--ports", required=True, help="port order of the cell")
+    verb.add_argument("--mim-from", metavar="SCHEMATIC",
+                      help="take the cap_cmim units of this netlist back as devices")
+    verb.set_defaults(run=kpex)
+
+    verb = verbs.add_parser("crosscheck", help="stage rows on the netlist with isolbox junctions")
+    verb.add_argument("--config", required=True, help="signoff configuration")
+    verb.add_argument("--benches", required=True, nargs="+")
+    verb.add_argument("--netlist", required=True)
+    verb.add_argument("--values", required=True, help="signoff's spec/values.csv")
+    verb.add_argument("--signoff-netlist", required=True, help="the netlist signoff simulated")
+    verb.add_argument("--pending", required=True)
+    verb.add_argument("--out", required=True, help="run folder")
+    verb.set_defaults(run=cross)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (xschem.GeneratorError, timing.TimingError) as error:
+        status = arguments.run(arguments)
+    except (xschem.GeneratorError, timing.TimingError, extract.ExtractError,
+            simulate.SimulateError, crosscheck.CrosscheckError) as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

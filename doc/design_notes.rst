@@ -111,3 +111,27 @@ ff_70c   520.7     357.1     -0.8
 =======  ========  ========  ============
 
 The extracted figures follow the schematic ones within 8 mV, so the misses of sections 4 and 5 are not caused by the layout.
+
+8. Isolbox junctions after extraction
+-------------------------------------
+
+The netlist that signoff simulates for cp_stage1 does not keep the isolbox junctions. signoff extracts the cell with Magic, whose netlist holds the MOS devices, the MIM units and the wiring capacitance but no isolbox device, so neither the p-well to NWell junction (BX and BY to NWB) nor the NWell to substrate junction (NWB to VSS) is simulated. The kit's KLayout LVS (run_lvs.py, deep mode) does extract each isolbox as a three-terminal device (D$1 BX $I10 VSS isolbox, 146.6 um2), but its buried-layer terminal stays a net of its own and is not joined to NWB. klayout-pex 0.6.12 runs its own copy of that deck, which ties the buried layer to the NWell ring, and writes both isolbox devices on BX, NWB and VSS and BY, NWB and VSS with w = 13.1 um and l = 11.19 um, the form of the kit's isolbox subcircuit.
+
+signoff cannot take that netlist. Given as the cell's extracted netlist it is refused because the schematic holds no isolbox (the schematic cannot hold one, since signoff's LVS does not accept an isolbox instance), and a command bench that runs the decks on it is refused because it does not read signoff's netlist. The item stands in signoff/pending as a 'tool:' row, and an own check stands in for it.
+
+The stand-in works as follows. `make extract` runs klayout-pex (2.5D, capacitance only) in a Python 3.12 environment under build/kpex and converts its netlist with `coldstart kpex`. The conversion puts the ports in the cell's order, joins the capacitor-only NWell ring nets to the net they couple to most (NWB, 74% of their capacitance), adds pre_layout=0 to every MOS device, and takes the 32 cap_cmim units back from the schematic netlist, subtracting their model value from the plate capacitance that klayout-pex reports. klayout-pex gives the MIM banks as plain capacitance (130.01 pF against the model's 129.84 pF) because it does not extract cap_cmim. signoff's LVS matches the same 32 units in the layout. With wire resistance (RC mode) klayout-pex did not finish within 50 minutes on the MIM plates, so only capacitance is taken. `make crosscheck` then runs both stage decks at the three corners on signoff's netlist and on the klayout-pex netlist. The runs on signoff's netlist must reproduce signoff's figures within 0.1%, and a row that signoff finds met must not be missed once the junctions are in. In the run of 2026-12-22 the runs on signoff's netlist gave signoff's figures to every printed digit.
+
+The figures with the isolbox junctions are listed below (make crosscheck, 2026-12-22).
+
+==========  =======  ========  ========  ============  ============
+bench       corner   vout_mv   fwd_mv    nw_margin_mv  nwb_ready_us
+==========  =======  ========  ========  ============  ============
+stage       tt       540.8     350.3     -5.4
+stage       ss_0c    536.4     323.7     -7.3
+stage       ff_70c   520.7     356.9     -0.8
+stage_step  tt       540.8     353.9     -64.7         1.04
+stage_step  ss_0c    538.5     269.3     -41.4         2.09
+stage_step  ff_70c   520.6     364.4     -58.3         0.78
+==========  =======  ========  ========  ============  ============
+
+The junctions change the bulk-net figures by tens of millivolts. With them the NWell margin of the stage bench at ss, 0 C is -7.3 mV against -36.2 mV, while on the step bench NWB takes 2.09 us to reach 97% of VIN at ss, 0 C against 1.45 us and the margin at ff, 70 C is -58 mV against -25 mV. The p-well to NWell capacitance that ties the bulk nets to NWB, and the NWell capacitance that loads the selector, fit both changes, but no run separated them. No row changes between met and missed, so the verdicts of signoff stand, although its bulk-net figures are not those of the drawn cell within this spread.

@@ -1,0 +1,210 @@
+# ==============================================================================
+#  crosscheck.py -- stage rows on the netlist with isolbox junctions
+# ==============================================================================
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+import csv
+import os
+import tomllib
+
+from . import simulate
+
+PENDING_PREFIX = "test:isolbox:"
+
+
+class CrosscheckError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name:    str
+    bench:   str
+    figure:  str
+    minimum: float = None
+    maximum: float = None
+
+    def holds(self, value):
+        if self.minimum is not None and value < self.minimum:
+            return False
+        if self.maximum is not None and value > self.maximum:
+            return False
+        return True
+
+    def worst(self, values):
+        """Corner and value furthest on the failing side."""
+        if not values:
+            raise CrosscheckError(f"row {self.name} has no value")
+        if self.maximum is not None:
+            return max(values.items(), key=lambda item: item[1])
+        return min(values.items(), key=lambda item: item[1])
+
+    def limit(self):
+        parts = []
+        if self.minimum is not None:
+            parts.append(f">= {self.minimum:g}")
+        if self.maximum is not None:
+            parts.append(f"<= {self.maximum:g}")
+        return " ".join(parts)
+
+
+# ------------------------------------------------------------------------------
+#  Inputs
+# ------------------------------------------------------------------------------
+
+def _toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrosscheckError(f"cannot read {path}: {error}")
+
+
+def load_config(path):
+    """Corners, rows and decks of a signoff configuration and its includes."""
+    config = _toml(path)
+    corners, specs = [], list(config.get("spec", []))
+    decks = {bench["name"]: bench["deck"] for bench in config.get("bench", []) if "deck" in bench}
+    includes = config.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        part = _toml(included)
+        corners += part.get("corner", [])
+        specs += part.get("spec", [])
+    corners += config.get("corner", [])
+    if not corners:
+        raise CrosscheckError(f"{path}: no corner")
+    return corners, specs, decks
+
+
+def rows_of(specs, benches):
+    """Rows whose figure one of BENCHES prints, at every corner."""
+    rows = []
+    for spec in specs:
+        bench, _, figure = spec.get("figure", "").partition(".")
+        if bench not in benches:
+            continue
+        if spec.get("samples") or spec.get("at") or spec.get("stretch"):
+            raise CrosscheckError(f"row {spec['name']}: only plain corner rows are cross-checked")
+        if "min" not in spec and "max" not in spec:
+            raise CrosscheckError(f"row {spec['name']} has no limit")
+        rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max")))
+    if not rows:
+        raise CrosscheckError(f"no row on the benches {' '.join(benches)}")
+    return rows
+
+
+def signoff_values(path):
+    """Row -> corner -> value from signoff's values.csv."""
+    values = {}
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise CrosscheckError(f"{path}: no row, where and value columns")
+            for record in reader:
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise CrosscheckError(f"{path}: unparsed value '{record['value']}' of {record['row']}")
+                values.setdefault(record["row"], {})[record["where"]] = value
+    except OSError as error:
+        raise CrosscheckError(f"cannot read {path}: {error}")
+    return values
+
+
+def pending_keys(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CrosscheckError(f"cannot read {path}: {error}")
+    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+
+
+# ------------------------------------------------------------------------------
+#  Judgement
+# ------------------------------------------------------------------------------
+
+def judge(rows, corners, measured, reference, pending):
+    """Table lines and failures. measured and reference: row -> corner -> value."""
+    names = [corner["name"] for corner in corners]
+    lines, failures = [], []
+    lines.append(f"{'row':28s} {'limit':>10s} {'signoff':>20s} {'isolbox':>20s}  status")
+    listed = set()
+    for row in rows:
+        ours = measured.get(row.name, {})
+        theirs = reference.get(row.name, {})
+        for corner in names:
+            if corner not in ours:
+                raise CrosscheckError(f"row {row.name}: no value at {corner} on the isolbox netlist")
+            if corner not in theirs:
+                raise CrosscheckError(f"row {row.name}: signoff gave no value at {corner}")
+        met_ours = all(row.holds(ours[corner]) for corner in names)
+        met_theirs = all(row.holds(theirs[corner]) for corner in names)
+        where_ours, worst_ours = row.worst({corner: ours[corner] for corner in names})
+        where_theirs, worst_theirs = row.worst({corner: theirs[corner] for corner in names})
+
+        key = PENDING_PREFIX + row.name
+        if met_theirs and not met_ours:
+            if key in pending:
+                status = "missed with the junctions (listed)"
+                listed.add(key)
+            else:
+                status = "missed with the junctions"
+                failures.append(f"{row.name}: met on signoff's netlist, missed with the "
+                                f"isolbox junctions ({worst_ours:g} at {where_ours})")
+        else:
+            status = "met" if met_ours else "missed on both"
+        lines.append(f"{row.name:28s} {row.limit():>10s} "
+                     f"{worst_theirs:>11.4g} {where_theirs:>8s} "
+                     f"{worst_ours:>11.4g} {where_ours:>8s}  {status}")
+
+    for key in sorted(pending):
+        if key.startswith(PENDING_PREFIX) and key not in listed:
+            failures.append(f"nothing fails under the pending row {key}: remove the row")
+    return lines, failures
+
+
+def agree(rows, corners, measured, reference, relative=1e-3, absolute=1e-2):
+    """Failures where the own runs on signoff's netlist differ from signoff's figures."""
+    failures = []
+    for row in rows:
+        for corner in (corner["name"] for corner in corners):
+            ours = measured.get(row.name, {}).get(corner)
+            theirs = reference.get(row.name, {}).get(corner)
+            if ours is None or theirs is None:
+                raise CrosscheckError(f"row {row.name}: no value to compare at {corner}")
+            if abs(ours - theirs) > absolute + relative * abs(theirs):
+                failures.append(f"{row.name} at {corner}: own run {ours:g}, signoff {theirs:g}")
+    return failures
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+
+def measure(rows, corners, decks, netlist, folder, pdk_root):
+    """Run every bench at every corner, one ngspice thread each."""
+    jobs = [(bench, corner) for bench in sorted({row.bench for row in rows}) for corner in corners]
+    for bench, _ in jobs:
+        if bench not in decks:
+            raise CrosscheckError(f"no deck for bench {bench}")
+
+    def one(job):
+        bench, corner = job
+        return simulate.run(decks[bench], netlist, Path(folder) / bench / corner["name"],
+                            corner, pdk_root)
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        results = dict(zip([(bench, corner["name"]) for bench, corner in jobs],
+                           pool.map(one, jobs)))
+
+    measured = {}
+    for row in rows:
+        for corner in corners:
+            values = results[(row.bench, corner["name"])]
+            if row.figure not in values:
+                raise CrosscheckError(f"bench {row.bench} printed no {row.figure} at {corner['name']}")
+            measured.setdefault(row.name, {})[corner["name"]] = values[row.figure]
+    return measured
