@@ -13,10 +13,10 @@ The table below holds the findings of the review of the plan. A finding whose te
 =====  ===================================================================  ========  ===========================================================  ==================================
 id     failing case                                                         severity  fix                                                          covered by
 =====  ===================================================================  ========  ===========================================================  ==================================
-DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    stage bench rows stage_fwd and stage_nw_margin (cp_stage1); build:DR1
+DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    rows stage_fwd, stage_nw_margin, stage_step_fwd and stage_step_nw_margin (cp_stage1); build:DR1
 DR2    one gated rail cannot hold standby at ff_70c and the clock at ss_0c   high      separate switches with dynamic n-well bias                   build:DR2
 DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   build:DR3
-DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            build:DR4
+DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            README, section 3 (make timing)
 DR5    standby transient from 0 V reads capacitor charging                  medium    standby at the DC operating point                            build:DR5
 DR6    three planted faults could not fail as first entered                 medium    faults re-aimed and tried with --only faults                 build:DR6
 DR7    kick bench passes on stored charge or overruns                       medium    bisection, each run from 0 V                                 build:DR7
