@@ -549,7 +549,9 @@ def build(sizes_path, out_path):
     directory = os.path.dirname(out_path)
     if directory:
         os.makedirs(directory, exist_ok=True)
-    layout.write(out_path)
+    partial = out_path + ".partial.gds"
+    layout.write(partial)
+    os.replace(partial, out_path)
     frame = top.dbbox()
     print("wrote %s: %.2f x %.2f um" % (out_path, frame.width(),
                                         frame.height()))
