@@ -275,17 +275,23 @@ def place_mos(canvas, cell, kind, size, x, y, nets):
 #  Device blocks
 # ------------------------------------------------------------------------------
 
-def isolated_nmos_block(canvas, name, size, nets, bulk, well):
-    """nmos, ptap ring on its bulk, isolbox."""
-    cell = canvas.layout.create_cell(name)
-    pins, extent = place_mos(canvas, cell, "nmos", size, 0.0, 0.0, nets)
+def guard_ring(canvas, cell, extent, kind, bulk, pins):
+    """Tap ring around a device box, with its bulk pin."""
     ring = extent.enlarged(DEVICE_TO_RING + TAP_WIDTH,
                            DEVICE_TO_RING + TAP_WIDTH)
-    canvas.tap_ring(cell, ring, "p")
+    canvas.tap_ring(cell, ring, kind)
     bulk_x = ring.left + TAP_WIDTH / 2 + 0.40
     bulk_y = ring.top - TAP_WIDTH / 2
     canvas.via1_pad(cell, bulk_x, bulk_y)
     pins.append(Pin(bulk_x, bulk_y, bulk))
+    return ring
+
+
+def isolated_nmos_block(canvas, name, size, nets, bulk, well):
+    """nmos, ptap ring on its bulk, isolbox."""
+    cell = canvas.layout.create_cell(name)
+    pins, extent = place_mos(canvas, cell, "nmos", size, 0.0, 0.0, nets)
+    ring = guard_ring(canvas, cell, extent, "p", bulk, pins)
 
     inner  = ring.enlarged(RING_TO_ISOLBOX, RING_TO_ISOLBOX)
     length = snap(inner.width() + 2 * ISOLBOX_WELL)
@@ -318,15 +324,9 @@ def well_pmos_block(canvas, name, devices, bulk):
         pins  += device_pins
         extent = device_box if extent is None else extent + device_box
         x      = device_box.right + PAIR_GAP
-    ring = extent.enlarged(DEVICE_TO_RING + TAP_WIDTH,
-                           DEVICE_TO_RING + TAP_WIDTH)
-    canvas.tap_ring(cell, ring, "n")
+    ring = guard_ring(canvas, cell, extent, "n", bulk, pins)
     well = ring.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
     canvas.box(cell, "NWell", well.left, well.bottom, well.right, well.top)
-    bulk_x = ring.left + TAP_WIDTH / 2 + 0.40
-    bulk_y = ring.top - TAP_WIDTH / 2
-    canvas.via1_pad(cell, bulk_x, bulk_y)
-    pins.append(Pin(bulk_x, bulk_y, bulk))
     return cell, pins
 
 
@@ -334,13 +334,7 @@ def substrate_nmos_block(canvas, name, size, nets, bulk):
     """nmos with a substrate guard ring."""
     cell = canvas.layout.create_cell(name)
     pins, extent = place_mos(canvas, cell, "nmos", size, 0.0, 0.0, nets)
-    ring = extent.enlarged(DEVICE_TO_RING + TAP_WIDTH,
-                           DEVICE_TO_RING + TAP_WIDTH)
-    canvas.tap_ring(cell, ring, "p")
-    bulk_x = ring.left + TAP_WIDTH / 2 + 0.40
-    bulk_y = ring.top - TAP_WIDTH / 2
-    canvas.via1_pad(cell, bulk_x, bulk_y)
-    pins.append(Pin(bulk_x, bulk_y, bulk))
+    guard_ring(canvas, cell, extent, "p", bulk, pins)
     return cell, pins
 
 
