@@ -1,0 +1,124 @@
+# ==============================================================================
+#  table.py -- gm/ID table of one device at one corner
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+AXES       = ("l", "vsb", "vds", "vgs")
+QUANTITIES = ("id_w", "gm_id", "gds", "gmb", "cgg", "vth")
+DEVICES    = ("nmos", "pmos")
+MODELS     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class GmidError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Table
+# ------------------------------------------------------------------------------
+
+class Table:
+    """Values on a regular grid of L (um), VSB, VDS and VGS (V).
+
+    Voltages are taken in the sense that turns the device on, so they are
+    positive for a conducting pmos as for a conducting nmos: vgs = |VGS|,
+    vds = |VDS|, and vsb is negative where the bulk is forward-biased.
+    Currents, conductances and capacitances are per um of width.
+    """
+
+    def __init__(self, device, corner, temp, axes, values):
+        if device not in DEVICES:
+            raise GmidError(f"unknown device {device}")
+        self.device = device
+        self.corner = corner
+        self.temp   = float(temp)
+        self.axes   = {}
+        for name in AXES:
+            axis = np.asarray(axes[name], dtype=float)
+            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
+                raise GmidError(f"{device} {corner}: axis {name} is not rising")
+            self.axes[name] = axis
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        self.values = {}
+        for name in QUANTITIES:
+            array = np.asarray(values[name], dtype=float)
+            if array.shape != shape:
+                raise GmidError(f"{device} {corner}: {name} has shape {array.shape}, not {shape}")
+            if not np.all(np.isfinite(array)):
+                raise GmidError(f"{device} {corner}: {name} holds a value that is not finite")
+            self.values[name] = array
+
+    # --------------------------------------------------------------------------
+    #  Interpolation
+    # --------------------------------------------------------------------------
+
+    def _place(self, name, value):
+        axis = self.axes[name]
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise GmidError(f"{self.device} {self.corner}: {name} = {value:g} is outside "
+                            f"{axis[0]:g} to {axis[-1]:g}")
+        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+        weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+        return index, float(np.clip(weight, 0.0, 1.0))
+
+    def lookup(self, quantity, vgs, vds, vsb, l):
+        """Multilinear value inside the grid; outside it is an error."""
+        if quantity not in self.values:
+            raise GmidError(f"unknown quantity {quantity}")
+        places = [self._place(name, value) for name, value in zip(AXES, (l, vsb, vds, vgs))]
+        cube = self.values[quantity]
+        for index, weight in places:
+            cube = cube[index] * (1.0 - weight) + cube[index + 1] * weight
+        return float(cube)
+
+    def curve(self, quantity, vds, vsb, l):
+        """VGS axis and the quantity along it, at grid values of the other axes."""
+        if quantity not in self.values:
+            raise GmidError(f"unknown quantity {quantity}")
+        indices = []
+        for name, value in (("l", l), ("vsb", vsb), ("vds", vds)):
+            hits = np.flatnonzero(np.isclose(self.axes[name], value, rtol=0, atol=1e-9))
+            if len(hits) != 1:
+                raise GmidError(f"{self.device} {self.corner}: {name} = {value:g} is no grid value")
+            indices.append(int(hits[0]))
+        return self.axes["vgs"].copy(), self.values[quantity][tuple(indices)].copy()
+
+
+# ------------------------------------------------------------------------------
+#  Files
+# ------------------------------------------------------------------------------
+
+def path_of(device, corner, folder="build/gmid"):
+    return Path(folder) / f"{device}_{corner}.npz"
+
+
+def save(table, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial.npz")
+    np.savez(partial, device=table.device, corner=table.corner, temp=table.temp,
+             **{f"axis_{name}": table.axes[name] for name in AXES},
+             **{f"value_{name}": table.values[name] for name in QUANTITIES})
+    partial.replace(path)
+
+
+def load(device, corner, folder="build/gmid"):
+    """The table of DEVICE at CORNER; a missing or garbled file is an error."""
+    path = path_of(device, corner, folder)
+    if not path.is_file():
+        raise GmidError(f"no table {path}; run make tables")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            if str(data["device"]) != device or str(data["corner"]) != corner:
+                raise GmidError(f"{path} holds {data['device']} at {data['corner']}")
+            axes = {name: data[f"axis_{name}"] for name in AXES}
+            values = {name: data[f"value_{name}"] for name in QUANTITIES}
+            temp = float(data["temp"])
+    except GmidError:
+        raise
+    except Exception as error:
+        raise GmidError(f"cannot read {path}: {error}")
+    return Table(device, corner, temp, axes, values)
