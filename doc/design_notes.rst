@@ -44,7 +44,7 @@ VSS    substrate
 
 The sizes in designs/cp_stage1.toml come from the budget of the plan (section 4.3 of the architecture). Two stages at f C = 8 uA/V give 720 mV into 500 kOhm. At the slowest clock of 60 kHz this needs 133 pF per flying node, built as 16 MIM units of 73.5 um by 73.5 um (8.1 pF each at 1.5 fF/um2, 130 pF per node). The unit stays below the 5,625 um2 limit of rule MIM.g, and 73.5 um rather than 74.5 um keeps the 32 units of the cell inside the total MIM area of rule MIM.gR.
 
-The switches were sized from single-device operating points read in ngspice (W = 10 um, |VDS| = 0.3 V). The NMOS switch (L = 1 um) carries 480 nA/um at ss, 0 C with VGS = 0.3 V, and 1.1 uA/um with 0.3 V of forward bulk bias. In weak inversion the on resistance near VDS = 0 is UT over the saturation current, about 21 kOhm um, so 10 um gives a time constant with 133 pF of 0.3 us against a half period of 8.3 us. The PMOS switch (L = 0.5 um) is gated by a clock at 0 V while its flying node is near 2 VIN, so it sees VGS of -0.5 V to -0.6 V and carries 760 nA/um to 4.7 uA/um at ss, 0 C. Its off state sees VGS = VIN - VD1, which at ff, 70 C leaks 23 nA/um to 240 nA/um back from VD1. A width of 10 um keeps that reversion near 1 uA while the on state stays well inside the half period. The DSCC devices only swing the bulk nets and are 4 um wide.
+The switches were sized from single-device operating points read in ngspice (W = 10 um, VDS of 0.3 V in magnitude). The NMOS switch (L = 1 um) carries 480 nA/um at ss, 0 C with VGS = 0.3 V, and 1.1 uA/um with 0.3 V of forward bulk bias. In weak inversion the on resistance near VDS = 0 is UT over the saturation current, about 21 kOhm um, so 10 um gives a time constant with 133 pF of 0.3 us against a half period of 8.3 us. The PMOS switch (L = 0.5 um) is gated by a clock at 0 V while its flying node is near 2 VIN, so it sees VGS of -0.5 V to -0.6 V and carries 760 nA/um to 4.7 uA/um at ss, 0 C. Its off state sees VGS = VIN - VD1, which at ff, 70 C leaks 23 nA/um to 240 nA/um back from VD1. A width of 10 um keeps that reversion near 1 uA while the on state stays well inside the half period. The DSCC devices only swing the bulk nets and are 4 um wide.
 
 4. Stage bench and its limit
 ----------------------------

@@ -28,14 +28,31 @@ DR10   full gm/ID grid too large to commit                                  low 
 2. Second review of the plan
 ----------------------------
 
-The cases below came from a second reading of the plan. None was simulated yet except where the table says so.
+The cases below came from a second reading of the plan, which was changed for each. None was simulated yet except where the table says so.
 
-=====  ===================================================================  ========  ===========================================================  ==================================
-case   failing case                                                         severity  fix                                                          covered by
-=====  ===================================================================  ========  ===========================================================  ==================================
-R2.1   EN low leaves the pump PMOS switches on, which discharges VOUT       high      hold each stage's PMOS gates at its output while EN is low  build:cp_dbb, build:bench:enstep
-R2.2   an isolbox NWell on the wrong net passes LVS and every bench         high      the well check traces each NWell to its drawn net           build:wells_check, build:fault:isolbox_wrong_net
-R2.3   the driver supply switch cannot carry the clock edges                high      size switch, driver and pump together before sizing          build:sizing
-R2.4   the enstep standby figure subtracts load current fed by COUT         medium    subtract the VOUT pin current                                build:bench:enstep
-R2.5   the pump selector omits VIN, so stage-1 wells forward-bias at start  high      selector takes the highest of VIN, VOUT and VD3              build:cp_dbb
-=====  ===================================================================  ========  ===========================================================  ==================================
+====  ===================================================================  ========  ================================================================  ==================================================================
+case  failing case                                                         severity  fix                                                               covered by
+====  ===================================================================  ========  ================================================================  ==================================================================
+R2.1  EN low leaves the pump PMOS switches on, which discharges VOUT       high      PMOS output switch between VD2 and VOUT, off while EN is low      build:cp_dbb, build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
+R2.2  an isolbox NWell on the wrong net passes LVS and every bench         high      the well check traces each NWell to its drawn net                 build:wells_check, build:fault:isolbox_wrong_net
+R2.3  the driver supply switch cannot carry the clock edges                high      gate-boosted supply switches and pre-drivers on VNEG near -0.2 V  build:sizing, build:startup
+R2.4  the enstep standby figure subtracts load current fed by COUT         medium    iin_off_na is the VIN current alone, a negative value fails       build:bench:enstep
+R2.5  the pump selector omits VIN, so stage-1 wells forward-bias at start  high      selector on the highest of VIN, VD2, VOUT and VD3                 rows stage_step_nw_margin and stage_step_nwb_ready on cp_stage1
+                                                                                                                                                       (selector on VIN and VD1), build:R3.2:pump_selector
+====  ===================================================================  ========  ================================================================  ==================================================================
+
+3. Review of the change
+-----------------------
+
+The cases below came from the review of the changed plan. Both were shown by hand and with small ngspice points, and R3.2 was then run on cp_stage1.
+
+====  ==============================================================  ========  =============================================================  ================================================================
+case  failing case                                                    severity  fix                                                            covered by
+====  ==============================================================  ========  =============================================================  ================================================================
+R3.1  parking the stage-2 PMOS gates at VOUT pulls VD1 up to VOUT     high      no inner node parked above VIN, output switch with its n-well  build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
+                                                                                on the selector output
+R3.2  capacitance on the selector output cannot hold an overshooting  medium    overshoot mended at the bulk net, selector sized so that NWB   rows stage_step_nw_margin and stage_step_nwb_ready on cp_stage1,
+      bulk net and delays NWB at cold start                                     reaches VIN before the first clock edge at ss_0c               build:R3.2:pump_selector
+====  ==============================================================  ========  =============================================================  ================================================================
+
+The stage_step bench shows the R3.2 case on cp_stage1. NWB from a transistor selector on VIN and VD1 reaches 97% of VIN within 1.5 us of a 1 us VIN step at every corner, but the bulk nets rise above it by up to 62 mV at the first clock edges (design notes, section 5).
