@@ -13,15 +13,15 @@ def test_device_list():
     devices = cp_stage1.devices(cp_stage1.load_sizes(SIZES))
     names = [device.name for device in devices]
     assert len(names) == len(set(names))
-    assert sum(device.model == "cap_cmim" for device in devices) == 32
+    assert sum(device.model == "cap_cmim" for device in devices) == 34
     assert sum(device.model == "sg13_lv_nmos" for device in devices) == 4
 
 
 def test_top_plate_is_pump_node():
     for device in cp_stage1.devices(cp_stage1.load_sizes(SIZES)):
         if device.model == "cap_cmim":
-            assert device.nets[0] in ("X", "Y")
-            assert device.nets[1] in ("CLK", "CLKB")
+            assert (device.nets[0], device.nets[1]) in (("X", "CLK"), ("Y", "CLKB"),
+                                                       ("BX", "VSS"), ("BY", "VSS"))
 
 
 def test_missing_sizes_fail(tmp_path):

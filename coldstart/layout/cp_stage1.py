@@ -72,6 +72,8 @@ ARRAY_MARGIN        = 6.00    # channel top to capacitor array
 MIM_GAP             = 2.00    # keeps TopMetal1 plates 2.16 apart (TM1.b)
 MIM_METAL5_OVERHANG = 0.60
 ARRAY_GAP           = 10.0
+BULK_CAP_GAP        = 20.0    # device row to bulk capacitor, sideways
+BULK_CAP_DROP       = 10.0    # below the device row
 TOP_STRAP_WIDTH     = 10.0    # TopMetal2 strap, under 30 um slit limit
 TOPVIA2_SIZE        = 0.90
 TOPVIA2_SPACE       = 1.06
@@ -531,6 +533,23 @@ def build(sizes_path, out_path):
         canvas.box(top, "TopMetal2", node_x - RISER_WIDTH / 2,
                    track_y[plate_net], node_x + RISER_WIDTH / 2,
                    bus.bottom + 1.0)
+
+    # bulk capacitors below the row, beside the device blocks
+    bulk_cap = dict(sizes["bulk_cap"], units=1)
+    size     = bulk_cap["l"]
+    cap_y    = snap(row_low - BULK_CAP_DROP - bulk_cap["w"])
+    places   = [("BX", snap(row_x - BULK_CAP_GAP - size)),
+                ("BY", snap(x + BULK_CAP_GAP))]
+    for plate_net, left in places:
+        frame, bus = capacitor_array(canvas, top, bulk_cap, left, cap_y)
+        ground_x = left + 5.0
+        stack_metal3_to_metal5(canvas, top, ground_x, track_y["VSS"])
+        canvas.box(top, "Metal5", ground_x - RISER_WIDTH / 2, frame.top,
+                   ground_x + RISER_WIDTH / 2, track_y["VSS"] + 1.0)
+        bulk_x = bus.center().x
+        stack_metal3_to_topmetal2(canvas, top, bulk_x, track_y[plate_net])
+        canvas.box(top, "TopMetal2", bulk_x - RISER_WIDTH / 2, bus.top - 1.0,
+                   bulk_x + RISER_WIDTH / 2, track_y[plate_net])
 
     # labels on the Metal3 tracks
     for net in TRACK_ORDER:

@@ -21,7 +21,7 @@ def load_sizes(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise GeneratorError(f"cannot read sizes {path}: {error}")
     for group, keys in (("switch_n", "w l ng"), ("switch_p", "w l ng"), ("dscc_p", "w l ng"),
-                        ("dscc_n", "w l ng"), ("flying", "units w l")):
+                        ("dscc_n", "w l ng"), ("flying", "units w l"), ("bulk_cap", "w l")):
         for key in keys.split():
             value = sizes.get(group, {}).get(key)
             if not isinstance(value, (int, float)) or value <= 0:
@@ -30,7 +30,7 @@ def load_sizes(path):
 
 
 def devices(sizes):
-    """Device list of stage 1: switches, DSCC, flying capacitors."""
+    """Device list of stage 1: switches, DSCC, bulk and flying capacitors."""
     result = [
         # main switches
         _mos("MNX", "sg13_lv_nmos", ("X", "Y", "VIN", "BX"), sizes["switch_n"]),
@@ -43,6 +43,12 @@ def devices(sizes):
         _mos("MLX", "sg13_lv_nmos", ("BX", "X", "VIN", "VSS"), sizes["dscc_n"]),
         _mos("MLY", "sg13_lv_nmos", ("BY", "Y", "VIN", "VSS"), sizes["dscc_n"]),
     ]
+
+    # bulk-net capacitors, bulk net on the top plate
+    bulk = sizes["bulk_cap"]
+    for net in ("BX", "BY"):
+        result.append(Device(f"C{net}", "cap_cmim", (net, "VSS"),
+                             {"w": f"{bulk['w']}u", "l": f"{bulk['l']}u", "m": 1}))
 
     # flying capacitors, pump node on the top plate
     flying = sizes["flying"]
