@@ -1,0 +1,10 @@
+# ==============================================================================
+#  __init__.py -- equation models and fitted device parameters
+# ==============================================================================
+
+from .corners import leakiest, slowest
+from .equations import (VSB_MIN, ModelError, OnResistance, cpfom, knee_frequency,
+                        on_resistance, plateau_current, slow_clock_current,
+                        subthreshold_current, thermal_voltage, threshold, vce, weak_limit)
+from .fit import (STRONG_BOUND, THRESHOLD_BOUND, WEAK_BOUND, Device, Residual, check,
+                  fit_device)

@@ -1,0 +1,127 @@
+# ==============================================================================
+#  equations.py -- equations (1) to (5) of the reference paper
+# ==============================================================================
+
+from dataclasses import dataclass
+import math
+
+BOLTZMANN = 1.380649e-23        # J/K
+CHARGE    = 1.602176634e-19     # C
+ZERO_C    = 273.15              # K
+
+# forward bulk bias beyond this is neither modelled by the kit nor allowed
+VSB_MIN   = -0.35               # V
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class OnResistance:
+    value: float                # Ohm
+    form:  str                  # "strong" or "weak"
+
+
+def thermal_voltage(temperature):
+    """kT/q in V at TEMPERATURE in kelvin."""
+    if temperature <= 0:
+        raise ModelError(f"temperature {temperature:g} K is not above zero")
+    return BOLTZMANN * temperature / CHARGE
+
+
+def _positive(name, value):
+    if not value > 0:
+        raise ModelError(f"{name} = {value:g} is not positive")
+
+
+# ------------------------------------------------------------------------------
+#  Device equations
+# ------------------------------------------------------------------------------
+
+def threshold(vsb, vt0, gamma, phi_s):
+    """(1) VTH = VT0 + gamma (sqrt(phiS + VSB) - sqrt(phiS)), VSB from VSB_MIN up.
+
+    VTH and VSB are taken in the sense that turns the device on, so VSB < 0 is
+    forward bias for the pmos as for the nmos and lowers VTH for both.
+    """
+    if vsb < VSB_MIN - 1e-9:
+        raise ModelError(f"VSB = {vsb:g} V is below {VSB_MIN:g} V, forward bias the kit does not model")
+    if phi_s + vsb <= 0:
+        raise ModelError(f"phiS + VSB = {phi_s + vsb:g} V is not positive")
+    return vt0 + gamma * (math.sqrt(phi_s + vsb) - math.sqrt(phi_s))
+
+
+def weak_limit(vth, n, temperature):
+    """Top of weak inversion, VTH + 2 n UT."""
+    return vth + 2.0 * n * thermal_voltage(temperature)
+
+
+def subthreshold_current(vgs, vth, vds, width, length, i0, n, temperature):
+    """(3) ID = I0 (W/L) exp((VGS - VTH)/(n UT)) (1 - exp(-VDS/UT)), weak inversion only."""
+    for name, value in (("W", width), ("L", length), ("I0", i0), ("n", n)):
+        _positive(name, value)
+    if vds < 0:
+        raise ModelError(f"VDS = {vds:g} V is negative; give it in the conducting sense")
+    if vgs > weak_limit(vth, n, temperature) + 1e-12:
+        raise ModelError(f"VGS = {vgs:g} V is above VTH + 2 n UT, not weak inversion")
+    ut = thermal_voltage(temperature)
+    return i0 * (width / length) * math.exp((vgs - vth) / (n * ut)) * (1.0 - math.exp(-vds / ut))
+
+
+def on_resistance(vgs, vth, width, length, mu_cox, n, i0, temperature):
+    """(2) RON = L / (mu Cox (VGS - VTH) W) above VTH + 2 n UT, else the weak form of (3)."""
+    for name, value in (("W", width), ("L", length), ("mu Cox", mu_cox), ("I0", i0), ("n", n)):
+        _positive(name, value)
+    if vgs >= weak_limit(vth, n, temperature):
+        return OnResistance(length / (mu_cox * (vgs - vth) * width), "strong")
+
+    # small-signal resistance of (3) at VDS near 0, dID/dVDS = ID,sat / UT
+    ut = thermal_voltage(temperature)
+    saturation = i0 * (width / length) * math.exp((vgs - vth) / (n * ut))
+    return OnResistance(ut / saturation, "weak")
+
+
+# ------------------------------------------------------------------------------
+#  Pump figures
+# ------------------------------------------------------------------------------
+
+def vce(vout, vin, stages=2):
+    """(4) VCE = 100 VOUT / (VIN (N + 1)), in percent."""
+    _positive("VIN", vin)
+    if stages < 1 or stages != int(stages):
+        raise ModelError(f"stage count {stages} is not a positive whole number")
+    return 100.0 * vout / (vin * (stages + 1))
+
+
+# Knee frequency. Below the knee each of the two flying capacitors moves C dV
+# a period (IOUT = 2 f C dV). Above it a half period is short against the time
+# constant 2 RON C, so a period moves 2 C dV / (2 f) / (2 RON C) and IOUT
+# settles at dV / (2 RON). The two meet at f = 1 / (4 RON C).
+
+def slow_clock_current(frequency, capacitance, swing):
+    return 2.0 * frequency * capacitance * swing
+
+
+def plateau_current(ron, swing):
+    _positive("RON", ron)
+    return swing / (2.0 * ron)
+
+
+def knee_frequency(ron, capacitance):
+    """Clock frequency in Hz where the slow-clock line meets the plateau."""
+    _positive("RON", ron)
+    _positive("C", capacitance)
+    return 1.0 / (4.0 * ron * capacitance)
+
+
+def cpfom(pce, vce_percent, area, tramp):
+    """(5) CPFOM = PCE VCE / (Area tRAMP).
+
+    PCE and VCE in percent, area as transistor count normalised to the main
+    stage, tRAMP in seconds. The result is in the paper's unit (tRAMP in us),
+    so its Table 2 gives 0.57 for the bulk-biased pump.
+    """
+    _positive("area", area)
+    _positive("tRAMP", tramp)
+    return pce * vce_percent / (area * tramp * 1e6)

@@ -1,0 +1,53 @@
+# ==============================================================================
+#  __init__.py -- predicted against measured figures, miss list
+# ==============================================================================
+
+import os
+import sys
+
+from .. import gmid, models
+from . import devices
+from .bias import ProofError, load
+
+CORNERS = ("tt", "ss_0c", "ff_70c")
+
+
+def command(arguments):
+    """coldstart proof; misses are printed, a fault is a one-line error and status 2."""
+    try:
+        if not arguments.models:
+            raise ProofError("nothing to prove; give --models")
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ProofError("PDK_ROOT is not set")
+
+        switches = load(arguments.bias)
+        fitted, rows = devices.prove(switches, arguments.corners, arguments.limits, arguments.tables,
+                             arguments.out, pdk_root, arguments.jobs)
+    except (ProofError, models.ModelError, gmid.GmidError) as error:
+        print(f"coldstart proof: {error}", file=sys.stderr)
+        return 2
+
+    text = "\n".join([devices.render(fitted, rows), "", *devices.worst_lines(rows)])
+    keys = devices.misses(rows)
+    devices.write(arguments.out, text, keys)
+    print(text)
+    print(f"\n{len(keys)} misses beyond a ratio of {devices.MISS_RATIO:g}"
+          + (":" if keys else ""))
+    for key in keys:
+        print(f"  {key}")
+    return 0
+
+
+def register(verbs):
+    verb = verbs.add_parser("proof", help="model figures against single-device ngspice benches")
+    verb.add_argument("--models", action="store_true",
+                      help="VTH, RON and off current of each switch at its on and off bias")
+    verb.add_argument("--bias", default="designs/cp_stage1_bias.toml")
+    verb.add_argument("--limits", default="signoff/startup.limits.toml",
+                      help="kit and corners")
+    verb.add_argument("--tables", default="build/gmid")
+    verb.add_argument("--corners", nargs="+", default=list(CORNERS))
+    verb.add_argument("--out", default="build/proof")
+    verb.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    verb.set_defaults(run=command)

@@ -1,0 +1,136 @@
+# ==============================================================================
+#  bench.py -- single-device operating-point bench in ngspice
+# ==============================================================================
+
+from pathlib import Path
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+
+from .bias import ProofError
+
+MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+KIT_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+FIGURE    = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+FIGURES   = ("id_a", "vth_v")
+
+
+# ------------------------------------------------------------------------------
+#  Kit and corners
+# ------------------------------------------------------------------------------
+
+def corners(limits):
+    """Kit and {corner: (process, temp)} of the project's limits file."""
+    try:
+        with open(limits, "rb") as stream:
+            data = tomllib.load(stream)
+    except OSError as error:
+        raise ProofError(f"cannot read {limits}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise ProofError(f"{limits}: {error}")
+    if not isinstance(data.get("kit"), str):
+        raise ProofError(f"{limits}: no kit")
+    found = {}
+    for corner in data.get("corner", []):
+        for key in ("name", "process", "temp"):
+            if key not in corner:
+                raise ProofError(f"{limits}: corner {corner.get('name', '?')} has no {key}")
+        found[corner["name"]] = (corner["process"], float(corner["temp"]))
+    if not found:
+        raise ProofError(f"{limits}: no corner")
+    return data["kit"], found
+
+
+def kit_files(kit, pdk_root, process):
+    """Corner library and .spiceinit of KIT, the library checked for mos_PROCESS."""
+    root = Path(pdk_root) / kit
+    library, spiceinit = root / MODEL_LIB, root / SPICEINIT
+    for path in (library, spiceinit):
+        if not path.is_file():
+            raise ProofError(f"no kit file {path}")
+    section = re.compile(rf"^\s*\.lib\s+mos_{re.escape(process)}\s*$", re.I | re.M)
+    if not section.search(library.read_text(errors="replace")):
+        raise ProofError(f"{library}: no section mos_{process}")
+    return library, spiceinit
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def deck(switch, state, corner, process, temp, library):
+    bias = switch.bias(state)
+    model = KIT_MODELS[switch.model]
+    return "\n".join([
+        f"* proof bench of {switch.name} ({model}) at {corner}, {state} state",
+        f".lib {library} mos_{process}",
+        f".temp {temp:g}",
+        "",
+        f"VG g 0 {bias.gate:g}",
+        f"VD d 0 {bias.drain:g}",
+        f"VS s 0 {bias.source:g}",
+        f"VB b 0 {bias.bulk:g}",
+        f"XM1 d g s b {model} w={switch.width:g}u l={switch.length:g}u ng={switch.fingers} m=1",
+        "",
+        ".control",
+        "op",
+        # the drain terminal current, junction leakage included
+        "let id_a = abs(i(VD))",
+        f"let vth_v = abs(@n.xm1.n{model}[vth])",
+        "print id_a vth_v",
+        ".endc",
+        ".end",
+        ""])
+
+
+def figures(output):
+    values = {}
+    for name, text in FIGURE.findall(output):
+        if name in values:
+            raise ProofError(f"figure {name} printed twice")
+        values[name] = float(text)
+    return values
+
+
+# ------------------------------------------------------------------------------
+#  Run
+# ------------------------------------------------------------------------------
+
+def run(switch, state, corner, process, temp, folder, pdk_root, kit, timeout=120):
+    """Drain current and threshold of SWITCH in STATE at CORNER, in its own folder."""
+    library, spiceinit = kit_files(kit, pdk_root, process)
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck(switch, state, corner, process, temp, library))
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("set num_threads=1\n")
+
+    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise ProofError("ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        raise ProofError(f"{folder}: ngspice ran past {timeout} s")
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+
+    if result.returncode != 0:
+        raise ProofError(f"{folder}: ngspice exited with {result.returncode}")
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise ProofError(f"{folder}: {errors[0]}")
+    values = figures(result.stdout)
+    for name in FIGURES:
+        if name not in values:
+            raise ProofError(f"{folder}: ngspice printed no {name}")
+    if values["id_a"] <= 0:
+        raise ProofError(f"{folder}: drain current {values['id_a']:g} A")
+    return values

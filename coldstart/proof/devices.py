@@ -1,0 +1,198 @@
+# ==============================================================================
+#  devices.py -- model figures of each switch against ngspice
+# ==============================================================================
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+import math
+
+from .. import gmid, models
+from . import bench
+from .bias import ProofError
+
+MISS_RATIO = 1.5
+FIGURES    = ("vth_on", "ron", "vth_off", "ioff")
+UNITS      = {"vth_on": "V", "ron": "Ohm", "vth_off": "V", "ioff": "A"}
+MISS_FILE  = "misses.txt"
+TABLE_FILE = "table.txt"
+
+
+@dataclass(frozen=True)
+class Row:
+    switch:   str
+    corner:   str
+    figure:   str
+    model:    float
+    measured: float
+    form:     str = ""
+
+    @property
+    def ratio(self):
+        return self.model / self.measured
+
+    @property
+    def miss(self):
+        return not 1.0 / MISS_RATIO <= self.ratio <= MISS_RATIO
+
+    @property
+    def key(self):
+        return f"proof:{self.switch}_{self.corner}:{self.figure}"
+
+
+# ------------------------------------------------------------------------------
+#  Prediction and measurement
+# ------------------------------------------------------------------------------
+
+def predict(switch, device):
+    """{figure: (value, form)} of the fitted DEVICE at the switch's bias, SI units."""
+    width = switch.width * 1e-6
+    vgs, _, vsb = switch.sense("on")
+    ron = device.on_resistance(vgs, vsb, width)
+    vgs_off, vds_off, vsb_off = switch.sense("off")
+    return {
+        "vth_on":  (device.threshold(vsb), ""),
+        "ron":     (ron.value, ron.form),
+        "vth_off": (device.threshold(vsb_off), ""),
+        "ioff":    (device.off_current(vgs_off, vds_off, vsb_off, width), "weak"),
+    }
+
+
+def measure(switch, corner, process, temp, out, pdk_root, kit):
+    """{figure: value} from the on and off benches of SWITCH at CORNER."""
+    values = {}
+    for state in ("on", "off"):
+        values[state] = bench.run(switch, state, corner, process, temp,
+                                  Path(out) / f"{switch.name}_{corner}_{state}", pdk_root, kit)
+    return {
+        "vth_on":  values["on"]["vth_v"],
+        "ron":     switch.sense("on")[1] / values["on"]["id_a"],
+        "vth_off": values["off"]["vth_v"],
+        "ioff":    values["off"]["id_a"],
+    }
+
+
+def fitted(switches, corners, kit_corners, tables, report):
+    """Fitted device per (model, corner, length); a table swept at another temperature fails."""
+    devices = {}
+    for corner in corners:
+        for model in sorted({switch.model for switch in switches}):
+            try:
+                table = gmid.load(model, corner, tables)
+            except gmid.GmidError as error:
+                raise ProofError(str(error))
+            if not math.isclose(table.temp, kit_corners[corner][1], abs_tol=1e-6):
+                raise ProofError(f"{model} table at {corner} was swept at {table.temp:g} C, "
+                                 f"not {kit_corners[corner][1]:g} C")
+            for length in sorted({switch.length for switch in switches if switch.model == model}):
+                devices[model, corner, length] = models.fit_device(table, length, report)
+    return devices
+
+
+def prove(switches, corners, limits, tables, out, pdk_root, jobs=4, report=print):
+    """Fitted devices, and rows of every figure of every switch at every corner."""
+    kit, kit_corners = bench.corners(limits)
+    for corner in corners:
+        if corner not in kit_corners:
+            raise ProofError(f"corner {corner} is not in {limits}")
+    devices = fitted(switches, corners, kit_corners, tables, report)
+
+    cases = [(switch, corner) for corner in corners for switch in switches]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(measure, switch, corner, *kit_corners[corner], out, pdk_root, kit)
+                   for switch, corner in cases]
+        measured = [future.result() for future in futures]
+
+    rows = []
+    for (switch, corner), values in zip(cases, measured):
+        predicted = predict(switch, devices[switch.model, corner, switch.length])
+        for figure in FIGURES:
+            value, form = predicted[figure]
+            rows.append(Row(switch.name, corner, figure, value, values[figure], form))
+    return devices, rows
+
+
+# ------------------------------------------------------------------------------
+#  Report
+# ------------------------------------------------------------------------------
+
+PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"),
+            (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
+
+
+def engineering(value, unit):
+    if unit == "V":
+        return f"{value:.4f} V"
+    for scale, prefix in PREFIXES:
+        if abs(value) >= scale:
+            return f"{value / scale:.3g} {prefix}{unit}"
+    return f"{value:.3g} {unit}"
+
+
+def worst_lines(rows):
+    """Slowest and leakiest corner of each switch, by the model and by ngspice."""
+    lines = []
+    for switch in dict.fromkeys(row.switch for row in rows):
+        picks = []
+        for figure, pick, label in (("ron", models.slowest, "slowest"),
+                                    ("ioff", models.leakiest, "leakiest")):
+            chosen = [row for row in rows if row.switch == switch and row.figure == figure]
+            model = pick({row.corner: row.model for row in chosen})
+            measured = pick({row.corner: row.measured for row in chosen})
+            note = "" if model == measured else " (differ)"
+            picks.append(f"{label} {model} by the model, {measured} by ngspice{note}")
+        lines.append(f"{switch}: " + ", ".join(picks))
+    return lines
+
+
+def render(devices, rows):
+    lines = [device.line() for device in devices.values()] + [""]
+    lines += [f"{'device':7s} {'corner':7s} {'figure':8s} {'model':>12s} {'ngspice':>12s} "
+             f"{'ratio':>6s}  form"]
+    for row in rows:
+        unit = UNITS[row.figure]
+        flag = "  miss" if row.miss else ""
+        lines.append(f"{row.switch:7s} {row.corner:7s} {row.figure:8s} "
+                     f"{engineering(row.model, unit):>12s} {engineering(row.measured, unit):>12s} "
+                     f"{row.ratio:6.2f}  {row.form:6s}{flag}")
+    return "\n".join(lines)
+
+
+def misses(rows):
+    return [row.key for row in rows if row.miss]
+
+
+def compare(keys, pending):
+    """Misses with no pending row, and pending proof rows that are no miss."""
+    return sorted(set(keys) - set(pending)), sorted(set(pending) - set(keys))
+
+
+def write(out, text, keys):
+    """Table and miss list under OUT, each through a temporary name."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, content in ((TABLE_FILE, text + "\n"),
+                          (MISS_FILE, "".join(f"{key}\n" for key in keys))):
+        partial = out / f"{name}.partial"
+        partial.write_text(content)
+        partial.replace(out / name)
+
+
+def read_misses(out):
+    path = Path(out) / MISS_FILE
+    if not path.is_file():
+        raise ProofError(f"no miss list {path}; run coldstart proof --models")
+    keys = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    for key in keys:
+        if not key.startswith("proof:"):
+            raise ProofError(f"{path}: unparsed line {key}")
+    return keys
+
+
+def pending_keys(path):
+    """The proof: rows of the project's list of open items."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ProofError(f"cannot read {path}: {error.strerror}")
+    return [line.split()[0] for line in text.splitlines() if line.startswith("proof:")]
