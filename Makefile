@@ -15,7 +15,7 @@ PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12
 KPEX_VENV   = build/kpex/venv
 KPEX        = $(KPEX_VENV)/bin/kpex
 
-.PHONY: run test install generate netlists layout extract tests signoff crosscheck timing pending
+.PHONY: run test install generate netlists layout extract tables tests signoff crosscheck timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
@@ -24,7 +24,7 @@ KPEX        = $(KPEX_VENV)/bin/kpex
 run: install generate netlists
 	signoff sim signoff/startup.toml stage --schematic --corner tt
 
-test: install generate netlists layout extract tests signoff crosscheck timing pending
+test: install generate netlists layout extract tables tests signoff crosscheck timing pending
 
 # the package runs from the root; pip install . is for users
 install:
@@ -65,6 +65,9 @@ build/kpex/cp_stage1.spice: build/gds/cp_stage1.gds build/netlist/cp_stage1.spic
 	  || { tail -20 build/kpex/run.log; exit 1; }
 	$(PYTHON) -m coldstart.cli kpex build/kpex/run/cp_stage1__cp_stage1/cp_stage1_k25d_pex_netlist.spice $@ \
 	  --ports "VIN VD1 CLK CLKB NWB VSS" --mim-from build/netlist/cp_stage1.spice
+
+tables:
+	$(PYTHON) -m coldstart.cli gmid
 
 tests:
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,8 @@ import os
 import sys
 
 from . import crosscheck, extract, simulate, timing
+from .gmid import GmidError
+from .gmid import sweep as gmid
 from .schematic import cp_stage1, xschem
 
 GENERATOR = "coldstart generate"
@@ -96,11 +98,13 @@ def main(argv=None):
     verb.add_argument("--out", required=True, help="run folder")
     verb.set_defaults(run=cross)
 
+    gmid.register(verbs)
+
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)
     except (xschem.GeneratorError, timing.TimingError, extract.ExtractError,
-            simulate.SimulateError, crosscheck.CrosscheckError) as error:
+            simulate.SimulateError, crosscheck.CrosscheckError, GmidError) as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -22,7 +22,7 @@ DR6    three planted faults could not fail as first entered                 medi
 DR7    kick bench passes on stored charge or overruns                       medium    bisection, each run from 0 V                                 build:DR7
 DR8    RC limiter had no capacitance budget at ss_0c                        medium    scaled ring stages, resistor capacitance counted             build:DR8
 DR9    oscillator wells forward-bias at cold start on VD3                   low       oscillator isolbox NWells on VIN                             build:DR9
-DR10   full gm/ID grid too large to commit                                  low       tables built by make, slice committed                        build:DR10
+DR10   full gm/ID grid too large to commit                                  low       tables built by make, slice committed                        make tables; the test of the committed slice re-sweeps it
 =====  ===================================================================  ========  ===========================================================  ==================================
 
 2. Second review of the plan
