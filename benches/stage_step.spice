@@ -11,8 +11,8 @@
 * ------------------------------------------------------------------------------
 
 .subckt nwsel A B OUT
-XMA OUT B A OUT sg13_lv_pmos w=10u l=0.5u ng=1 m=1
-XMB OUT A B OUT sg13_lv_pmos w=10u l=0.5u ng=1 m=1
+XMA OUT B A OUT sg13_lv_pmos w=10u l=0.5u ng=1
+XMB OUT A B OUT sg13_lv_pmos w=10u l=0.5u ng=1
 .ends
 
 * ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import pytest
 from coldstart.gmid import AXES, DEVICES, QUANTITIES, GmidError, Table, load, path_of, save
 from coldstart.gmid import sweep
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 KIT      = "ihp-sg13g2"
 CASES    = "tests/cases/gmid"
 SLICE    = f"{CASES}"

@@ -15,7 +15,7 @@ PORTS  = {"VIN", "VD1", "CLK", "CLKB", "NWB", "VSS"}
 
 def draw(sizes, out):
     environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"),
+    environment["KLAYOUT_PATH"] = os.path.join(environment["PDK_ROOT"],
                                                "ihp-sg13g2/libs.tech/klayout")
     return subprocess.run(["klayout", "-zz", "-r", SCRIPT, "-rd", f"sizes={sizes}",
                            "-rd", f"out={out}"], env=environment, capture_output=True,

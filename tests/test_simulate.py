@@ -8,7 +8,7 @@ import pytest
 
 from coldstart import simulate
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 TT       = {"name": "tt", "process": "tt", "vdd": 0.3, "temp": 27}
 SS       = {"name": "ss_0c", "process": "ss", "vdd": 0.3, "temp": 0, "res": "wcs", "cap": "wcs"}
 

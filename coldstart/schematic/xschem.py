@@ -126,7 +126,9 @@ def symbol(path, ports, generator):
 
 def netlist(schematic_path, out_path):
     """Netlist a schematic as a subcircuit with the kit's xschemrc."""
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
+    if not os.environ.get("PDK_ROOT"):
+        raise GeneratorError("PDK_ROOT is not set")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
     if not rcfile.is_file():
         raise GeneratorError(f"no xschemrc at {rcfile}")
     out_path = Path(out_path)
