@@ -12,7 +12,7 @@ from coldstart import gmid, proof
 from coldstart.proof import bench, devices
 from coldstart.proof.bias import Bias, ProofError, Switch, load
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 KIT      = "ihp-sg13g2"
 BIAS     = "designs/cp_stage1_bias.toml"
 LIMITS   = "signoff/startup.limits.toml"

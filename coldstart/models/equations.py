@@ -94,10 +94,8 @@ def vce(vout, vin, stages=2):
     return 100.0 * vout / (vin * (stages + 1))
 
 
-# Knee frequency. Below the knee each of the two flying capacitors moves C dV
-# a period (IOUT = 2 f C dV). Above it a half period is short against the time
-# constant 2 RON C, so a period moves 2 C dV / (2 f) / (2 RON C) and IOUT
-# settles at dV / (2 RON). The two meet at f = 1 / (4 RON C).
+# Below the knee IOUT = 2 f C dV. Above it a half period is short against 2 RON C,
+# so IOUT settles at dV / (2 RON), and the two meet at f = 1 / (4 RON C).
 
 def slow_clock_current(frequency, capacitance, swing):
     return 2.0 * frequency * capacitance * swing

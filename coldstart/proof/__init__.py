@@ -2,6 +2,7 @@
 #  __init__.py -- predicted against measured figures, miss list
 # ==============================================================================
 
+from pathlib import Path
 import os
 import sys
 
@@ -21,9 +22,12 @@ def command(arguments):
         if not pdk_root:
             raise ProofError("PDK_ROOT is not set")
 
+        # a failed run must not leave an earlier miss list behind
+        (Path(arguments.out) / devices.MISS_FILE).unlink(missing_ok=True)
+
         switches = load(arguments.bias)
-        fitted, rows = devices.prove(switches, arguments.corners, arguments.limits, arguments.tables,
-                             arguments.out, pdk_root, arguments.jobs)
+        fitted, rows = devices.prove(switches, arguments.corners, arguments.limits,
+                                     arguments.tables, arguments.out, pdk_root, arguments.jobs)
     except (ProofError, models.ModelError, gmid.GmidError) as error:
         print(f"coldstart proof: {error}", file=sys.stderr)
         return 2

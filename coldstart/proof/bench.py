@@ -11,11 +11,11 @@ import tomllib
 
 from .bias import ProofError
 
-MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
+MODEL_LIB  = "libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT  = "libs.tech/ngspice/.spiceinit"
 KIT_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-FIGURE    = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
-FIGURES   = ("id_a", "vth_v")
+FIGURE     = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+FIGURES    = ("id_a", "vth_v")
 
 
 # ------------------------------------------------------------------------------
