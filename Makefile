@@ -15,7 +15,7 @@ PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12
 KPEX_VENV   = build/kpex/venv
 KPEX        = $(KPEX_VENV)/bin/kpex
 
-.PHONY: run test install generate netlists layout extract tables tests signoff crosscheck timing pending
+.PHONY: run test install generate netlists layout extract tables proof tests signoff crosscheck timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
@@ -24,7 +24,7 @@ KPEX        = $(KPEX_VENV)/bin/kpex
 run: install generate netlists
 	signoff sim signoff/startup.toml stage --schematic --corner tt
 
-test: install generate netlists layout extract tables tests signoff crosscheck timing pending
+test: install generate netlists layout extract tables proof tests signoff crosscheck timing pending
 
 # the package runs from the root; pip install . is for users
 install:
@@ -68,6 +68,10 @@ build/kpex/cp_stage1.spice: build/gds/cp_stage1.gds build/netlist/cp_stage1.spic
 
 tables:
 	$(PYTHON) -m coldstart.cli gmid
+
+# model misses are printed and listed in signoff/pending, which a test compares
+proof:
+	$(PYTHON) -m coldstart.cli proof --models
 
 tests:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import crosscheck, extract, simulate, timing
+from . import crosscheck, extract, proof, simulate, timing
 from .gmid import GmidError
 from .gmid import sweep as gmid
 from .schematic import cp_stage1, xschem
@@ -99,6 +99,7 @@ def main(argv=None):
     verb.set_defaults(run=cross)
 
     gmid.register(verbs)
+    proof.register(verbs)
 
     arguments = parser.parse_args(argv)
     try:

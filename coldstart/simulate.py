@@ -3,12 +3,9 @@
 # ==============================================================================
 
 from pathlib import Path
-import os
-import re
-import shutil
-import subprocess
 
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+from . import spice
+
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 
@@ -46,7 +43,7 @@ def header(corner, pdk_root):
 #  Deck
 # ------------------------------------------------------------------------------
 
-def deck_text(deck, header_path, netlist):
+def deck_text(deck, header_text, netlist):
     """The deck with the corner header and the netlist put in after its title."""
     try:
         lines = Path(deck).read_text().splitlines()
@@ -57,25 +54,14 @@ def deck_text(deck, header_path, netlist):
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if len(ends) != 1:
         raise SimulateError(f"{deck}: {len(ends)} .end cards, expected one")
-    for path in (header_path, netlist):
-        if not Path(path).is_file():
-            raise SimulateError(f"no file {path}")
+    if not Path(netlist).is_file():
+        raise SimulateError(f"no file {netlist}")
 
     return "\n".join([lines[0],
-                      f".include {Path(header_path).resolve()}",
+                      header_text.rstrip("\n"),
                       f".include {Path(netlist).resolve()}",
                       *lines[1:ends[0]],
                       ".end", ""])
-
-
-def figures(output):
-    """Every 'name = number' line of a run; a name printed twice is an error."""
-    values = {}
-    for name, text in FIGURE.findall(output):
-        if name in values:
-            raise SimulateError(f"figure {name} printed twice")
-        values[name] = float(text)
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -84,37 +70,8 @@ def figures(output):
 
 def run(deck, netlist, folder, corner, pdk_root, timeout=1800):
     """Run one deck at one corner in its own folder; return its figures."""
-    folder = Path(folder)
-    spiceinit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise SimulateError(f"no kit .spiceinit at {spiceinit}")
-
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(header(corner, pdk_root))
-    (folder / "run.sp").write_text(deck_text(deck, folder / "header.spice", netlist))
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
+    text = deck_text(deck, header(corner, pdk_root), netlist)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulateError("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        raise SimulateError(f"{folder}: ngspice ran past {timeout} s")
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-
-    if result.returncode != 0:
-        raise SimulateError(f"{folder}: ngspice exited with {result.returncode}")
-    errors = [line for line in output.splitlines() if line.startswith("Error")]
-    if errors:
-        raise SimulateError(f"{folder}: {errors[0]}")
-    values = figures(result.stdout)
-    if not values:
-        raise SimulateError(f"{folder}: ngspice printed no figure")
-    return values
+        return spice.run(text, folder, pdk_root, timeout=timeout)
+    except spice.SpiceError as error:
+        raise SimulateError(str(error))

@@ -157,6 +157,15 @@ def test_worst_corners_in_both_orders():
         assert "leakiest tt by the model, ff_70c by ngspice (differ)" in line
 
 
+def test_worst_corner_placed_elsewhere_is_a_miss():
+    rows = [devices.Row("mpx", "tt", "ron", 2.0e3, 2.1e3),
+            devices.Row("mpx", "ss_0c", "ron", 2.4e3, 2.0e3),
+            devices.Row("mpx", "tt", "ioff", 5e-9, 5e-9),
+            devices.Row("mpx", "ff_70c", "ioff", 6e-9, 7e-9)]
+    for order in (rows, rows[::-1]):
+        assert devices.worst_misses(order) == ["proof:mpx:slowest"]
+
+
 def test_compare_both_ways():
     assert devices.compare(["proof:a_tt:ron", "proof:b_tt:ron"],
                            ["proof:b_tt:ron", "proof:c_tt:ioff"]) == (["proof:a_tt:ron"],

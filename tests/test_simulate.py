@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from coldstart import simulate
+from coldstart import simulate, spice
 
 PDK_ROOT = os.environ["PDK_ROOT"]
 TT       = {"name": "tt", "process": "tt", "vdd": 0.3, "temp": 27}
@@ -38,15 +38,13 @@ def test_header_without_temperature_fails():
         simulate.header(corner, PDK_ROOT)
 
 
-def test_deck_order(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    text = simulate.deck_text("tests/cases/simulate/rc.spice", header,
+def test_deck_order():
+    text = simulate.deck_text("tests/cases/simulate/rc.spice", "* tt\n.temp 27\n",
                               "tests/cases/simulate/rc_cell.spice")
     lines = text.splitlines()
     assert lines[0].startswith("* own test deck")
-    assert lines[1].startswith(".include") and lines[1].endswith("header.spice")
-    assert lines[2].endswith("rc_cell.spice")
+    assert lines[1:3] == ["* tt", ".temp 27"]
+    assert lines[3].startswith(".include") and lines[3].endswith("rc_cell.spice")
     assert [line for line in lines if line == ".end"] == [".end"]
 
 
@@ -54,19 +52,24 @@ def test_deck_without_title_fails(tmp_path):
     deck = tmp_path / "deck.spice"
     deck.write_text("R1 A 0 1k\n.end\n")
     with pytest.raises(simulate.SimulateError):
-        simulate.deck_text(deck, deck, deck)
+        simulate.deck_text(deck, "* tt\n", deck)
 
 
 def test_deck_without_end_fails(tmp_path):
     deck = tmp_path / "deck.spice"
     deck.write_text("* title\nR1 A 0 1k\n")
     with pytest.raises(simulate.SimulateError):
-        simulate.deck_text(deck, deck, deck)
+        simulate.deck_text(deck, "* tt\n", deck)
+
+
+def test_deck_of_missing_netlist_fails(tmp_path):
+    with pytest.raises(simulate.SimulateError):
+        simulate.deck_text("tests/cases/simulate/rc.spice", "* tt\n", tmp_path / "none.spice")
 
 
 def test_figure_printed_twice_fails():
-    with pytest.raises(simulate.SimulateError):
-        simulate.figures("a_mv = 1\na_mv = 2\n")
+    with pytest.raises(spice.SpiceError):
+        spice.figures("a_mv = 1\na_mv = 2\n")
 
 
 # ------------------------------------------------------------------------------

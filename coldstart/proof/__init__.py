@@ -36,8 +36,8 @@ def command(arguments):
     keys = devices.misses(rows)
     devices.write(arguments.out, text, keys)
     print(text)
-    print(f"\n{len(keys)} misses beyond a ratio of {devices.MISS_RATIO:g}"
-          + (":" if keys else ""))
+    print(f"\n{len(keys)} misses (a ratio beyond {devices.MISS_RATIO:g}, or a worst corner "
+          f"placed elsewhere)" + (":" if keys else ""))
     for key in keys:
         print(f"  {key}")
     return 0

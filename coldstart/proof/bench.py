@@ -3,18 +3,15 @@
 # ==============================================================================
 
 from pathlib import Path
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
+from .. import spice
 from .bias import ProofError
 
 MODEL_LIB  = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT  = "libs.tech/ngspice/.spiceinit"
 KIT_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-FIGURE     = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 FIGURES    = ("id_a", "vth_v")
 
 
@@ -86,48 +83,18 @@ def deck(switch, state, corner, process, temp, library):
         ""])
 
 
-def figures(output):
-    values = {}
-    for name, text in FIGURE.findall(output):
-        if name in values:
-            raise ProofError(f"figure {name} printed twice")
-        values[name] = float(text)
-    return values
-
-
 # ------------------------------------------------------------------------------
 #  Run
 # ------------------------------------------------------------------------------
 
 def run(switch, state, corner, process, temp, folder, pdk_root, kit, timeout=120):
     """Drain current and threshold of SWITCH in STATE at CORNER, in its own folder."""
-    library, spiceinit = kit_files(kit, pdk_root, process)
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck(switch, state, corner, process, temp, library))
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(pdk_root), OMP_NUM_THREADS="1")
+    library, _ = kit_files(kit, pdk_root, process)
+    text = deck(switch, state, corner, process, temp, library)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise ProofError("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        raise ProofError(f"{folder}: ngspice ran past {timeout} s")
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-
-    if result.returncode != 0:
-        raise ProofError(f"{folder}: ngspice exited with {result.returncode}")
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise ProofError(f"{folder}: {errors[0]}")
-    values = figures(result.stdout)
+        values = spice.run(text, folder, pdk_root, kit, timeout)
+    except spice.SpiceError as error:
+        raise ProofError(str(error))
     for name in FIGURES:
         if name not in values:
             raise ProofError(f"{folder}: ngspice printed no {name}")

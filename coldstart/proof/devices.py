@@ -158,8 +158,22 @@ def render(devices, rows):
     return "\n".join(lines)
 
 
+def worst_misses(rows):
+    """A switch whose slowest or leakiest corner the model places elsewhere."""
+    keys = []
+    for switch in dict.fromkeys(row.switch for row in rows):
+        for figure, pick, label in (("ron", models.slowest, "slowest"),
+                                    ("ioff", models.leakiest, "leakiest")):
+            chosen = [row for row in rows if row.switch == switch and row.figure == figure]
+            if pick({row.corner: row.model for row in chosen}) != \
+                    pick({row.corner: row.measured for row in chosen}):
+                keys.append(f"proof:{switch}:{label}")
+    return keys
+
+
 def misses(rows):
-    return [row.key for row in rows if row.miss]
+    """Ratio misses, then worst-corner misses."""
+    return [row.key for row in rows if row.miss] + worst_misses(rows)
 
 
 def compare(keys, pending):
