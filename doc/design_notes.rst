@@ -131,3 +131,12 @@ stage_step  ff_70c   515.6     294.0     -14.6         0.82
 ==========  =======  ========  ========  ============  ============
 
 With the bulk-net capacitors the junctions move the stage bench by less than 1 mV. On the step bench NWB takes 2.70 us to reach 97% of VIN at ss, 0 C against 1.48 us, and the margin at ff, 70 C is -14.6 mV against -20.3 mV. The first cut, without bulk-net capacitors, moved by up to 33 mV (a margin of -7.3 mV against -36.2 mV at ss, 0 C on the stage bench). No row changes between met and missed, so the verdicts of signoff stand, although its figures for the step bench are not those of the drawn cell within this spread.
+
+9. Device models against ngspice
+--------------------------------
+
+The equation models were fitted to the gm/ID tables and compared with single-device ngspice benches at the biases of cp_stage1 (`make proof`, 2026-12-22). The threshold fits hold within 0.2 mV over VSB from -0.35 V to 0.9 V, and the model's VTH is within 11% of ngspice for every device. Eight figures miss, and each stands as a `proof:` row in signoff/pending. Two causes account for them.
+
+The tables are swept with one 10 um finger, while cp_stage1 uses 5 um fingers in MNX and a 4 um finger in MLX. At VSB = 0 and tt, ngspice gives VTH of 0.2203 V, 0.2374 V and 0.2419 V for the three widths. That shift of 17 mV to 23 mV alone explains the factor of about 2 in the off current of MLX. A finger-width axis in the tables, or a sweep at the design's finger width, will be needed before the sizing tool relies on them.
+
+The two forms of the on resistance do not meet. At VTH + 2 n UT the weak-inversion form gives 0.20 to 0.29 times the strong-inversion form, so devices biased just above threshold (MLX at tt and ss, 0 C, MNX at ss, 0 C) read 3 to 5 times too low, and the model places the slowest corner of MNX at tt where ngspice places it at ss, 0 C. The off current of MHX at ss, 0 C is 0.42 of ngspice because drain junction leakage is not in equation (3).
