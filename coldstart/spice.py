@@ -26,7 +26,7 @@ def figures(output):
     return values
 
 
-def run(text, folder, pdk_root, kit="ihp-sg13g2", timeout=1800):
+def run(text, folder, pdk_root, kit="ihp-sg13g2", timeout=1800, figures_needed=True):
     """Run a deck in a fresh FOLDER with the kit's .spiceinit; return its figures."""
     spiceinit = Path(pdk_root) / kit / SPICEINIT
     if not spiceinit.is_file():
@@ -58,6 +58,6 @@ def run(text, folder, pdk_root, kit="ihp-sg13g2", timeout=1800):
     if errors:
         raise SpiceError(f"{folder}: {errors[0]}")
     values = figures(result.stdout)
-    if not values:
+    if figures_needed and not values:
         raise SpiceError(f"{folder}: ngspice printed no figure")
     return values

@@ -6,18 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import os
 import re
-import shutil
-import subprocess
 import time
 import tomllib
 
 import numpy as np
 
+from .. import spice
 from .table import AXES, DEVICES, MODELS, QUANTITIES, GmidError, Table, path_of, save
 
 LIMITS    = "signoff/startup.limits.toml"
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
 COMMAND   = "coldstart gmid"
 
 # top of the model's valid width range, one finger
@@ -216,32 +214,11 @@ def quantities(device, raw, grid, where):
 def run(job):
     """Run one deck in its own folder; the values of its devices."""
     device, corner, l, grid, text, folder, kit, pdk_root = job
-    spiceinit = Path(pdk_root) / kit / SPICEINIT
-    if not spiceinit.is_file():
-        raise GmidError(f"no kit .spiceinit at {spiceinit}")
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(text)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(pdk_root))
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise GmidError("ngspice is not installed")
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise GmidError(f"{folder}: ngspice exited with {result.returncode}")
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise GmidError(f"{folder}: {errors[0].strip()}")
+        spice.run(text, folder, pdk_root, kit, figures_needed=False)
+    except spice.SpiceError as error:
+        raise GmidError(str(error))
+    folder = Path(folder)
 
     rows = len(grid["vgs"])
     blocks = []

@@ -4,7 +4,6 @@
 
 from pathlib import Path
 import re
-import tomllib
 
 from .. import spice
 from .bias import ProofError
@@ -16,30 +15,8 @@ FIGURES    = ("id_a", "vth_v")
 
 
 # ------------------------------------------------------------------------------
-#  Kit and corners
+#  Kit files
 # ------------------------------------------------------------------------------
-
-def corners(limits):
-    """Kit and {corner: (process, temp)} of the project's limits file."""
-    try:
-        with open(limits, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise ProofError(f"cannot read {limits}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise ProofError(f"{limits}: {error}")
-    if not isinstance(data.get("kit"), str):
-        raise ProofError(f"{limits}: no kit")
-    found = {}
-    for corner in data.get("corner", []):
-        for key in ("name", "process", "temp"):
-            if key not in corner:
-                raise ProofError(f"{limits}: corner {corner.get('name', '?')} has no {key}")
-        found[corner["name"]] = (corner["process"], float(corner["temp"]))
-    if not found:
-        raise ProofError(f"{limits}: no corner")
-    return data["kit"], found
-
 
 def kit_files(kit, pdk_root, process):
     """Corner library and .spiceinit of KIT, the library checked for mos_PROCESS."""

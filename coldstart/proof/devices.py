@@ -8,6 +8,7 @@ from pathlib import Path
 import math
 
 from .. import gmid, models
+from ..gmid import sweep
 from . import bench
 from .bias import ProofError
 
@@ -91,7 +92,7 @@ def fitted(switches, corners, kit_corners, tables, report):
 
 def prove(switches, corners, limits, tables, out, pdk_root, jobs=4, report=print):
     """Fitted devices, and rows of every figure of every switch at every corner."""
-    kit, kit_corners = bench.corners(limits)
+    kit, kit_corners = sweep.corners(limits)
     for corner in corners:
         if corner not in kit_corners:
             raise ProofError(f"corner {corner} is not in {limits}")
