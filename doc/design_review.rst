@@ -55,4 +55,4 @@ R3.2  capacitance on the selector output cannot hold an overshooting  medium    
       bulk net and delays NWB at cold start                                     reaches VIN before the first clock edge at ss_0c               build:R3.2:pump_selector
 ====  ==============================================================  ========  =============================================================  ================================================================
 
-The stage_step bench shows the R3.2 case on cp_stage1. NWB from a transistor selector on VIN and VD1 reaches 97% of VIN within 1.5 us of a 1 us VIN step at every corner, but the bulk nets rise above it by up to 62 mV at the first clock edges (design notes, section 5).
+The stage_step bench shows the R3.2 case on cp_stage1 (signoff run of signoff/startup.toml, 2026-12-22). NWB from a transistor selector on VIN and VD1 reaches 97% of VIN within 1.5 us of a 1 us VIN step at every corner. With the 2 pF bulk-net capacitors the bulk nets still pass NWB by up to 20 mV at ff_70c, and the first cut without them passed it by 62 mV at tt (design notes, sections 5 and 6).

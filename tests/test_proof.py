@@ -117,7 +117,7 @@ def test_bench_against_kit_figures(tmp_path, model, length, gate, drain, corner,
 
 def test_wrong_kit_fails():
     with pytest.raises(ProofError, match="nokit"):
-        bench.kit_files("nokit", PDK_ROOT, "tt")
+        bench.model_library("nokit", PDK_ROOT, "tt")
 
 
 def test_kit_without_devices_fails_in_ngspice(tmp_path):
@@ -131,7 +131,7 @@ def test_kit_without_devices_fails_in_ngspice(tmp_path):
 
 def test_unknown_model_section_fails():
     with pytest.raises(ProofError, match="mos_zz"):
-        bench.kit_files(KIT, PDK_ROOT, "zz")
+        bench.model_library(KIT, PDK_ROOT, "zz")
 
 
 # ------------------------------------------------------------------------------

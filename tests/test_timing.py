@@ -54,33 +54,15 @@ def test_missing_log_fails(tmp_path):
         timing.read_bench(tmp_path, ["tt"])
 
 
-def test_missing_line_fails(tmp_path):
-    write_log(tmp_path, "tt", "Accepted timepoints = 100\n")
-    with pytest.raises(timing.TimingError):
-        timing.read_bench(tmp_path, ["tt"])
-
-
-def test_garbled_value_fails(tmp_path):
-    write_log(tmp_path, "tt", "Transient analysis time = 1.2s\nAccepted timepoints = 100\n")
-    with pytest.raises(timing.TimingError):
-        timing.read_bench(tmp_path, ["tt"])
-
-
-def test_two_runs_in_one_log_fail(tmp_path):
-    line = "Transient analysis time = 1.0\nAccepted timepoints = 100\n"
-    write_log(tmp_path, "tt", line + line)
-    with pytest.raises(timing.TimingError):
-        timing.read_bench(tmp_path, ["tt"])
-
-
-def test_zero_points_fail(tmp_path):
-    write_log(tmp_path, "tt", "Transient analysis time = 1.0\nAccepted timepoints = 0\n")
-    with pytest.raises(timing.TimingError):
-        timing.read_bench(tmp_path, ["tt"])
-
-
-def test_zero_time_fails(tmp_path):
-    write_log(tmp_path, "tt", "Transient analysis time = 0\nAccepted timepoints = 10\n")
+@pytest.mark.parametrize("text", [
+    "Accepted timepoints = 100\n",
+    "Transient analysis time = 1.2s\nAccepted timepoints = 100\n",
+    "Transient analysis time = 1.0\nAccepted timepoints = 100\n" * 2,
+    "Transient analysis time = 1.0\nAccepted timepoints = 0\n",
+    "Transient analysis time = 0\nAccepted timepoints = 10\n",
+], ids=["missing line", "garbled value", "two runs", "zero points", "zero time"])
+def test_faulty_log_fails(tmp_path, text):
+    write_log(tmp_path, "tt", text)
     with pytest.raises(timing.TimingError):
         timing.read_bench(tmp_path, ["tt"])
 

@@ -2,33 +2,23 @@
 #  bench.py -- single-device operating-point bench in ngspice
 # ==============================================================================
 
-from pathlib import Path
-import re
-
-from .. import spice
+from .. import gmid, spice
+from ..gmid import sweep
 from .bias import ProofError
 
-MODEL_LIB  = "libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT  = "libs.tech/ngspice/.spiceinit"
-KIT_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-FIGURES    = ("id_a", "vth_v")
+FIGURES = ("id_a", "vth_v")
 
 
 # ------------------------------------------------------------------------------
 #  Kit files
 # ------------------------------------------------------------------------------
 
-def kit_files(kit, pdk_root, process):
-    """Corner library and .spiceinit of KIT, the library checked for mos_PROCESS."""
-    root = Path(pdk_root) / kit
-    library, spiceinit = root / MODEL_LIB, root / SPICEINIT
-    for path in (library, spiceinit):
-        if not path.is_file():
-            raise ProofError(f"no kit file {path}")
-    section = re.compile(rf"^\s*\.lib\s+mos_{re.escape(process)}\s*$", re.I | re.M)
-    if not section.search(library.read_text(errors="replace")):
-        raise ProofError(f"{library}: no section mos_{process}")
-    return library, spiceinit
+def model_library(kit, pdk_root, process):
+    """The kit's corner library, checked for the section mos_PROCESS."""
+    try:
+        return sweep.model_file(kit, pdk_root, process)
+    except gmid.GmidError as error:
+        raise ProofError(str(error))
 
 
 # ------------------------------------------------------------------------------
@@ -37,7 +27,7 @@ def kit_files(kit, pdk_root, process):
 
 def deck(switch, state, corner, process, temp, library):
     bias = switch.bias(state)
-    model = KIT_MODELS[switch.model]
+    model = gmid.MODELS[switch.model]
     return "\n".join([
         f"* proof bench of {switch.name} ({model}) at {corner}, {state} state",
         f".lib {library} mos_{process}",
@@ -66,7 +56,7 @@ def deck(switch, state, corner, process, temp, library):
 
 def run(switch, state, corner, process, temp, folder, pdk_root, kit, timeout=120):
     """Drain current and threshold of SWITCH in STATE at CORNER, in its own folder."""
-    library, _ = kit_files(kit, pdk_root, process)
+    library = model_library(kit, pdk_root, process)
     text = deck(switch, state, corner, process, temp, library)
     try:
         values = spice.run(text, folder, pdk_root, kit, timeout)

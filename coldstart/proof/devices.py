@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 import math
 
-from .. import gmid, models
+from .. import crosscheck, gmid, models
 from ..gmid import sweep
 from . import bench
 from .bias import ProofError
@@ -130,20 +130,26 @@ def engineering(value, unit):
     return f"{value:.3g} {unit}"
 
 
-def worst_lines(rows):
-    """Slowest and leakiest corner of each switch, by the model and by ngspice."""
-    lines = []
+def worst_picks(rows):
+    """(switch, label, corner by the model, corner by ngspice) for drive and leakage."""
+    picks = []
     for switch in dict.fromkeys(row.switch for row in rows):
-        picks = []
         for figure, pick, label in (("ron", models.slowest, "slowest"),
                                     ("ioff", models.leakiest, "leakiest")):
             chosen = [row for row in rows if row.switch == switch and row.figure == figure]
-            model = pick({row.corner: row.model for row in chosen})
-            measured = pick({row.corner: row.measured for row in chosen})
-            note = "" if model == measured else " (differ)"
-            picks.append(f"{label} {model} by the model, {measured} by ngspice{note}")
-        lines.append(f"{switch}: " + ", ".join(picks))
-    return lines
+            picks.append((switch, label, pick({row.corner: row.model for row in chosen}),
+                          pick({row.corner: row.measured for row in chosen})))
+    return picks
+
+
+def worst_lines(rows):
+    """Slowest and leakiest corner of each switch, by the model and by ngspice."""
+    lines = {}
+    for switch, label, model, measured in worst_picks(rows):
+        note = "" if model == measured else " (differ)"
+        lines.setdefault(switch, []).append(
+            f"{label} {model} by the model, {measured} by ngspice{note}")
+    return [f"{switch}: " + ", ".join(picks) for switch, picks in lines.items()]
 
 
 def render(devices, rows):
@@ -161,15 +167,8 @@ def render(devices, rows):
 
 def worst_misses(rows):
     """A switch whose slowest or leakiest corner the model places elsewhere."""
-    keys = []
-    for switch in dict.fromkeys(row.switch for row in rows):
-        for figure, pick, label in (("ron", models.slowest, "slowest"),
-                                    ("ioff", models.leakiest, "leakiest")):
-            chosen = [row for row in rows if row.switch == switch and row.figure == figure]
-            if pick({row.corner: row.model for row in chosen}) != \
-                    pick({row.corner: row.measured for row in chosen}):
-                keys.append(f"proof:{switch}:{label}")
-    return keys
+    return [f"proof:{switch}:{label}" for switch, label, model, measured in worst_picks(rows)
+            if model != measured]
 
 
 def misses(rows):
@@ -207,7 +206,7 @@ def read_misses(out):
 def pending_keys(path):
     """The proof: rows of the project's list of open items."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ProofError(f"cannot read {path}: {error.strerror}")
-    return [line.split()[0] for line in text.splitlines() if line.startswith("proof:")]
+        keys = crosscheck.pending_keys(path)
+    except crosscheck.CrosscheckError as error:
+        raise ProofError(str(error))
+    return sorted(key for key in keys if key.startswith("proof:"))
