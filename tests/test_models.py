@@ -154,6 +154,92 @@ def test_fit_reports_each_residual():
 
 
 # ------------------------------------------------------------------------------
+#  Continuous form
+# ------------------------------------------------------------------------------
+
+def paper_i0(n=1.25, mu_cox=3.5e-4):
+    return 2.0 * n * mu_cox * models.thermal_voltage(KELVIN) ** 2
+
+
+def test_continuous_on_resistance_against_hand_calculation():
+    # IS = 2 x 1.25 x 3.5e-4 A/V^2 x 10 x (25.852 mV)^2 = 5.848 uA; at VGS = VTH
+    # G = IS / UT x ln 2 x 1/2 = 78.40 uS, so RON = 12.756 kOhm
+    ron = models.continuous_on_resistance(0.4, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+    assert ron == pytest.approx(12.756e3, rel=1e-3)
+    assert models.specific_current(10e-6, 1e-6, 3.5e-4, 1.25, KELVIN) == pytest.approx(
+        5.848e-6, rel=1e-3)
+
+
+def test_continuous_current_against_hand_calculation():
+    # xr = -10 mV / (2 UT) = -0.19341; 5.848 uA x (ln^2 2 - ln^2(1 + exp(xr))) = 0.6966 uA
+    current = models.continuous_current(0.4, 0.4, 0.01, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+    assert current == pytest.approx(0.6966e-6, rel=1e-3)
+    assert models.continuous_current(0.4, 0.4, 0.0, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN) == 0.0
+
+
+def test_continuous_on_resistance_tends_to_weak_form():
+    i0 = paper_i0()
+    for vgs in (0.1, 0.15):
+        weak = models.on_resistance(vgs, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, i0, KELVIN)
+        assert weak.form == "weak"
+        continuous = models.continuous_on_resistance(vgs, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+        assert continuous == pytest.approx(weak.value, rel=0.05)
+
+
+def test_continuous_on_resistance_tends_to_strong_form():
+    for vgs in (1.1, 1.2):
+        strong = models.on_resistance(vgs, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, paper_i0(), KELVIN)
+        assert strong.form == "strong"
+        continuous = models.continuous_on_resistance(vgs, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+        assert continuous == pytest.approx(strong.value, rel=0.05)
+
+
+def test_continuous_current_tends_to_weak_form():
+    for vds in (0.01, 0.3):
+        weak = models.subthreshold_current(0.1, 0.4, vds, 10e-6, 1e-6, paper_i0(), 1.25, KELVIN)
+        continuous = models.continuous_current(0.1, 0.4, vds, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+        assert continuous == pytest.approx(weak, rel=0.05)
+
+
+def test_continuous_form_rises_with_vgs():
+    vgs = np.linspace(0.0, 1.2, 241)
+    current = models.continuous_current(vgs, 0.4, 0.01, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+    ron = models.continuous_on_resistance(vgs, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+    assert np.all(np.diff(current) > 0)
+    assert np.all(np.diff(ron) < 0)
+
+
+def test_continuous_form_at_the_step_of_the_paper_forms():
+    # at VTH + 2 n UT, x = 1: G = IS / UT x ln(1 + e) x e / (1 + e) = 0.960 of (2)
+    # with I0 = 2 n mu Cox UT^2, (3) gives exp(2) / 1 = 7.39 times the conductance of (2)
+    limit = models.weak_limit(0.4, 1.25, KELVIN)
+    strong = models.on_resistance(limit, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, paper_i0(), KELVIN)
+    weak = models.on_resistance(limit - 1e-9, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, paper_i0(), KELVIN)
+    continuous = models.continuous_on_resistance(limit, 0.4, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+    assert strong.value / continuous == pytest.approx(0.9601, abs=1e-4)
+    assert strong.value / weak.value == pytest.approx(math.exp(2.0), rel=1e-6)
+
+
+def test_continuous_current_with_negative_vds_fails():
+    with pytest.raises(models.ModelError):
+        models.continuous_current(0.4, 0.4, -0.01, 10e-6, 1e-6, 3.5e-4, 1.25, KELVIN)
+
+
+def test_continuous_form_with_n_below_one_fails():
+    with pytest.raises(models.ModelError):
+        models.continuous_on_resistance(0.4, 0.4, 10e-6, 1e-6, 3.5e-4, 0.99, KELVIN)
+
+
+def test_slope_factor_against_hand_calculation():
+    # 1 + 0.25 sqrt(0.8 / 0.5) = 1.3162 forward, 1 + 0.25 sqrt(0.8 / 1.1) = 1.2132 reverse
+    assert models.slope_factor(0.0, 1.25, 0.8) == pytest.approx(1.25)
+    assert models.slope_factor(-0.3, 1.25, 0.8) == pytest.approx(1.3162, abs=1e-4)
+    assert models.slope_factor(0.3, 1.25, 0.8) == pytest.approx(1.2132, abs=1e-4)
+    with pytest.raises(models.ModelError):
+        models.slope_factor(-0.36, 1.25, 0.8)
+
+
+# ------------------------------------------------------------------------------
 #  Residual bounds
 # ------------------------------------------------------------------------------
 

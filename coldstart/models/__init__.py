@@ -3,8 +3,9 @@
 # ==============================================================================
 
 from .corners import leakiest, slowest
-from .equations import (VSB_MIN, ModelError, OnResistance, cpfom, knee_frequency,
-                        on_resistance, plateau_current, slow_clock_current,
+from .equations import (VSB_MIN, ModelError, OnResistance, continuous_current,
+                        continuous_on_resistance, cpfom, knee_frequency, on_resistance,
+                        plateau_current, slope_factor, slow_clock_current, specific_current,
                         subthreshold_current, thermal_voltage, threshold, vce, weak_limit)
 from .fit import (STRONG_BOUND, THRESHOLD_BOUND, WEAK_BOUND, Device, Residual, check,
                   fit_device)

@@ -1,9 +1,11 @@
 # ==============================================================================
-#  equations.py -- equations (1) to (5) of the reference paper
+#  equations.py -- paper equations (1) to (5) and the continuous form
 # ==============================================================================
 
 from dataclasses import dataclass
 import math
+
+import numpy as np
 
 BOLTZMANN = 1.380649e-23        # J/K
 CHARGE    = 1.602176634e-19     # C
@@ -80,6 +82,69 @@ def on_resistance(vgs, vth, width, length, mu_cox, n, i0, temperature):
     ut = thermal_voltage(temperature)
     saturation = i0 * (width / length) * math.exp((vgs - vth) / (n * ut))
     return OnResistance(ut / saturation, "weak")
+
+
+# ------------------------------------------------------------------------------
+#  Continuous form
+# ------------------------------------------------------------------------------
+# EKV interpolation between (3) and (2). The arguments may be numpy arrays of
+# voltages; a scalar call returns a float.
+
+def _scalar(value):
+    return float(value) if np.ndim(value) == 0 else value
+
+
+def _continuous_parameters(width, length, mu_cox, n):
+    for name, value in (("W", width), ("L", length), ("mu Cox", mu_cox)):
+        _positive(name, value)
+    if not np.all(np.asarray(n) > 1.0 - 1e-12):
+        raise ModelError(f"n = {np.min(n):g} is below 1")
+
+
+def slope_factor(vsb, n0, phi_s):
+    """n at VSB from its value N0 at VSB = 0, n - 1 falling as 1 / sqrt(phiS + VSB)."""
+    vsb = np.asarray(vsb, dtype=float)
+    if np.any(vsb < VSB_MIN - 1e-9):
+        raise ModelError(f"VSB = {np.min(vsb):g} V is below {VSB_MIN:g} V, forward bias the kit does not model")
+    if phi_s + np.min(vsb) <= 0:
+        raise ModelError(f"phiS + VSB = {phi_s + np.min(vsb):g} V is not positive")
+    return _scalar(1.0 + (n0 - 1.0) * np.sqrt(phi_s / (phi_s + vsb)))
+
+
+def specific_current(width, length, mu_cox, n, temperature):
+    """IS = 2 n mu Cox (W/L) UT^2."""
+    _continuous_parameters(width, length, mu_cox, n)
+    ut = thermal_voltage(temperature)
+    return _scalar(2.0 * np.asarray(n) * mu_cox * (width / length) * ut ** 2)
+
+
+def continuous_current(vgs, vth, vds, width, length, mu_cox, n, temperature):
+    """ID = IS (ln^2(1 + exp(xf)) - ln^2(1 + exp(xr))).
+
+    xf = (VGS - VTH) / (2 n UT) and xr = (VGS - VTH - n VDS) / (2 n UT), with
+    VDS in the conducting sense.
+    """
+    if np.any(np.asarray(vds) < 0):
+        raise ModelError(f"VDS = {np.min(vds):g} V is negative; give it in the conducting sense")
+    ut = thermal_voltage(temperature)
+    scale = specific_current(width, length, mu_cox, n, temperature)
+    overdrive = np.asarray(vgs, dtype=float) - vth
+    forward = np.logaddexp(0.0, overdrive / (2.0 * n * ut))
+    reverse = np.logaddexp(0.0, (overdrive - n * np.asarray(vds)) / (2.0 * n * ut))
+    return _scalar(scale * (forward - reverse) * (forward + reverse))
+
+
+def continuous_on_resistance(vgs, vth, width, length, mu_cox, n, temperature):
+    """1 / G at VDS near 0, G = (IS / UT) ln(1 + exp(x)) exp(x) / (1 + exp(x)).
+
+    x = (VGS - VTH) / (2 n UT). G tends to mu Cox (W/L) (VGS - VTH) in strong
+    inversion and to the weak form of (3) with I0 = 2 n mu Cox UT^2.
+    """
+    ut = thermal_voltage(temperature)
+    scale = specific_current(width, length, mu_cox, n, temperature)
+    x = (np.asarray(vgs, dtype=float) - vth) / (2.0 * n * ut)
+    conductance = scale / ut * np.logaddexp(0.0, x) * np.exp(-np.logaddexp(0.0, -x))
+    return _scalar(1.0 / conductance)
 
 
 # ------------------------------------------------------------------------------
