@@ -24,9 +24,11 @@ class Row:
     switch:   str
     corner:   str
     figure:   str
-    model:    float
-    measured: float
-    form:     str = ""
+    model:    float             # continuous form, or (1) for a threshold
+    measured: float             # ngspice
+    paper:    float = None      # (2) or (3)
+    form:     str = ""          # "(2)" or "(3)"
+    table:    float = None      # gm/ID table lookup
 
     @property
     def ratio(self):
@@ -45,17 +47,36 @@ class Row:
 #  Prediction and measurement
 # ------------------------------------------------------------------------------
 
-def predict(switch, device):
-    """{figure: (value, form)} of the fitted DEVICE at the switch's bias, SI units."""
+PAPER_FORMS = {"strong": "(2)", "weak": "(3)"}
+
+
+def table_on_resistance(table, switch):
+    """VDS / (id_w W) of the table at the switch's on bias, length and finger width."""
+    vgs, vds, vsb = switch.sense("on")
+    try:
+        current = table.lookup("id_w", vgs, vds, vsb, switch.length, switch.finger)
+    except gmid.GmidError as error:
+        raise ProofError(f"{switch.name}: {error}")
+    if not current > 0:
+        raise ProofError(f"{switch.name}: table current {current:g} A/um at the on bias")
+    return vds / (current * switch.width)
+
+
+def predict(switch, device, table):
+    """{figure: Row fields but the measurement} of the fitted DEVICE, SI units."""
     width = switch.width * 1e-6
     vgs, _, vsb = switch.sense("on")
-    ron = device.on_resistance(vgs, vsb, width)
+    paper = device.on_resistance(vgs, vsb, width)
     vgs_off, vds_off, vsb_off = switch.sense("off")
     return {
-        "vth_on":  (device.threshold(vsb), ""),
-        "ron":     (ron.value, ron.form),
-        "vth_off": (device.threshold(vsb_off), ""),
-        "ioff":    (device.off_current(vgs_off, vds_off, vsb_off, width), "weak"),
+        "vth_on":  {"model": device.threshold(vsb)},
+        "ron":     {"model": device.continuous_on_resistance(vgs, vsb, width),
+                    "paper": paper.value, "form": PAPER_FORMS[paper.form],
+                    "table": table_on_resistance(table, switch)},
+        "vth_off": {"model": device.threshold(vsb_off)},
+        "ioff":    {"model": device.continuous_current(vgs_off, vds_off, vsb_off, width),
+                    "paper": device.off_current(vgs_off, vds_off, vsb_off, width),
+                    "form": "(3)"},
     }
 
 
@@ -73,20 +94,31 @@ def measure(switch, corner, process, temp, out, pdk_root, kit):
     }
 
 
-def fitted(switches, corners, kit_corners, tables, report):
-    """Fitted device per (model, corner, length); a table swept at another temperature fails."""
-    devices = {}
+def load_tables(switches, corners, kit_corners, folder):
+    """{(model, corner): table}; a table swept at another temperature fails."""
+    tables = {}
     for corner in corners:
         for model in sorted({switch.model for switch in switches}):
             try:
-                table = gmid.load(model, corner, tables)
+                table = gmid.load(model, corner, folder)
             except gmid.GmidError as error:
                 raise ProofError(str(error))
             if not math.isclose(table.temp, kit_corners[corner][1], abs_tol=1e-6):
                 raise ProofError(f"{model} table at {corner} was swept at {table.temp:g} C, "
                                  f"not {kit_corners[corner][1]:g} C")
-            for length in sorted({switch.length for switch in switches if switch.model == model}):
-                devices[model, corner, length] = models.fit_device(table, length, report)
+            tables[model, corner] = table
+    return tables
+
+
+def fitted(switches, tables, report):
+    """Fitted device per (model, corner, length, finger width)."""
+    devices = {}
+    for (model, corner), table in tables.items():
+        sizes = sorted({(switch.length, switch.finger) for switch in switches
+                        if switch.model == model})
+        for length, finger in sizes:
+            devices[model, corner, length, finger] = models.fit_device(table, length, finger,
+                                                                       report)
     return devices
 
 
@@ -96,7 +128,8 @@ def prove(switches, corners, limits, tables, out, pdk_root, jobs=4, report=print
     for corner in corners:
         if corner not in kit_corners:
             raise ProofError(f"corner {corner} is not in {limits}")
-    devices = fitted(switches, corners, kit_corners, tables, report)
+    loaded = load_tables(switches, corners, kit_corners, tables)
+    devices = fitted(switches, loaded, report)
 
     cases = [(switch, corner) for corner in corners for switch in switches]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -106,10 +139,11 @@ def prove(switches, corners, limits, tables, out, pdk_root, jobs=4, report=print
 
     rows = []
     for (switch, corner), values in zip(cases, measured):
-        predicted = predict(switch, devices[switch.model, corner, switch.length])
+        device = devices[switch.model, corner, switch.length, switch.finger]
+        predicted = predict(switch, device, loaded[switch.model, corner])
         for figure in FIGURES:
-            value, form = predicted[figure]
-            rows.append(Row(switch.name, corner, figure, value, values[figure], form))
+            rows.append(Row(switch.name, corner, figure, measured=values[figure],
+                            **predicted[figure]))
     return devices, rows
 
 
@@ -154,14 +188,20 @@ def worst_lines(rows):
 
 def render(devices, rows):
     lines = [device.line() for device in devices.values()] + [""]
-    lines += [f"{'device':7s} {'corner':7s} {'figure':8s} {'model':>12s} {'ngspice':>12s} "
-             f"{'ratio':>6s}  form"]
+    lines += [f"{'device':7s} {'corner':7s} {'figure':8s} {'continuous':>11s} {'paper':>11s} "
+              f"{'form':4s} {'table':>11s} {'ngspice':>11s} {'ratio':>6s}"]
     for row in rows:
         unit = UNITS[row.figure]
+
+        def column(value):
+            return engineering(value, unit) if value is not None else ""
+
         flag = "  miss" if row.miss else ""
         lines.append(f"{row.switch:7s} {row.corner:7s} {row.figure:8s} "
-                     f"{engineering(row.model, unit):>12s} {engineering(row.measured, unit):>12s} "
-                     f"{row.ratio:6.2f}  {row.form:6s}{flag}")
+                     f"{column(row.model):>11s} {column(row.paper):>11s} {row.form:4s} "
+                     f"{column(row.table):>11s} {column(row.measured):>11s} "
+                     f"{row.ratio:6.2f}{flag}")
+    lines += ["", "ratio: continuous form, or (1) for VTH, over ngspice"]
     return "\n".join(lines)
 
 
