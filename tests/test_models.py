@@ -7,17 +7,23 @@ import math
 import numpy as np
 import pytest
 
-from coldstart import models
+from coldstart import gmid, models
 from coldstart.gmid import Table
 from coldstart.models import fit
 
-TRUE = {"vt0": 0.40, "gamma": 0.30, "phi_s": 0.80, "n": 1.25, "i0": 3e-7, "mu_cox": 3.5e-4}
+TRUE = {"vt0": 0.40, "gamma": 0.30, "phi_s": 0.80, "n": 1.25, "i0": 3e-7, "mu_cox": 3.5e-4,
+        "offset": 0.015, "n0": 1.20, "mobility": 4.0e-4}
+
+# the 4 um finger has its threshold 20 mV above the 5 um finger
+NARROW = {4.0: 0.02, 5.0: 0.0}
+FINGER = 5.0
 
 # 26.85 C is 300 K, so UT = 25.852 mV in the hand calculations
 TEMP   = 26.85
 KELVIN = 300.0
 
 AXES = {
+    "wf":  [4.0, 5.0],
     "l":   [0.5, 1.0],
     "vsb": [-0.35, -0.3, -0.2, -0.1, 0.0, 0.1, 0.3, 0.6, 0.9],
     "vds": [0.01, 0.1, 0.3],
@@ -25,27 +31,39 @@ AXES = {
 }
 
 
-def synthetic(device="nmos", **changes):
-    """Table whose weak and strong regions follow equations (1) to (3) exactly."""
+def synthetic(device="nmos", form="paper", **changes):
+    """Table that follows (1) with (2) and (3), or (1) with the continuous form, exactly."""
     value = dict(TRUE, **changes)
-    ut = models.thermal_voltage(TEMP + 273.15)
+    temperature = TEMP + 273.15
+    ut = models.thermal_voltage(temperature)
     vgs = AXES["vgs"]
-    shape = tuple(len(AXES[name]) for name in ("l", "vsb", "vds", "vgs"))
+    shape = tuple(len(AXES[name]) for name in gmid.AXES)
     current, vth = np.zeros(shape), np.zeros(shape)
-    for i, l in enumerate(AXES["l"]):
-        for j, vsb in enumerate(AXES["vsb"]):
-            threshold = models.threshold(vsb, value["vt0"], value["gamma"], value["phi_s"])
-            for k, vds in enumerate(AXES["vds"]):
-                weak = (value["i0"] / l * np.exp((vgs - threshold) / (value["n"] * ut))
-                        * (1.0 - math.exp(-vds / ut)))
-                strong = value["mu_cox"] / l * (vgs - threshold) * vds
-                limit = threshold + 2.0 * value["n"] * ut
-                current[i, j, k] = np.where(vgs < limit, weak, strong)
-                vth[i, j, k] = threshold
-    zeros = np.zeros(shape)
-    values = {"id_w": current, "vth": vth, "gm_id": zeros, "gds": zeros, "gmb": zeros,
-              "cgg": zeros}
+    for f, wf in enumerate(AXES["wf"]):
+        for i, l in enumerate(AXES["l"]):
+            for j, vsb in enumerate(AXES["vsb"]):
+                threshold = models.threshold(vsb, value["vt0"] + NARROW[wf], value["gamma"],
+                                             value["phi_s"])
+                for k, vds in enumerate(AXES["vds"]):
+                    if form == "paper":
+                        weak = (value["i0"] / l * np.exp((vgs - threshold) / (value["n"] * ut))
+                                * (1.0 - math.exp(-vds / ut)))
+                        strong = value["mu_cox"] / l * (vgs - threshold) * vds
+                        limit = threshold + 2.0 * value["n"] * ut
+                        current[f, i, j, k] = np.where(vgs < limit, weak, strong)
+                    else:
+                        n = models.slope_factor(vsb, value["n0"], value["phi_s"])
+                        current[f, i, j, k] = models.continuous_current(
+                            vgs, threshold + value["offset"], vds, 1.0, l, value["mobility"], n,
+                            temperature)
+                    vth[f, i, j, k] = threshold
+    values = {name: np.zeros(shape) for name in gmid.QUANTITIES}
+    values.update(id_w=current, vth=vth)
     return Table(device, "tt", TEMP, AXES, values)
+
+
+def paper_fit(table, l=1.0, wf=FINGER, report=None):
+    return models.fit_device(table, l, wf, report=report, continuous=False)
 
 
 def scaled(build, residual_of, target):
@@ -66,7 +84,7 @@ def scaled(build, residual_of, target):
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 def test_threshold_fit_against_hand_calculation(device):
-    part = models.fit_device(synthetic(device), 1.0, report=None)
+    part = paper_fit(synthetic(device))
     assert part.vt0 == pytest.approx(0.40, abs=1e-4)
     assert part.gamma == pytest.approx(0.30, abs=1e-3)
     assert part.phi_s == pytest.approx(0.80, abs=2e-3)
@@ -135,7 +153,7 @@ def test_off_current_just_past_weak_inversion_fails():
 
 
 def test_weak_and_strong_fits_against_hand_calculation():
-    part = models.fit_device(synthetic(), 1.0, report=None)
+    part = paper_fit(synthetic())
     assert part.n == pytest.approx(1.25, rel=1e-6)
     assert part.i0 == pytest.approx(3e-7, rel=1e-3)
     assert part.mu_cox == pytest.approx(3.5e-4, rel=1e-3)
@@ -144,13 +162,27 @@ def test_weak_and_strong_fits_against_hand_calculation():
 
 def test_fit_on_length_off_the_grid_fails():
     with pytest.raises(models.ModelError):
-        models.fit_device(synthetic(), 0.7, report=None)
+        paper_fit(synthetic(), 0.7)
+
+
+def test_fit_on_finger_width_off_the_grid_fails():
+    with pytest.raises(models.ModelError):
+        paper_fit(synthetic(), 1.0, 10.0)
+
+
+def test_fit_takes_the_finger_width_asked_for():
+    assert paper_fit(synthetic(), 1.0, 4.0).vt0 == pytest.approx(0.42, abs=1e-4)
+    assert paper_fit(synthetic(), 1.0, 5.0).vt0 == pytest.approx(0.40, abs=1e-4)
 
 
 def test_fit_reports_each_residual():
     lines = []
-    models.fit_device(synthetic(), 0.5, report=lines.append)
+    paper_fit(synthetic(), 0.5, report=lines.append)
     assert [line.split(":")[1].split()[0] for line in lines] == ["threshold", "weak", "strong"]
+    lines = []
+    models.fit_device(synthetic(form="continuous"), 0.5, FINGER, report=lines.append)
+    assert [line.split(":")[1].split()[0] for line in lines] == [
+        "threshold", "weak", "strong", "continuous"]
 
 
 # ------------------------------------------------------------------------------
@@ -240,6 +272,51 @@ def test_slope_factor_against_hand_calculation():
 
 
 # ------------------------------------------------------------------------------
+#  Continuous fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("finger", [4.0, 5.0])
+def test_continuous_fit_recovers_its_parameters(device, finger):
+    part = models.fit_device(synthetic(device, "continuous"), 1.0, finger, report=None)
+    assert part.vt0 == pytest.approx(0.40 + NARROW[finger], abs=1e-4)
+    assert part.offset == pytest.approx(0.015, abs=5e-4)
+    assert part.n0 == pytest.approx(1.20, abs=3e-3)
+    assert part.mobility == pytest.approx(4.0e-4, rel=0.01)
+    assert part.residuals[3].value < 0.01
+
+    # at a switch's bias: VGS = 0.3 V, 0.24 V of forward bias, 10 um
+    threshold = models.threshold(-0.24, 0.40 + NARROW[finger], 0.30, 0.80) + 0.015
+    n = models.slope_factor(-0.24, 1.20, 0.80)
+    truth = models.continuous_on_resistance(0.3, threshold, 10e-6, 1e-6, 4.0e-4, n, KELVIN)
+    assert part.continuous_on_resistance(0.3, -0.24, 10e-6) == pytest.approx(truth, rel=0.01)
+
+
+def test_continuous_form_without_its_fit_fails():
+    part = paper_fit(synthetic())
+    with pytest.raises(models.ModelError, match="continuous"):
+        part.continuous_on_resistance(0.3, 0.0, 10e-6)
+
+
+def test_continuous_fit_of_the_paper_table_fails():
+    # the step of (3) to (2) at VTH + 2 n UT cannot be followed by one smooth form
+    lines = []
+    with pytest.raises(models.ModelError, match="continuous"):
+        models.fit_device(synthetic(), 1.0, FINGER, report=lines.append)
+    assert lines[-1].split(":")[1].split()[0] == "continuous"
+
+
+def test_continuous_fit_without_current_fails():
+    table = synthetic(form="continuous")
+    values = dict(table.values)
+    values["id_w"] = table.values["id_w"].copy()
+    values["id_w"][:, :, 1, 0, 30] = 0.0
+    with pytest.raises(models.ModelError, match="continuous fit"):
+        models.fit_device(Table(table.device, table.corner, table.temp, table.axes, values),
+                          1.0, FINGER, report=None)
+
+
+# ------------------------------------------------------------------------------
 #  Residual bounds
 # ------------------------------------------------------------------------------
 
@@ -255,18 +332,19 @@ def test_residual_not_a_number_fails():
         models.check(models.Residual("weak", float("nan"), 0.1, "", "test"))
 
 
-def perturbed(quantity, vds, span, kind, delta):
-    table = synthetic()
+def perturbed(quantity, vds, span, kind, delta, form="paper", vsbs=None):
+    table = synthetic(form=form)
     values = dict(table.values)
     array = values[quantity].copy()
     vgs = table.axes["vgs"]
     k = list(table.axes["vds"]).index(vds)
+    rows = [list(table.axes["vsb"]).index(vsb) for vsb in vsbs] if vsbs else slice(None)
     inside = (vgs >= span[0]) & (vgs <= span[1])
     bump = np.where(inside, np.cos(40.0 * vgs), 0.0)
     if kind == "log":
-        array[:, :, k] *= np.exp(delta * bump)
+        array[:, :, rows, k] *= np.exp(delta * bump)
     else:
-        array[:, :, k] *= 1.0 + delta * bump
+        array[:, :, rows, k] *= 1.0 + delta * bump
     values[quantity] = array
     return Table(table.device, table.corner, table.temp, table.axes, values)
 
@@ -276,43 +354,59 @@ def threshold_table(delta):
     values = dict(table.values)
     # one sign a VSB point, so VT0 and gamma cannot take it up
     signs = np.array([1, -1, 1, -1, 1, -1, 1, -1, 1], dtype=float)
-    values["vth"] = table.values["vth"] + delta * signs[None, :, None, None]
+    values["vth"] = table.values["vth"] + delta * signs[None, None, :, None, None]
     return Table(table.device, table.corner, table.temp, table.axes, values)
 
 
 def threshold_residual(table):
-    return fit.fit_threshold(*fit.threshold_points(table, 1.0))[3].value
+    return fit.fit_threshold(*fit.threshold_points(table, 1.0, FINGER))[3].value
 
 
 def weak_residual(table):
-    vt0, gamma, phi_s, _ = fit.fit_threshold(*fit.threshold_points(table, 1.0))
-    return fit.fit_weak(*fit.weak_points(table, 1.0, vt0, gamma, phi_s), TEMP + 273.15)[2].value
+    vt0, gamma, phi_s, _ = fit.fit_threshold(*fit.threshold_points(table, 1.0, FINGER))
+    return fit.fit_weak(*fit.weak_points(table, 1.0, FINGER, vt0, gamma, phi_s),
+                        TEMP + 273.15)[2].value
 
 
 def strong_residual(table):
-    return fit.fit_strong(*fit.strong_points(table, 1.0, 0.40, 1.25))[1].value
+    return fit.fit_strong(*fit.strong_points(table, 1.0, FINGER, 0.40, 1.25))[1].value
 
 
+def continuous_residual(table):
+    vt0, gamma, phi_s, _ = fit.fit_threshold(*fit.threshold_points(table, 1.0, FINGER))
+    points = fit.continuous_points(table, 1.0, FINGER, vt0, gamma, phi_s)
+    return fit.fit_continuous(points, phi_s, TEMP + 273.15)[3].value
+
+
+# The continuous case bends only the rows at the ends of the VSB range, which
+# the fits of (2) and (3) do not read, so that its own bound is the one reached.
 CASES = {
-    "threshold": (threshold_table, threshold_residual, models.THRESHOLD_BOUND),
-    "weak":      (lambda delta: perturbed("id_w", 0.01, (0.2, 0.35), "log", delta),
-                  weak_residual, models.WEAK_BOUND),
-    "strong":    (lambda delta: perturbed("id_w", 0.01, (0.47, 0.76), "linear", delta),
-                  strong_residual, models.STRONG_BOUND),
+    "threshold":  (threshold_table, threshold_residual, models.THRESHOLD_BOUND, "paper"),
+    "weak":       (lambda delta: perturbed("id_w", 0.01, (0.2, 0.35), "log", delta),
+                   weak_residual, models.WEAK_BOUND, "paper"),
+    "strong":     (lambda delta: perturbed("id_w", 0.01, (0.47, 0.76), "linear", delta),
+                   strong_residual, models.STRONG_BOUND, "paper"),
+    "continuous": (lambda delta: perturbed("id_w", 0.01, (0.1, 0.8), "log", delta,
+                                           "continuous", (-0.3, 0.3)),
+                   continuous_residual, models.CONTINUOUS_BOUND, "continuous"),
 }
+
+
+def fit_case(table, form):
+    return models.fit_device(table, 1.0, FINGER, report=None, continuous=form == "continuous")
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_fit_just_inside_its_bound_passes(name):
-    build, residual_of, bound = CASES[name]
-    models.fit_device(scaled(build, residual_of, 0.98 * bound), 1.0, report=None)
+    build, residual_of, bound, form = CASES[name]
+    fit_case(scaled(build, residual_of, 0.98 * bound), form)
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_fit_just_past_its_bound_fails(name):
-    build, residual_of, bound = CASES[name]
+    build, residual_of, bound, form = CASES[name]
     with pytest.raises(models.ModelError, match=name):
-        models.fit_device(scaled(build, residual_of, 1.02 * bound), 1.0, report=None)
+        fit_case(scaled(build, residual_of, 1.02 * bound), form)
 
 
 # ------------------------------------------------------------------------------
