@@ -16,8 +16,10 @@ KIT      = "ihp-sg13g2"
 CASES    = "tests/cases/gmid"
 SLICE    = f"{CASES}"
 
-# committed slice against a fresh run of the same models
+# committed slice against a fresh run of the same models; the gate current
+# passes through zero near VGS = 0, so it is compared above a floor
 TOLERANCE = 1e-3
+FLOOR     = {"ig_w": 1e-16}
 
 
 def full_table():
@@ -27,10 +29,12 @@ def full_table():
 
 
 def small_table(corner="tt"):
-    axes = {"l": [0.5, 1.0], "vsb": [0.0, 0.3], "vds": [0.1, 0.3], "vgs": [0.2, 0.4]}
-    values = {name: np.zeros((2, 2, 2, 2)) for name in QUANTITIES}
-    values["id_w"][0, 0, 0] = [1e-6, 3e-6]
-    values["id_w"][1, 1, 1] = [5e-6, 9e-6]
+    axes = {"wf": [2.0, 10.0], "l": [0.5, 1.0], "vsb": [0.0, 0.3], "vds": [0.1, 0.3],
+            "vgs": [0.2, 0.4]}
+    values = {name: np.zeros((2, 2, 2, 2, 2)) for name in QUANTITIES}
+    values["id_w"][1, 0, 0, 0] = [1e-6, 3e-6]
+    values["id_w"][1, 1, 1, 1] = [5e-6, 9e-6]
+    values["id_w"][0, 0, 0, 0] = [3e-6, 7e-6]
     return Table("nmos", corner, 27, axes, values)
 
 
@@ -40,21 +44,23 @@ def small_table(corner="tt"):
 
 @pytest.mark.parametrize("name, value", [("vsb", -0.36), ("l", 2.01), ("vgs", 1.21),
                                          ("vsb", 0.91), ("l", 0.12), ("vgs", -0.01),
-                                         ("vds", 1.21), ("vds", 0.009)])
+                                         ("vds", 1.21), ("vds", 0.009), ("wf", 0.99),
+                                         ("wf", 10.01)])
 def test_point_past_grid_fails(name, value):
-    point = {"vgs": 0.6, "vds": 0.3, "vsb": 0.0, "l": 1.0, name: value}
+    point = {"vgs": 0.6, "vds": 0.3, "vsb": 0.0, "l": 1.0, "wf": 5.0, name: value}
     with pytest.raises(GmidError):
         full_table().lookup("id_w", **point)
 
 
 def test_grid_edges_are_inside():
     table = full_table()
-    assert table.lookup("id_w", vgs=1.2, vds=1.2, vsb=-0.35, l=2.0) == 1.0
-    assert table.lookup("id_w", vgs=0.0, vds=0.01, vsb=0.9, l=0.13) == 1.0
+    assert table.lookup("id_w", vgs=1.2, vds=1.2, vsb=-0.35, l=2.0, wf=10.0) == 1.0
+    assert table.lookup("id_w", vgs=0.0, vds=0.01, vsb=0.9, l=0.13, wf=1.0) == 1.0
 
 
 def test_grid_holds_the_required_values():
-    for axis, values in (("vds", (0.01, 0.03, 0.1, 0.3, 0.6, 1.2)),
+    for axis, values in (("wf", (1.0, 2.0, 5.0, 10.0)),
+                         ("vds", (0.01, 0.03, 0.1, 0.3, 0.6, 1.2)),
                          ("vsb", (-0.35, -0.3, 0.0, 0.3, 0.9)),
                          ("l", (0.13, 0.25, 0.5, 1.0, 2.0))):
         for value in values:
@@ -70,17 +76,21 @@ def test_grid_holds_the_required_values():
 
 def test_lookup_at_grid_point():
     table = small_table()
-    assert table.lookup("id_w", vgs=0.4, vds=0.1, vsb=0.0, l=0.5) == pytest.approx(3e-6)
-    assert table.lookup("id_w", vgs=0.2, vds=0.3, vsb=0.3, l=1.0) == pytest.approx(5e-6)
+    assert table.lookup("id_w", vgs=0.4, vds=0.1, vsb=0.0, l=0.5, wf=10.0) == pytest.approx(3e-6)
+    assert table.lookup("id_w", vgs=0.2, vds=0.3, vsb=0.3, l=1.0, wf=10.0) == pytest.approx(5e-6)
+    assert table.lookup("id_w", vgs=0.4, vds=0.1, vsb=0.0, l=0.5, wf=2.0) == pytest.approx(7e-6)
 
 
 def test_lookup_halfway_is_the_mean():
     table = small_table()
     # (1 + 3) / 2 and (5 + 9) / 2 uA per um
-    assert table.lookup("id_w", vgs=0.3, vds=0.1, vsb=0.0, l=0.5) == pytest.approx(2e-6)
-    assert table.lookup("id_w", vgs=0.3, vds=0.3, vsb=0.3, l=1.0) == pytest.approx(7e-6)
+    assert table.lookup("id_w", vgs=0.3, vds=0.1, vsb=0.0, l=0.5, wf=10.0) == pytest.approx(2e-6)
+    assert table.lookup("id_w", vgs=0.3, vds=0.3, vsb=0.3, l=1.0, wf=10.0) == pytest.approx(7e-6)
     # centre of the cube: (1 + 3 + 5 + 9) / 16
-    assert table.lookup("id_w", vgs=0.3, vds=0.2, vsb=0.15, l=0.75) == pytest.approx(1.125e-6)
+    assert (table.lookup("id_w", vgs=0.3, vds=0.2, vsb=0.15, l=0.75, wf=10.0)
+            == pytest.approx(1.125e-6))
+    # halfway in finger width: (1 + 3) / 2 at 10 um and (3 + 7) / 2 at 2 um
+    assert table.lookup("id_w", vgs=0.3, vds=0.1, vsb=0.0, l=0.5, wf=6.0) == pytest.approx(3.5e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -90,7 +100,7 @@ def test_lookup_halfway_is_the_mean():
 def test_table_round_trip(tmp_path):
     save(small_table(), path_of("nmos", "tt", tmp_path))
     table = load("nmos", "tt", tmp_path)
-    assert table.lookup("id_w", vgs=0.4, vds=0.1, vsb=0.0, l=0.5) == pytest.approx(3e-6)
+    assert table.lookup("id_w", vgs=0.4, vds=0.1, vsb=0.0, l=0.5, wf=10.0) == pytest.approx(3e-6)
     assert table.temp == 27
 
 
@@ -160,7 +170,10 @@ def test_deck_of_pmos_turns_voltages_round():
     assert lines[0].startswith("* ")
     assert f".lib {models} mos_ss" in lines and ".temp 0" in lines
     assert "VB0 b0 0 -0.3" in lines and "VB2 b2 0 0.3" in lines
-    assert "XM0 d g s b0 sg13_lv_pmos w=10u l=0.5u ng=1 m=1" in lines
+    # a device per finger width and VSB, finger width outermost
+    assert "XM0 d g s b0 sg13_lv_pmos w=2u l=0.5u ng=1 m=1" in lines
+    assert "XM4 d g s b1 sg13_lv_pmos w=10u l=0.5u ng=1 m=1" in lines
+    assert sum(line.startswith("XM") for line in lines) == 6
     assert "alter VD dc=-0.03" in lines and "dc VG 0 -1.2 -0.05" in lines
     assert sum(line.startswith("wrdata") for line in lines) == len(sweep.SLICE["vds"])
 
@@ -222,22 +235,33 @@ def test_missing_block_fails(tmp_path):
 
 
 def raw_reads(grid):
-    shape = (len(grid["vsb"]), len(grid["vds"]), len(grid["vgs"]))
+    shape = (len(grid["wf"]), len(grid["vsb"]), len(grid["vds"]), len(grid["vgs"]))
     vsb, vds, vgs = np.meshgrid(grid["vsb"], grid["vds"], grid["vgs"], indexing="ij")
+    vsb, vds, vgs = (np.broadcast_to(value, shape) for value in (vsb, vds, vgs))
     reads = {"ids": np.full(shape, 2e-6), "gm": np.full(shape, 4e-5),
              "gds": np.full(shape, 1e-7), "gmb": np.full(shape, 1e-5),
              "cgg": np.full(shape, 5e-14), "cgsol": np.full(shape, 3e-15),
              "cgdol": np.full(shape, 2e-15), "vth": np.full(shape, 0.3),
-             "vgs": vgs, "vds": vds, "vsb": vsb}
+             "ige": np.full(shape, 4e-12), "vgs": vgs, "vds": vds, "vsb": vsb}
     return np.stack([reads[name] for name in sweep.READS], axis=-1)
 
 
 def test_quantities_by_hand():
+    # SLICE fingers are 2 um and 10 um wide
     values = sweep.quantities("nmos", raw_reads(sweep.SLICE), sweep.SLICE, "test")
-    assert values["id_w"][0, 0, 0] == pytest.approx(2e-7)
-    assert values["gm_id"][0, 0, 0] == pytest.approx(20.0)
+    assert values["id_w"][1, 0, 0, 0] == pytest.approx(2e-7)
+    assert values["id_w"][0, 0, 0, 0] == pytest.approx(1e-6)
+    assert values["gm_id"][0, 0, 0, 0] == pytest.approx(20.0)
     # 50 fF intrinsic plus 3 and 2 fF overlap, over 10 um
-    assert values["cgg"][0, 0, 0] == pytest.approx(5.5e-15)
+    assert values["cgg"][1, 0, 0, 0] == pytest.approx(5.5e-15)
+    assert values["ig_w"][1, 0, 0, 0] == pytest.approx(4e-13)
+    assert values["ig_w"][0, 0, 0, 0] == pytest.approx(2e-12)
+
+
+def test_pmos_gate_current_keeps_its_sign():
+    # PSP gives a pmos ige in the conducting sense, as it gives ids
+    values = sweep.quantities("pmos", raw_reads(sweep.SLICE), sweep.SLICE, "test")
+    assert values["ig_w"][1, 0, 0, 0] == pytest.approx(4e-13)
 
 
 def test_voltage_of_another_sense_fails():
@@ -249,7 +273,7 @@ def test_voltage_of_another_sense_fails():
 
 def test_current_not_positive_fails():
     raw = raw_reads(sweep.SLICE)
-    raw[0, 0, 0, sweep.READS.index("ids")] = 0.0
+    raw[1, 0, 0, 0, sweep.READS.index("ids")] = 0.0
     with pytest.raises(GmidError):
         sweep.quantities("nmos", raw, sweep.SLICE, "test")
 
@@ -283,7 +307,7 @@ def test_slice_matches_fresh_sweep(tmp_path):
             assert np.allclose(committed.axes[axis], fresh.axes[axis], rtol=0, atol=1e-9)
         for name in QUANTITIES:
             miss = np.abs(fresh.values[name] - committed.values[name])
-            miss = miss / np.abs(committed.values[name])
+            miss = miss / np.maximum(np.abs(committed.values[name]), FLOOR.get(name, 0.0))
             assert np.max(miss) <= TOLERANCE, (device, name, float(np.max(miss)))
 
 

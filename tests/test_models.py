@@ -18,6 +18,7 @@ TEMP   = 26.85
 KELVIN = 300.0
 
 AXES = {
+    "wf":  [5.0, 10.0],
     "l":   [0.5, 1.0],
     "vsb": [-0.35, -0.3, -0.2, -0.1, 0.0, 0.1, 0.3, 0.6, 0.9],
     "vds": [0.01, 0.1, 0.3],
@@ -42,9 +43,11 @@ def synthetic(device="nmos", **changes):
                 limit = threshold + 2.0 * value["n"] * ut
                 current[i, j, k] = np.where(vgs < limit, weak, strong)
                 vth[i, j, k] = threshold
-    zeros = np.zeros(shape)
+    # the same device at both finger widths
+    current, vth = np.stack([current, current]), np.stack([vth, vth])
+    zeros = np.zeros(current.shape)
     values = {"id_w": current, "vth": vth, "gm_id": zeros, "gds": zeros, "gmb": zeros,
-              "cgg": zeros}
+              "cgg": zeros, "ig_w": zeros}
     return Table(device, "tt", TEMP, AXES, values)
 
 
@@ -66,7 +69,7 @@ def scaled(build, residual_of, target):
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 def test_threshold_fit_against_hand_calculation(device):
-    part = models.fit_device(synthetic(device), 1.0, report=None)
+    part = models.fit_device(synthetic(device), 1.0, 10.0, report=None)
     assert part.vt0 == pytest.approx(0.40, abs=1e-4)
     assert part.gamma == pytest.approx(0.30, abs=1e-3)
     assert part.phi_s == pytest.approx(0.80, abs=2e-3)
@@ -135,7 +138,7 @@ def test_off_current_just_past_weak_inversion_fails():
 
 
 def test_weak_and_strong_fits_against_hand_calculation():
-    part = models.fit_device(synthetic(), 1.0, report=None)
+    part = models.fit_device(synthetic(), 1.0, 10.0, report=None)
     assert part.n == pytest.approx(1.25, rel=1e-6)
     assert part.i0 == pytest.approx(3e-7, rel=1e-3)
     assert part.mu_cox == pytest.approx(3.5e-4, rel=1e-3)
@@ -144,12 +147,12 @@ def test_weak_and_strong_fits_against_hand_calculation():
 
 def test_fit_on_length_off_the_grid_fails():
     with pytest.raises(models.ModelError):
-        models.fit_device(synthetic(), 0.7, report=None)
+        models.fit_device(synthetic(), 0.7, 10.0, report=None)
 
 
 def test_fit_reports_each_residual():
     lines = []
-    models.fit_device(synthetic(), 0.5, report=lines.append)
+    models.fit_device(synthetic(), 0.5, 10.0, report=lines.append)
     assert [line.split(":")[1].split()[0] for line in lines] == ["threshold", "weak", "strong"]
 
 
@@ -178,9 +181,9 @@ def perturbed(quantity, vds, span, kind, delta):
     inside = (vgs >= span[0]) & (vgs <= span[1])
     bump = np.where(inside, np.cos(40.0 * vgs), 0.0)
     if kind == "log":
-        array[:, :, k] *= np.exp(delta * bump)
+        array[:, :, :, k] *= np.exp(delta * bump)
     else:
-        array[:, :, k] *= 1.0 + delta * bump
+        array[:, :, :, k] *= 1.0 + delta * bump
     values[quantity] = array
     return Table(table.device, table.corner, table.temp, table.axes, values)
 
@@ -190,21 +193,22 @@ def threshold_table(delta):
     values = dict(table.values)
     # one sign a VSB point, so VT0 and gamma cannot take it up
     signs = np.array([1, -1, 1, -1, 1, -1, 1, -1, 1], dtype=float)
-    values["vth"] = table.values["vth"] + delta * signs[None, :, None, None]
+    values["vth"] = table.values["vth"] + delta * signs[None, None, :, None, None]
     return Table(table.device, table.corner, table.temp, table.axes, values)
 
 
 def threshold_residual(table):
-    return fit.fit_threshold(*fit.threshold_points(table, 1.0))[3].value
+    return fit.fit_threshold(*fit.threshold_points(table, 1.0, 10.0))[3].value
 
 
 def weak_residual(table):
-    vt0, gamma, phi_s, _ = fit.fit_threshold(*fit.threshold_points(table, 1.0))
-    return fit.fit_weak(*fit.weak_points(table, 1.0, vt0, gamma, phi_s), TEMP + 273.15)[2].value
+    vt0, gamma, phi_s, _ = fit.fit_threshold(*fit.threshold_points(table, 1.0, 10.0))
+    return fit.fit_weak(*fit.weak_points(table, 1.0, 10.0, vt0, gamma, phi_s),
+                        TEMP + 273.15)[2].value
 
 
 def strong_residual(table):
-    return fit.fit_strong(*fit.strong_points(table, 1.0, 0.40, 1.25))[1].value
+    return fit.fit_strong(*fit.strong_points(table, 1.0, 10.0, 0.40, 1.25))[1].value
 
 
 CASES = {
@@ -219,14 +223,14 @@ CASES = {
 @pytest.mark.parametrize("name", CASES)
 def test_fit_just_inside_its_bound_passes(name):
     build, residual_of, bound = CASES[name]
-    models.fit_device(scaled(build, residual_of, 0.98 * bound), 1.0, report=None)
+    models.fit_device(scaled(build, residual_of, 0.98 * bound), 1.0, 10.0, report=None)
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_fit_just_past_its_bound_fails(name):
     build, residual_of, bound = CASES[name]
     with pytest.raises(models.ModelError, match=name):
-        models.fit_device(scaled(build, residual_of, 1.02 * bound), 1.0, report=None)
+        models.fit_device(scaled(build, residual_of, 1.02 * bound), 1.0, 10.0, report=None)
 
 
 # ------------------------------------------------------------------------------

@@ -18,11 +18,8 @@ LIMITS    = "signoff/startup.limits.toml"
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 COMMAND   = "coldstart gmid"
 
-# top of the model's valid width range, one finger
-WIDTH = 10.0
-
 # operating-point values read from each device, in the order written
-READS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "vth", "vgs", "vds", "vsb")
+READS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "vth", "ige", "vgs", "vds", "vsb")
 SENSE = {"nmos": 1.0, "pmos": -1.0}
 
 
@@ -39,7 +36,11 @@ def vgs_axis(step):
 #  Grids
 # ------------------------------------------------------------------------------
 
+# Finger widths run to 10 um, the top of the model's valid range. Narrow
+# fingers raise VTH by up to 23 mV, so 4 um and 5 um fingers of cp_stage1 are
+# grid points rather than interpolated.
 GRID = {
+    "wf":  (1.0, 2.0, 4.0, 5.0, 10.0),
     "l":   (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0),
     "vsb": (-0.35, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.1, 0.2, 0.3, 0.6, 0.9),
     "vds": (0.01, 0.02, 0.03, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
@@ -47,6 +48,7 @@ GRID = {
 }
 
 SLICE = {
+    "wf":  (2.0, 10.0),
     "l":   (0.5, 1.0),
     "vsb": (-0.3, 0.0, 0.3),
     "vds": (0.03, 0.3),
@@ -106,8 +108,12 @@ def probes(device, count):
     return [probe(device, index, name) for index in range(count) for name in READS]
 
 
+def device_count(grid):
+    return len(grid["wf"]) * len(grid["vsb"])
+
+
 def deck(device, corner, process, temp, l, grid, models):
-    """One run: a device per VSB on shared gate and drain, VGS swept per VDS."""
+    """One run: a device per finger width and VSB on shared gate and drain, VGS swept per VDS."""
     if device not in DEVICES:
         raise GmidError(f"unknown device {device}")
     sense = SENSE[device]
@@ -115,7 +121,7 @@ def deck(device, corner, process, temp, l, grid, models):
     steps = np.diff(vgs)
     if len(vgs) < 2 or not np.allclose(steps, steps[0], rtol=0, atol=1e-9) or steps[0] <= 0:
         raise GmidError("the VGS axis must rise in equal steps")
-    vectors = " ".join(probes(device, len(grid["vsb"])))
+    vectors = " ".join(probes(device, device_count(grid)))
 
     lines = [f"* gm/ID sweep of {MODELS[device]} at {corner}, L = {l:g} um",
              f".lib {models} mos_{process}",
@@ -127,8 +133,11 @@ def deck(device, corner, process, temp, l, grid, models):
     # bulk above the source forward-biases an nmos, below it a pmos
     for index, vsb in enumerate(grid["vsb"]):
         lines.append(f"VB{index} b{index} 0 {volts(-sense * vsb)}")
-        lines.append(f"XM{index} d g s b{index} {MODELS[device]} "
-                     f"w={WIDTH:g}u l={l:g}u ng=1 m=1")
+    for finger, width in enumerate(grid["wf"]):
+        for index in range(len(grid["vsb"])):
+            number = finger * len(grid["vsb"]) + index
+            lines.append(f"XM{number} d g s b{index} {MODELS[device]} "
+                         f"w={width:g}u l={l:g}u ng=1 m=1")
 
     lines += ["",
               ".control",
@@ -182,11 +191,12 @@ def read_block(path, names, rows):
 
 
 def quantities(device, raw, grid, where):
-    """Table quantities from the raw reads, shaped VSB by VDS by VGS."""
+    """Table quantities from the raw reads, shaped WF by VSB by VDS by VGS."""
     read = {name: raw[..., index] for index, name in enumerate(READS)}
 
     # the model's own terminal voltages must be the grid point
     expected = np.meshgrid(grid["vsb"], grid["vds"], grid["vgs"], indexing="ij")
+    expected = [np.broadcast_to(value, read["vgs"].shape) for value in expected]
     for name, value in zip(("vsb", "vds", "vgs"), expected):
         error = np.abs(read[name] - value)
         if np.max(error) > 1e-6:
@@ -198,13 +208,17 @@ def quantities(device, raw, grid, where):
                         f"{int(np.sum(read['ids'] <= 0))} points")
 
     # The PSP cgg leaves out the gate overlap charge, so cgsol and cgdol are
-    # added to give the gate capacitance an AC run sees.
-    return {"id_w":  read["ids"] / WIDTH,
+    # added to give the gate capacitance an AC run sees. PSP gives ids and ige
+    # of a pmos in the conducting sense already (ige = i(VG) at a gate below
+    # the channel), so neither takes SENSE.
+    width = np.asarray(grid["wf"], dtype=float).reshape(-1, 1, 1, 1)
+    return {"id_w":  read["ids"] / width,
             "gm_id": read["gm"] / read["ids"],
-            "gds":   read["gds"] / WIDTH,
-            "gmb":   read["gmb"] / WIDTH,
-            "cgg":   (read["cgg"] + read["cgsol"] + read["cgdol"]) / WIDTH,
-            "vth":   read["vth"]}
+            "gds":   read["gds"] / width,
+            "gmb":   read["gmb"] / width,
+            "cgg":   (read["cgg"] + read["cgsol"] + read["cgdol"]) / width,
+            "vth":   read["vth"],
+            "ig_w":  read["ige"] / width}
 
 
 # ------------------------------------------------------------------------------
@@ -221,11 +235,12 @@ def run(job):
     folder = Path(folder)
 
     rows = len(grid["vgs"])
+    shape = (rows, len(grid["wf"]), len(grid["vsb"]), len(READS))
     blocks = []
     for index in range(len(grid["vds"])):
-        data = read_block(folder / f"vds{index}.txt", probes(device, len(grid["vsb"])), rows)
-        blocks.append(data.reshape(rows, len(grid["vsb"]), len(READS)))
-    raw = np.stack(blocks).transpose(2, 0, 1, 3)
+        data = read_block(folder / f"vds{index}.txt", probes(device, device_count(grid)), rows)
+        blocks.append(data.reshape(shape))
+    raw = np.stack(blocks).transpose(2, 3, 0, 1, 4)
     return quantities(device, raw, grid, folder)
 
 
@@ -271,7 +286,8 @@ def sweep(devices, names, grid, runs, limits=LIMITS, pdk_root=None):
         for name in names:
             parts = [result for job, result in zip(jobs, results)
                      if job[0] == device and job[1] == name]
-            values = {quantity: np.stack([part[quantity] for part in parts])
+            # runs are per L, the table puts finger width first
+            values = {quantity: np.stack([part[quantity] for part in parts], axis=1)
                       for quantity in QUANTITIES}
             tables[device, name] = Table(device, name, known[name][1], grid, values)
     return tables
@@ -290,7 +306,7 @@ def write_slice(table, folder, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [f"# made by: {command}",
              f"# {table.device} {table.corner} {table.temp:g} C, per um of width, "
-             f"swept at W = {WIDTH:g} um",
+             f"one finger of each width wf",
              "# " + " ".join(AXES + QUANTITIES)]
     grid = np.meshgrid(*(table.axes[axis] for axis in AXES), indexing="ij")
     columns = [axis.ravel() for axis in grid] + [table.values[name].ravel() for name in QUANTITIES]

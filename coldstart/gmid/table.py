@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-AXES       = ("l", "vsb", "vds", "vgs")
-QUANTITIES = ("id_w", "gm_id", "gds", "gmb", "cgg", "vth")
+AXES       = ("wf", "l", "vsb", "vds", "vgs")
+QUANTITIES = ("id_w", "gm_id", "gds", "gmb", "cgg", "vth", "ig_w")
 DEVICES    = ("nmos", "pmos")
 MODELS     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -21,12 +21,13 @@ class GmidError(Exception):
 # ------------------------------------------------------------------------------
 
 class Table:
-    """Values on a regular grid of L (um), VSB, VDS and VGS (V).
+    """Values on a regular grid of finger width WF (um), L (um), VSB, VDS and VGS (V).
 
     Voltages are taken in the sense that turns the device on, so they are
     positive for a conducting pmos as for a conducting nmos: vgs = |VGS|,
     vds = |VDS|, and vsb is negative where the bulk is forward-biased.
-    Currents, conductances and capacitances are per um of width.
+    Currents, conductances and capacitances are per um of width, the gate
+    current in the same sense (into the gate of an nmos, out of a pmos).
     """
 
     def __init__(self, device, corner, temp, axes, values):
@@ -64,22 +65,23 @@ class Table:
         weight = (value - axis[index]) / (axis[index + 1] - axis[index])
         return index, float(np.clip(weight, 0.0, 1.0))
 
-    def lookup(self, quantity, vgs, vds, vsb, l):
+    def lookup(self, quantity, vgs, vds, vsb, l, wf):
         """Multilinear value inside the grid; outside it is an error."""
         if quantity not in self.values:
             raise GmidError(f"unknown quantity {quantity}")
-        places = [self._place(name, value) for name, value in zip(AXES, (l, vsb, vds, vgs))]
+        places = [self._place(name, value)
+                  for name, value in zip(AXES, (wf, l, vsb, vds, vgs))]
         cube = self.values[quantity]
         for index, weight in places:
             cube = cube[index] * (1.0 - weight) + cube[index + 1] * weight
         return float(cube)
 
-    def curve(self, quantity, vds, vsb, l):
+    def curve(self, quantity, vds, vsb, l, wf):
         """VGS axis and the quantity along it, at grid values of the other axes."""
         if quantity not in self.values:
             raise GmidError(f"unknown quantity {quantity}")
         indices = []
-        for name, value in (("l", l), ("vsb", vsb), ("vds", vds)):
+        for name, value in (("wf", wf), ("l", l), ("vsb", vsb), ("vds", vds)):
             hits = np.flatnonzero(np.isclose(self.axes[name], value, rtol=0, atol=1e-9))
             if len(hits) != 1:
                 raise GmidError(f"{self.device} {self.corner}: {name} = {value:g} is no grid value")

@@ -61,6 +61,7 @@ class Device:
     device:      str
     corner:      str
     length:      float          # m
+    finger:      float          # m, width of one finger
     temperature: float          # K
     vt0:         float          # V
     gamma:       float          # V^0.5
@@ -92,6 +93,7 @@ class Device:
 
     def line(self):
         return (f"{self.device} {self.corner:6s} L = {self.length * 1e6:g} um  "
+                f"finger {self.finger * 1e6:g} um  "
                 f"VT0 = {self.vt0:.4f} V  gamma = {self.gamma:.4f} V^0.5  phiS = {self.phi_s:.3f} V  "
                 f"n = {self.n:.3f}  I0 = {self.i0:.3e} A  mu Cox = {self.mu_cox:.3e} A/V^2  "
                 f"weak/strong RON at VTH + 2 n UT = {self.form_step():.2f}")
@@ -109,20 +111,20 @@ def _grid_value(table, name, value):
     return float(axis[hits[0]])
 
 
-def _curve(table, quantity, vds, vsb, l):
+def _curve(table, quantity, vds, vsb, l, wf):
     try:
-        return table.curve(quantity, vds, vsb, l)
+        return table.curve(quantity, vds, vsb, l, wf)
     except GmidError as error:
         raise ModelError(str(error))
 
 
-def threshold_points(table, l):
+def threshold_points(table, l, wf):
     """VSB and the table's vth at the smallest VDS, averaged over VGS 0 to VTH_VGS_TOP."""
     vds = float(table.axes["vds"][0])
     vsbs = [float(vsb) for vsb in table.axes["vsb"] if vsb >= VSB_MIN - 1e-9]
     values = []
     for vsb in vsbs:
-        vgs, vth = _curve(table, "vth", vds, vsb, l)
+        vgs, vth = _curve(table, "vth", vds, vsb, l, wf)
         values.append(float(np.mean(vth[vgs <= VTH_VGS_TOP + 1e-9])))
     return np.array(vsbs), np.array(values)
 
@@ -147,7 +149,7 @@ def fit_threshold(vsb, vth):
     return vt0, gamma, phi_s, residual
 
 
-def weak_points(table, l, vt0, gamma, phi_s):
+def weak_points(table, l, wf, vt0, gamma, phi_s):
     """(VGS - VTH, ln of the current per W/L with the VDS factor removed) in weak inversion."""
     vds = float(table.axes["vds"][0])
     ut = thermal_voltage(table.temp + ZERO_C)
@@ -155,7 +157,7 @@ def weak_points(table, l, vt0, gamma, phi_s):
     for vsb in WEAK_VSB:
         vsb = _grid_value(table, "vsb", vsb)
         vth = threshold(vsb, vt0, gamma, phi_s)
-        vgs, current = _curve(table, "id_w", vds, vsb, l)
+        vgs, current = _curve(table, "id_w", vds, vsb, l, wf)
         inside = (vgs >= vth + WEAK_SPAN[0] - 1e-9) & (vgs <= vth + WEAK_SPAN[1] + 1e-9)
         if np.any(current[inside] <= 0):
             raise ModelError(f"{table.device} {table.corner}: current not above zero in weak inversion")
@@ -178,11 +180,11 @@ def fit_weak(overdrive, logs, temperature):
     return n, float(math.exp(intercept)), residual
 
 
-def strong_points(table, l, vt0, n):
+def strong_points(table, l, wf, vt0, n):
     """(VGS - VTH, channel conductance per um times L in um) at the smallest VDS and VSB = 0."""
     vds = float(table.axes["vds"][0])
     ut = thermal_voltage(table.temp + ZERO_C)
-    vgs, current = _curve(table, "id_w", vds, _grid_value(table, "vsb", 0.0), l)
+    vgs, current = _curve(table, "id_w", vds, _grid_value(table, "vsb", 0.0), l, wf)
     overdrive = vgs - vt0
     low = 2.0 * n * ut
     inside = (overdrive >= low - 1e-9) & (overdrive <= low + STRONG_SPAN + 1e-9)
@@ -201,27 +203,28 @@ def fit_strong(overdrive, conductance):
     return mu_cox, residual
 
 
-def fit_device(table, l, report=print):
-    """Parameters of TABLE's device at length L in um.
+def fit_device(table, l, wf, report=print):
+    """Parameters of TABLE's device at length L and finger width WF in um.
 
     Every residual is passed to REPORT before it is checked against its bound,
     so a failed fit still shows how far off it was.
     """
     _grid_value(table, "l", l)
+    _grid_value(table, "wf", wf)
     temperature = table.temp + ZERO_C
-    name = f"{table.device} {table.corner} L = {l:g} um"
+    name = f"{table.device} {table.corner} L = {l:g} um, finger {wf:g} um"
 
     def checked(residual):
         if report:
             report(f"fit {name}: {residual.line()}")
         return check(residual)
 
-    vt0, gamma, phi_s, first = fit_threshold(*threshold_points(table, l))
+    vt0, gamma, phi_s, first = fit_threshold(*threshold_points(table, l, wf))
     checked(first)
-    n, i0, second = fit_weak(*weak_points(table, l, vt0, gamma, phi_s), temperature)
+    n, i0, second = fit_weak(*weak_points(table, l, wf, vt0, gamma, phi_s), temperature)
     checked(second)
-    mu_cox, third = fit_strong(*strong_points(table, l, vt0, n))
+    mu_cox, third = fit_strong(*strong_points(table, l, wf, vt0, n))
     checked(third)
 
-    return Device(table.device, table.corner, l * 1e-6, temperature, vt0, gamma, phi_s,
+    return Device(table.device, table.corner, l * 1e-6, wf * 1e-6, temperature, vt0, gamma, phi_s,
                   n, i0, mu_cox, (first, second, third))

@@ -36,6 +36,11 @@ class Switch:
     on:      Bias
     off:     Bias
 
+    @property
+    def finger(self):
+        """Width of one finger in um."""
+        return self.width / self.fingers
+
     def bias(self, state):
         return self.on if state == "on" else self.off
 

@@ -74,7 +74,7 @@ def measure(switch, corner, process, temp, out, pdk_root, kit):
 
 
 def fitted(switches, corners, kit_corners, tables, report):
-    """Fitted device per (model, corner, length); a table swept at another temperature fails."""
+    """Fitted device per (model, corner, length, finger); a table swept at another temperature fails."""
     devices = {}
     for corner in corners:
         for model in sorted({switch.model for switch in switches}):
@@ -85,8 +85,10 @@ def fitted(switches, corners, kit_corners, tables, report):
             if not math.isclose(table.temp, kit_corners[corner][1], abs_tol=1e-6):
                 raise ProofError(f"{model} table at {corner} was swept at {table.temp:g} C, "
                                  f"not {kit_corners[corner][1]:g} C")
-            for length in sorted({switch.length for switch in switches if switch.model == model}):
-                devices[model, corner, length] = models.fit_device(table, length, report)
+            for length, finger in sorted({(switch.length, switch.finger) for switch in switches
+                                          if switch.model == model}):
+                devices[model, corner, length, finger] = models.fit_device(table, length, finger,
+                                                                           report)
     return devices
 
 
@@ -106,7 +108,7 @@ def prove(switches, corners, limits, tables, out, pdk_root, jobs=4, report=print
 
     rows = []
     for (switch, corner), values in zip(cases, measured):
-        predicted = predict(switch, devices[switch.model, corner, switch.length])
+        predicted = predict(switch, devices[switch.model, corner, switch.length, switch.finger])
         for figure in FIGURES:
             value, form = predicted[figure]
             rows.append(Row(switch.name, corner, figure, value, values[figure], form))
