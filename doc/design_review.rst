@@ -56,3 +56,38 @@ R3.2  capacitance on the selector output cannot hold an overshooting  medium    
 ====  ==============================================================  ========  =============================================================  ================================================================
 
 The stage_step bench shows the R3.2 case on cp_stage1 (signoff run of signoff/startup.toml, 2026-12-22). NWB from a transistor selector on VIN and VD1 reaches 97% of VIN within 1.5 us of a 1 us VIN step at every corner. With the 2 pF bulk-net capacitors the bulk nets still pass NWB by up to 20 mV at ff_70c, and the first cut without them passed it by 62 mV at tt (design notes, sections 5 and 6).
+
+4. Review of the capacitor change
+---------------------------------
+
+The cases below came from the review of the change to MOS flying capacitors with MIM over them, made because rule MIM.gR holds about 262 pF of MIM for the whole chip. The review ran single-device points, C-V ramps, a two-stage pump with ideal switches and a cold start with the kit's isolbox model. The plan was changed for each case.
+
+====  ==============================================================  ========  =============================================================  ================================================================
+case  failing case                                                    severity  fix                                                            covered by
+====  ==============================================================  ========  =============================================================  ================================================================
+R4.1  clocks parked at VIN hold VIN across the drivers' pull-down     high      clocks parked at 0 V, and a pump input switch that cuts the    build:R4.1:pump_standby, build:cp_dbb:input_switch,
+      NMOS, which leaks 0.64 uA to 0.8 uA at ff_70c                             pump from VIN while EN is low                                  build:bench:standby
+R4.2  capacitors sized at their no-load voltage swing into            high      each capacitor sized from the charge that it moves between     capacitor table and its transient hand check (make tables);
+      depletion at 2 uA, and VOUT falls to 362 mV to 464 mV at ss_0c            its two phase voltages at 2 uA and ss_0c, integrated over the  build:R4.2:capacitor_sizing, build:R4.2:charge_per_cycle,
+                                                                                capacitor table, VD1 and VD2 solved together                   build:bench:load2u
+R4.3  the stage-1 capacitors' isolboxes put about 15 pF from each     medium    those isolbox NWells on VIN, which the well check names as     build:R4.3:rl500_isolbox, build:wells_check:stage1_cap_nwell
+      clock onto the selector output, so NWB lags VIN at the first              their net
+      edge by 156 mV
+====  ==============================================================  ========  =============================================================  ================================================================
+
+The capacitor table (design notes, section 10) holds the capacitance and gate current per um2 of the three constructions at the three corners, and its charge integral is the quantity that the sizing of R4.2 takes. The transient hand check compares that integral with the charge of a single MOS capacitor in ngspice on every CI run.
+
+5. Review of the pump input switch
+----------------------------------
+
+The cases below came from the review of the pump input switch, which answers R4.1. The review ran a reduced two-stage pump with ideal DSCC switches and ideal clocks at tt and ff_70c. The plan was changed for each case.
+
+====  ==============================================================  ========  =============================================================  ================================================================
+case  failing case                                                    severity  fix                                                            covered by
+====  ==============================================================  ========  =============================================================  ================================================================
+R5.1  VD0 swings with the DSCC dumps and refills, and with the        high      a reservoir capacitor of about 30 pF on VD0, the n-well        build:R5.1:input_switch_junction, build:cp_dbb:input_switch,
+      input switch's n-well 0.3 V below VIN its VD0-side junction               forward-biased only once VNEG is built and VD0 is back at      build:bench:enstep
+      reaches 331 mV running and 355 mV to 369 mV at restart                    VIN, the switch sized from IOUT and its refill peaks
+R5.2  after EN falls the pump's charge flows back into VIN through    medium    while EN is low the input switch's gate and n-well are on the  build:R5.2:enstep_iin_off, build:bench:enstep
+      the input switch, -17.6 nA at ff_70c over the last 100 us                 selector output, as the output switch's are
+====  ==============================================================  ========  =============================================================  ================================================================
