@@ -53,14 +53,14 @@ Each bulk net carries a 2 pF MIM unit (36.5 um by 36.5 um) to VSS. It slows the 
 
 The stage bench (benches/stage.spice) drives cp_stage1 with clocks of VIN swing at 100 kHz into 250 kOhm and 20 pF, which draws about 2 uA at 500 mV. NWB is held at the higher of VIN and VD1, the least that the selector of the pump can give stage 1. The two-stage pump must keep VOUT at or above 500 mV at 2 uA, so the drop of both stages together is at most 400 mV. Half of it is given to stage 1, so the project row holds VD1 to at least 400 mV.
 
-The table below gives the figures of the bench on the extracted netlist (signoff run of signoff/startup.toml, 2026-12-22).
+The table below gives the figures of the bench on the netlist extracted with wire resistance and capacitance (`signoff run signoff/startup.toml` inside `make test`, 2026-12-22).
 
 =======  ========  ========  ============
 corner   vout_mv   fwd_mv    nw_margin_mv
 =======  ========  ========  ============
-tt       535.0     288.5     0.3
-ss_0c    510.6     301.9     0.9
-ff_70c   515.6     276.7     -26.4
+tt       534.7     289.6     2.2
+ss_0c    509.7     294.5     1.6
+ff_70c   515.4     279.9     -26.3
 =======  ========  ========  ============
 
 VD1 and the forward bias meet their rows at every corner. The NWell margin misses at ff, 70 C and stands in signoff/pending. There the high bulk net follows VD1 through the DSCC PMOS, whose gate drive is only VD1 - VIN (about 0.18 V at ff, 70 C), and lags VD1 by about 10 mV while VD1 falls between edges. At the clock crossover, when neither PMOS switch conducts, VD1 sags by another 20 mV in 50 ns, which the bulk net and its 2 pF cannot follow (200.05 us in a rerun of the schematic bench by hand).
@@ -68,14 +68,14 @@ VD1 and the forward bias meet their rows at every corner. The NWell margin misse
 5. Stage bench from a VIN step
 ------------------------------
 
-The second stage bench (benches/stage_step.spice) starts with every node at 0 V, steps VIN from 0 V in 1 us and starts the clocks at 10 us. NWB comes from a cross-coupled pair of 10 um by 0.5 um PMOS on VIN and VD1 with their n-well on NWB, a transistor stand-in for the pump's selector, which does not exist yet. The bench covers the cold-start case of the plan's selector finding (R3.2). Its figures on the extracted netlist are listed below (signoff run of signoff/startup.toml, 2026-12-22).
+The second stage bench (benches/stage_step.spice) starts with every node at 0 V, steps VIN from 0 V in 1 us and starts the clocks at 10 us. NWB comes from a cross-coupled pair of 10 um by 0.5 um PMOS on VIN and VD1 with their n-well on NWB, a transistor stand-in for the pump's selector, which does not exist yet. The bench covers the cold-start case of the plan's selector finding (R3.2). Its figures on the R-C extracted netlist are listed below (`signoff run signoff/startup.toml` inside `make test`, 2026-12-22).
 
 =======  ========  ========  ============  ============
 corner   vout_mv   fwd_mv    nw_margin_mv  nwb_ready_us
 =======  ========  ========  ============  ============
-tt       535.0     308.3     0.0           1.0
-ss_0c    510.8     323.5     0.0           1.5
-ff_70c   515.6     286.4     -20.3         0.7
+tt       534.7     308.3     0.0           0.96
+ss_0c    509.9     323.1     0.0           1.48
+ff_70c   515.4     288.6     -20.1         0.67
 =======  ========  ========  ============  ============
 
 NWB reaches 97% of VIN well before the first clock edge. The margin of 0.0 mV at tt and ss, 0 C is the start, where every node is at 0 V. At ff, 70 C the margin is lost as on the first bench and stands in signoff/pending.
@@ -106,7 +106,7 @@ The layout of cp_stage1 is drawn by coldstart/layout/cp_stage1.py in batch KLayo
 
 The two bulk-net MIM units sit below the device row, one on each side, with their bottom plates on VSS and their top plates joined on TopMetal2 to BX and BY.
 
-The cell measures 603 um by 385 um (0.232 mm2, of which the 34 MIM units take 0.171 mm2). In `signoff run signoff/startup.toml` (2026-12-22) it passed the kit's DRC, LVS with 42 devices and 6 ports, and extraction with 2.16 pF of wiring capacitance, and both stage benches ran on the extracted netlist at the three corners (sections 4 and 5). The stage bench on the schematic netlist (`signoff sim signoff/startup.toml stage --schematic`, 2026-12-22) gave figures within 2.1 mV of the extracted ones at every corner, so the layout moves no row.
+The cell measures 603 um by 385 um (0.232 mm2, of which the 34 MIM units take 0.171 mm2). signoff extracts it with wire resistance and capacitance (`parasitics = "rc"`). In `signoff run signoff/startup.toml` inside `make test` (2026-12-22) it passed the kit's DRC, LVS with 42 devices and 6 ports, and extraction with 161 wiring capacitors of 2.16 pF in all and 214 wire resistors (21.2 kOhm in all, the largest 2.0 kOhm), and both stage benches ran on the extracted netlist at the three corners (sections 4 and 5). Every row kept its verdict against the extraction with capacitance only. The largest change was the forward bias of the stage bench at ss, 0 C, 294.5 mV against 301.9 mV, and no other figure moved by more than 2 mV. The stage bench on the schematic netlist (`signoff sim signoff/startup.toml stage --schematic`, 2026-12-22) gave figures within 2.1 mV of the extraction with capacitance only at every corner, so the layout moves no row.
 
 8. Isolbox junctions after extraction
 -------------------------------------
@@ -130,7 +130,7 @@ stage_step  ss_0c    511.0     316.7     0.0           2.70
 stage_step  ff_70c   515.6     294.0     -14.6         0.82
 ==========  =======  ========  ========  ============  ============
 
-With the bulk-net capacitors the junctions move the stage bench by less than 1 mV. On the step bench NWB takes 2.70 us to reach 97% of VIN at ss, 0 C against 1.48 us, and the margin at ff, 70 C is -14.6 mV against -20.3 mV. The first cut, without bulk-net capacitors, moved by up to 33 mV (a margin of -7.3 mV against -36.2 mV at ss, 0 C on the stage bench). No row changes between met and missed, so the verdicts of signoff stand, although its figures for the step bench are not those of the drawn cell within this spread.
+signoff's netlist carries wire resistance and the klayout-pex netlist does not, so the crosscheck sets the R-C netlist without the junctions against the capacitance-only netlist with them. Compared with signoff's extraction with capacitance only, the junctions move the stage bench by less than 1 mV. Against the R-C figures of section 4 the largest difference on the stage bench is the forward bias at ss, 0 C (302.1 mV against 294.5 mV), which the wire resistance and not the junctions explains. On the step bench NWB takes 2.70 us to reach 97% of VIN at ss, 0 C against 1.48 us, and the margin at ff, 70 C is -14.6 mV against -20.1 mV. The first cut, without bulk-net capacitors, moved by up to 33 mV (a margin of -7.3 mV against -36.2 mV at ss, 0 C on the stage bench). No row changes between met and missed, so the verdicts of signoff stand, although its figures for the step bench are not those of the drawn cell within this spread.
 
 9. Device models against ngspice
 --------------------------------
