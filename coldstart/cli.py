@@ -8,6 +8,7 @@ import sys
 
 from . import crosscheck, extract, proof, simulate, timing
 from .gmid import GmidError
+from .gmid import capacitor_sweep
 from .gmid import sweep as gmid
 from .schematic import cp_stage1, xschem
 
@@ -99,6 +100,7 @@ def main(argv=None):
     verb.set_defaults(run=cross)
 
     gmid.register(verbs)
+    capacitor_sweep.register(verbs)
     proof.register(verbs)
 
     arguments = parser.parse_args(argv)

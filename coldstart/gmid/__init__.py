@@ -3,3 +3,5 @@
 # ==============================================================================
 
 from .table import AXES, DEVICES, MODELS, QUANTITIES, GmidError, Table, load, path_of, save
+from . import capacitor
+from .capacitor import CONSTRUCTIONS, CapacitorTable

@@ -1,0 +1,140 @@
+# ==============================================================================
+#  capacitor.py -- MOS capacitor table of one construction at one corner
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+from .table import GmidError
+
+AXES          = ("l", "v")
+QUANTITIES    = ("c_a", "ig_a")
+CONSTRUCTIONS = ("nmos", "pmos", "nmos_bulk")
+MODELS        = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "nmos_bulk": "sg13_lv_nmos"}
+
+
+# ------------------------------------------------------------------------------
+#  Table
+# ------------------------------------------------------------------------------
+
+class CapacitorTable:
+    """Capacitance and gate current of a MOS capacitor over L (um) and V (V).
+
+    V is the higher plate over the lower one: gate over the tied source and
+    drain for the nmos constructions, tied source, drain and n-well over the
+    gate for the pmos one. Both quantities are per um2 of drawn gate area
+    (W times L): c_a in F/um2, ig_a in A/um2 from the higher plate to the
+    lower. The sweep width is kept in WIDTH (um).
+    """
+
+    def __init__(self, construction, corner, temp, width, axes, values):
+        if construction not in CONSTRUCTIONS:
+            raise GmidError(f"unknown capacitor construction {construction}")
+        self.construction = construction
+        self.corner       = corner
+        self.temp         = float(temp)
+        self.width        = float(width)
+        if not np.isfinite(self.width) or self.width <= 0:
+            raise GmidError(f"{construction} {corner}: width {width} um")
+        self.axes = {}
+        for name in AXES:
+            axis = np.asarray(axes[name], dtype=float)
+            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
+                raise GmidError(f"{construction} {corner}: axis {name} is not rising")
+            self.axes[name] = axis
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        self.values = {}
+        for name in QUANTITIES:
+            array = np.asarray(values[name], dtype=float)
+            if array.shape != shape:
+                raise GmidError(f"{construction} {corner}: {name} has shape {array.shape}, "
+                                f"not {shape}")
+            if not np.all(np.isfinite(array)):
+                raise GmidError(f"{construction} {corner}: {name} holds a value that is "
+                                f"not finite")
+            if np.any(array < 0):
+                raise GmidError(f"{construction} {corner}: {name} is negative")
+            self.values[name] = array
+
+    # --------------------------------------------------------------------------
+    #  Interpolation
+    # --------------------------------------------------------------------------
+
+    def _place(self, name, value):
+        axis = self.axes[name]
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise GmidError(f"{self.construction} {self.corner}: {name} = {value:g} is "
+                            f"outside {axis[0]:g} to {axis[-1]:g}")
+        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+        weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+        return index, float(np.clip(weight, 0.0, 1.0))
+
+    def lookup(self, quantity, v, l):
+        """Bilinear value inside the grid; outside it is an error."""
+        if quantity not in self.values:
+            raise GmidError(f"unknown quantity {quantity}")
+        row, row_weight = self._place("l", l)
+        column, weight = self._place("v", v)
+        block = self.values[quantity][row:row + 2, column:column + 2]
+        along = block[:, 0] * (1.0 - weight) + block[:, 1] * weight
+        return float(along[0] * (1.0 - row_weight) + along[1] * row_weight)
+
+    def _integral(self, row, v):
+        # c is linear between grid voltages, so each interval adds a trapezoid
+        # and the last partial one a linear-plus-quadratic term
+        axis = self.axes["v"]
+        c = self.values["c_a"][row]
+        column, weight = self._place("v", v)
+        step = axis[column + 1] - axis[column]
+        whole = np.sum(0.5 * (c[1:column + 1] + c[:column]) * np.diff(axis[:column + 1]))
+        part = step * (weight * c[column] + 0.5 * weight ** 2 * (c[column + 1] - c[column]))
+        return float(whole + part)
+
+    def charge(self, v_from, v_to, l):
+        """Charge per um2 (C/um2) taken by the higher plate from V_FROM to V_TO."""
+        row, row_weight = self._place("l", l)
+        self._place("v", v_from)
+        self._place("v", v_to)
+        rows = [self._integral(index, v_to) - self._integral(index, v_from)
+                for index in (row, row + 1)]
+        return rows[0] * (1.0 - row_weight) + rows[1] * row_weight
+
+
+# ------------------------------------------------------------------------------
+#  Files
+# ------------------------------------------------------------------------------
+
+def path_of(construction, corner, folder="build/gmid"):
+    return Path(folder) / f"cap_{construction}_{corner}.npz"
+
+
+def save(table, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial.npz")
+    np.savez(partial, construction=table.construction, corner=table.corner,
+             temp=table.temp, width=table.width,
+             **{f"axis_{name}": table.axes[name] for name in AXES},
+             **{f"value_{name}": table.values[name] for name in QUANTITIES})
+    partial.replace(path)
+
+
+def load(construction, corner, folder="build/gmid"):
+    """The table of CONSTRUCTION at CORNER; a missing or garbled file is an error."""
+    path = path_of(construction, corner, folder)
+    if not path.is_file():
+        raise GmidError(f"no capacitor table {path}; run make tables")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            if str(data["construction"]) != construction or str(data["corner"]) != corner:
+                raise GmidError(f"{path} holds {data['construction']} at {data['corner']}")
+            axes = {name: data[f"axis_{name}"] for name in AXES}
+            values = {name: data[f"value_{name}"] for name in QUANTITIES}
+            temp = float(data["temp"])
+            width = float(data["width"])
+    except GmidError:
+        raise
+    except Exception as error:
+        raise GmidError(f"cannot read {path}: {error}")
+    return CapacitorTable(construction, corner, temp, width, axes, values)
