@@ -66,8 +66,12 @@ build/kpex/cp_stage1.spice: build/gds/cp_stage1.gds build/netlist/cp_stage1.spic
 	$(PYTHON) -m coldstart.cli kpex build/kpex/run/cp_stage1__cp_stage1/cp_stage1_k25d_pex_netlist.spice $@ \
 	  --ports "VIN VD1 CLK CLKB NWB VSS" --mim-from build/netlist/cp_stage1.spice
 
+# the capacitor check fails the step when the table misses a one-capacitor transient by over 10%
 tables:
 	$(PYTHON) -m coldstart.cli gmid
+	$(PYTHON) -m coldstart.cli capacitor
+	$(PYTHON) -m coldstart.cli capacitor --check
+	$(PYTHON) -m coldstart.cli capacitor --mim
 
 # model misses are printed and listed in signoff/pending, which a test compares
 proof:

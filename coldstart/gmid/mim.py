@@ -123,5 +123,5 @@ def command(runs):
     for corner, (section, values) in measured.items():
         print(f"{corner:<8} {section:<9} " + " ".join(f"{value * 1e15:>15.4f}"
                                                         for value in values))
-    print(f"{len(measured)} runs, {time.monotonic() - start:.1f} s")
+    print(f"{len(measured)} runs, {time.monotonic() - start:.2f} s")
     return 0
