@@ -140,3 +140,87 @@ The equation models were fitted to the gm/ID tables and compared with single-dev
 The tables are swept with one 10 um finger, while cp_stage1 uses 5 um fingers in MNX and a 4 um finger in MLX. At VSB = 0 and tt, ngspice gives VTH of 0.2203 V, 0.2374 V and 0.2419 V for the three widths. That shift of 17 mV to 23 mV alone explains the factor of about 2 in the off current of MLX. A finger-width axis in the tables, or a sweep at the design's finger width, will be needed before the sizing tool relies on them.
 
 The two forms of the on resistance do not meet. At VTH + 2 n UT the weak-inversion form gives 0.20 to 0.29 times the strong-inversion form, so devices biased just above threshold (MLX at tt and ss, 0 C, MNX at ss, 0 C) read 3 to 5 times too low, and the model places the slowest corner of MNX at tt where ngspice places it at ss, 0 C. The off current of MHX at ss, 0 C is 0.42 of ngspice because drain junction leakage is not in equation (3).
+
+10. MOS capacitors
+------------------
+
+The pump's flying capacitors are MOS capacitors with MIM drawn over them, and the sizing tool takes their charge from a capacitor table. Each table holds one construction at one corner, swept in ngspice with one 10 um finger at L = 1, 2, 5 and 10 um and over the voltage across the plates from 0 V to 1.2 V in 10 mV steps. Capacitance and gate current are stored per um2 of drawn gate area (W times L). The three constructions are listed below.
+
+=========  ==============  ====================================  ==========================
+name       higher plate    lower plate                           voltage
+=========  ==============  ====================================  ==========================
+nmos       gate            source, drain and bulk                V(gate) - V(tied)
+pmos       source, drain   gate                                  V(tied) - V(gate)
+           and n-well
+nmos_bulk  gate            source and drain, bulk 0.3 V below    V(gate) - V(source, drain)
+=========  ==============  ====================================  ==========================
+
+The capacitance is the PSP operating-point cgg plus the overlap capacitances cgsol and cgdol, that is dQgate/dVgate with the other terminals held. At tt, 0.3 V and L = 2 um an AC run (2026-12-22) gave 184.06 fF for the nmos construction against 184.06 fF from the sum, and 90.08 fF for the pmos one against 90.03 fF (a test repeats this on the committed slice). The gate current is PSP's ige, which is positive from the higher plate to the lower in both constructions. An ammeter in series with each gate checks that sense in every sweep wherever the current exceeds 10 pA. Below about 1 pA the ammeter current is not converged at ngspice's default tolerances, so ige is the value kept.
+
+The capacitance per um2 at L = 10 um is given in the table below, against one cap_cmim unit of 72.5 um by 72.5 um and one of 10 um by 10 um at the same corner (`make tables`, 2026-12-22). The cap_cmim figures come from an ngspice AC run at 1 MHz with the kit's capacitor section of each corner (cap_wcs at ss_0c, cap_bcs at ff_70c, cap_typ at tt), and they agree with the model equation (1.5 fF/um2 scaled by the corner plus 40 aF/um of edge) within 0.1%.
+
+=============================  =========  =========  =========
+construction, voltage          ss_0c      tt         ff_70c
+=============================  =========  =========  =========
+nmos, 0 V                      1.53 fF    1.60 fF    2.06 fF
+nmos, 0.26 V                   7.33 fF    8.84 fF    9.94 fF
+nmos, 0.3 V                    8.62 fF    9.65 fF    10.46 fF
+nmos, 0.6 V                    11.38 fF   11.78 fF   12.17 fF
+pmos, 0 V                      2.32 fF    2.36 fF    2.44 fF
+pmos, 0.26 V                   2.21 fF    3.00 fF    6.22 fF
+pmos, 0.3 V                    2.44 fF    4.38 fF    7.92 fF
+pmos, 0.6 V                    11.00 fF   11.51 fF   11.94 fF
+nmos_bulk, 0 V                 1.36 fF    1.39 fF    1.57 fF
+nmos_bulk, 0.26 V              5.66 fF    7.84 fF    9.39 fF
+nmos_bulk, 0.3 V               7.56 fF    9.02 fF    10.09 fF
+nmos_bulk, 0.6 V               11.32 fF   11.73 fF   12.12 fF
+cap_cmim, 72.5 um by 72.5 um   1.652 fF   1.502 fF   1.352 fF
+cap_cmim, 10 um by 10 um       1.666 fF   1.516 fF   1.366 fF
+=============================  =========  =========  =========
+
+The length matters most near 0 V and at the pump's low voltages. At 0 V the overlap and fringe charge of the gate edges is spread over less area at short L, so L = 1 um holds 2.52 fF/um2 (nmos, ss_0c) against 1.53 fF/um2 at 10 um. At 0.26 V to 0.3 V the NMOS constructions hold more at long L, because the long channel has the lower threshold (section 2 of the plan, fact 1): nmos_bulk at 0.3 V and ss_0c holds 4.88 fF/um2 at 1 um, 5.83 fF/um2 at 2 um and 7.56 fF/um2 at 10 um. The pmos construction, still in depletion at 0.3 V, holds more at short L (3.15 fF/um2 at 1 um against 2.44 fF/um2 at 10 um, ss_0c). At 0.6 V the length changes every construction by less than 3%. The pmos construction at ss_0c has its least capacitance, 2.17 fF/um2 at L = 10 um, near 0.22 V.
+
+The gate current per um2 at L = 10 um is listed below.
+
+=========================  ===========  ==========  ==========
+construction, voltage      ss_0c        tt          ff_70c
+=========================  ===========  ==========  ==========
+nmos, 0.3 V                0.077 pA     0.49 pA     3.6 pA
+nmos, 0.6 V                2.0 pA       9.9 pA      56 pA
+pmos, 0.3 V                0.0093 pA    0.094 pA    0.95 pA
+pmos, 0.6 V                1.3 pA       4.5 pA      17 pA
+nmos_bulk, 0.3 V           0.058 pA     0.42 pA     3.2 pA
+nmos_bulk, 0.6 V           1.9 pA       9.6 pA      54 pA
+=========================  ===========  ==========  ==========
+
+At short L the current per um2 is higher at low voltage, because the tunnelling at the gate edges scales with the width: the pmos construction at 0.3 V and L = 2 um leaks 0.031 pA/um2 at ss_0c and 1.5 pA/um2 at ff_70c.
+
+10.1 Hand check
+~~~~~~~~~~~~~~~
+
+`coldstart capacitor --check` runs after the sweep in `make tables` and fails the step when a figure misses by more than 10%. It simulates one capacitor of W = 10 um and L = 5 um at ss_0c with the tied plate at 0 V. The gate steps in 5 ns from 0.26 V to 0.3 V across the plates (from -0.26 V to -0.3 V for the pmos construction, whose gate is the lower plate), and the current of the gate source is integrated over 1 us. The gate current's DC part is left in, since it is about 4 fA and adds some 4 zC against 15 fC. The integral at 0.5 us must lie within 1% of that at 1 us. A second device in the same deck, held at 0.6 V, gives the gate current from its source at the operating point. The table's figures are charge(0.26 V, 0.3 V, 5 um) and the gate current per um2 at 0.6 V, both times the drawn area of 50 um2. The run of 2026-12-22 gave the figures below.
+
+============  =======================  ==========  ==========  =====
+construction  figure                   ngspice     table       ratio
+============  =======================  ==========  ==========  =====
+nmos          charge, 0.26 V to 0.3 V  15.002 fC   14.979 fC   1.002
+nmos          gate current at 0.6 V    104.25 pA   104.25 pA   1.000
+pmos          charge, 0.26 V to 0.3 V  4.763 fC    4.760 fC    1.001
+pmos          gate current at 0.6 V    65.06 pA    65.06 pA    1.000
+============  =======================  ==========  ==========  =====
+
+The two constructions differ by 3.1 times in charge, so a swapped plate fails the check, and a table per um of width would be 5 times off.
+
+10.2 Against the plan
+~~~~~~~~~~~~~~~~~~~~~
+
+The plan's second device table (section 2) gives capacitances read at L = 2 um and gate currents at W = L = 10 um. At L = 2 um this sweep gives the plan's capacitances within 6%, and at L = 10 um its gate currents within 7%. At L = 10 um four capacitances differ from the plan by more than 20%:
+
+- nmos at 0 V, ss_0c: 1.53 fF/um2 against 1.97 fF/um2 (-22%).
+- nmos at 0 V, tt: 1.60 fF/um2 against 2.02 fF/um2 (-21%).
+- nmos at 0.26 V, ss_0c: 7.33 fF/um2 against 5.29 fF/um2 (+39%).
+- nmos_bulk at 0.3 V, ss_0c: 7.56 fF/um2 against 5.53 fF/um2 (+37%).
+
+Two statements of the plan depend on L. At L = 10 um and ss_0c the NMOS constructions hold less than cap_cmim at 0 V (1.53 fF/um2 and 1.36 fF/um2 against 1.65 fF/um2), so a MOS capacitor holds more than MIM at 0 V only as pmos, or as nmos at L = 2 um or less. The bulk held 0.3 V below costs 12% of the capacitance at 0.3 V, ss_0c and L = 10 um (8.62 to 7.56 fF/um2) and 22% at L = 2 um, against the quarter that the plan gives.
+
+The figures of this section were made by `make tables` on 2026-12-22 (`coldstart capacitor`, `coldstart capacitor --check` and `coldstart capacitor --mim`). The nine sweep runs wrote 10.8 kB a table and took 0.8 s on 8 cores (four runs at once) and 0.9 s to 1.2 s under `taskset -c 0,1`. The hand check took 0.7 s and the cap_cmim runs 0.35 s on two cores.
