@@ -276,11 +276,15 @@ def test_gate_current_against_the_ammeter():
     raw[..., 0] *= 2.0
     with pytest.raises(GmidError, match="ige"):
         sweep.quantities("nmos", raw, sweep.SLICE, "test")
-    # below the resolved current the ammeter is not compared
+    # below the resolved current the ammeter is not compared, but a sweep
+    # with no resolved current at all cannot check the sense
     raw = raw_reads()
+    raw[0, :, 1 + sweep.READS.index("ige")] = 1e-15
+    raw[0, :, 0] = -5e-13
+    values = sweep.quantities("nmos", raw, sweep.SLICE, "test")
+    assert values["ig_a"][0, 0] == pytest.approx(5e-17)
     raw[..., 1 + sweep.READS.index("ige")] *= 1e-3
     raw[..., 0] = raw[..., 1 + sweep.READS.index("ige")]
-    raw[0, 0, 0] = -5e-13
     with pytest.raises(GmidError, match="no gate current above"):
         sweep.quantities("nmos", raw, sweep.SLICE, "test")
 
