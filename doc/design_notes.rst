@@ -53,14 +53,14 @@ Each bulk net carries a 2 pF MIM unit (36.5 um by 36.5 um) to VSS. It slows the 
 
 The stage bench (benches/stage.spice) drives cp_stage1 with clocks of VIN swing at 100 kHz into 250 kOhm and 20 pF, which draws about 2 uA at 500 mV. NWB is held at the higher of VIN and VD1, the least that the selector of the pump can give stage 1. The two-stage pump must keep VOUT at or above 500 mV at 2 uA, so the drop of both stages together is at most 400 mV. Half of it is given to stage 1, so the project row holds VD1 to at least 400 mV.
 
-The table below gives the figures of the bench on the extracted netlist (signoff run of signoff/startup.toml, 2026-12-22).
+The table below gives the figures of the bench on the netlist extracted with wire resistance and capacitance (`signoff run signoff/startup.toml` inside `make test`, 2026-12-22).
 
 =======  ========  ========  ============
 corner   vout_mv   fwd_mv    nw_margin_mv
 =======  ========  ========  ============
-tt       535.0     288.5     0.3
-ss_0c    510.6     301.9     0.9
-ff_70c   515.6     276.7     -26.4
+tt       534.7     289.6     2.2
+ss_0c    509.7     294.5     1.6
+ff_70c   515.4     279.9     -26.3
 =======  ========  ========  ============
 
 VD1 and the forward bias meet their rows at every corner. The NWell margin misses at ff, 70 C and stands in signoff/pending. There the high bulk net follows VD1 through the DSCC PMOS, whose gate drive is only VD1 - VIN (about 0.18 V at ff, 70 C), and lags VD1 by about 10 mV while VD1 falls between edges. At the clock crossover, when neither PMOS switch conducts, VD1 sags by another 20 mV in 50 ns, which the bulk net and its 2 pF cannot follow (200.05 us in a rerun of the schematic bench by hand).
@@ -68,14 +68,14 @@ VD1 and the forward bias meet their rows at every corner. The NWell margin misse
 5. Stage bench from a VIN step
 ------------------------------
 
-The second stage bench (benches/stage_step.spice) starts with every node at 0 V, steps VIN from 0 V in 1 us and starts the clocks at 10 us. NWB comes from a cross-coupled pair of 10 um by 0.5 um PMOS on VIN and VD1 with their n-well on NWB, a transistor stand-in for the pump's selector, which does not exist yet. The bench covers the cold-start case of the plan's selector finding (R3.2). Its figures on the extracted netlist are listed below (signoff run of signoff/startup.toml, 2026-12-22).
+The second stage bench (benches/stage_step.spice) starts with every node at 0 V, steps VIN from 0 V in 1 us and starts the clocks at 10 us. NWB comes from a cross-coupled pair of 10 um by 0.5 um PMOS on VIN and VD1 with their n-well on NWB, a transistor stand-in for the pump's selector, which does not exist yet. The bench covers the cold-start case of the plan's selector finding (R3.2). Its figures on the R-C extracted netlist are listed below (`signoff run signoff/startup.toml` inside `make test`, 2026-12-22).
 
 =======  ========  ========  ============  ============
 corner   vout_mv   fwd_mv    nw_margin_mv  nwb_ready_us
 =======  ========  ========  ============  ============
-tt       535.0     308.3     0.0           1.0
-ss_0c    510.8     323.5     0.0           1.5
-ff_70c   515.6     286.4     -20.3         0.7
+tt       534.7     308.3     0.0           0.96
+ss_0c    509.9     323.1     0.0           1.48
+ff_70c   515.4     288.6     -20.1         0.67
 =======  ========  ========  ============  ============
 
 NWB reaches 97% of VIN well before the first clock edge. The margin of 0.0 mV at tt and ss, 0 C is the start, where every node is at 0 V. At ff, 70 C the margin is lost as on the first bench and stands in signoff/pending.
@@ -106,7 +106,7 @@ The layout of cp_stage1 is drawn by coldstart/layout/cp_stage1.py in batch KLayo
 
 The two bulk-net MIM units sit below the device row, one on each side, with their bottom plates on VSS and their top plates joined on TopMetal2 to BX and BY.
 
-The cell measures 603 um by 385 um (0.232 mm2, of which the 34 MIM units take 0.171 mm2). In `signoff run signoff/startup.toml` (2026-12-22) it passed the kit's DRC, LVS with 42 devices and 6 ports, and extraction with 2.16 pF of wiring capacitance, and both stage benches ran on the extracted netlist at the three corners (sections 4 and 5). The stage bench on the schematic netlist (`signoff sim signoff/startup.toml stage --schematic`, 2026-12-22) gave figures within 2.1 mV of the extracted ones at every corner, so the layout moves no row.
+The cell measures 603 um by 385 um (0.232 mm2, of which the 34 MIM units take 0.171 mm2). signoff extracts it with wire resistance and capacitance (`parasitics = "rc"`). In `signoff run signoff/startup.toml` inside `make test` (2026-12-22) it passed the kit's DRC, LVS with 42 devices and 6 ports, and extraction with 161 wiring capacitors of 2.16 pF in all and 214 wire resistors (21.2 kOhm in all, the largest 2.0 kOhm), and both stage benches ran on the extracted netlist at the three corners (sections 4 and 5). Every row kept its verdict against the extraction with capacitance only. The largest change was the forward bias of the stage bench at ss, 0 C, 294.5 mV against 301.9 mV, and no other figure moved by more than 2 mV. The stage bench on the schematic netlist (`signoff sim signoff/startup.toml stage --schematic`, 2026-12-22) gave figures within 2.1 mV of the extraction with capacitance only at every corner, so the layout moves no row.
 
 8. Isolbox junctions after extraction
 -------------------------------------
@@ -130,7 +130,7 @@ stage_step  ss_0c    511.0     316.7     0.0           2.70
 stage_step  ff_70c   515.6     294.0     -14.6         0.82
 ==========  =======  ========  ========  ============  ============
 
-With the bulk-net capacitors the junctions move the stage bench by less than 1 mV. On the step bench NWB takes 2.70 us to reach 97% of VIN at ss, 0 C against 1.48 us, and the margin at ff, 70 C is -14.6 mV against -20.3 mV. The first cut, without bulk-net capacitors, moved by up to 33 mV (a margin of -7.3 mV against -36.2 mV at ss, 0 C on the stage bench). No row changes between met and missed, so the verdicts of signoff stand, although its figures for the step bench are not those of the drawn cell within this spread.
+signoff's netlist carries wire resistance and the klayout-pex netlist does not, so the crosscheck sets the R-C netlist without the junctions against the capacitance-only netlist with them. Compared with signoff's extraction with capacitance only, the junctions move the stage bench by less than 1 mV. Against the R-C figures of section 4 the largest difference on the stage bench is the forward bias at ss, 0 C (302.1 mV against 294.5 mV), which the wire resistance and not the junctions explains. On the step bench NWB takes 2.70 us to reach 97% of VIN at ss, 0 C against 1.48 us, and the margin at ff, 70 C is -14.6 mV against -20.1 mV. The first cut, without bulk-net capacitors, moved by up to 33 mV (a margin of -7.3 mV against -36.2 mV at ss, 0 C on the stage bench). No row changes between met and missed, so the verdicts of signoff stand, although its figures for the step bench are not those of the drawn cell within this spread.
 
 9. Device models against ngspice
 --------------------------------
@@ -140,3 +140,87 @@ The equation models were fitted to the gm/ID tables and compared with single-dev
 The tables are swept with one 10 um finger, while cp_stage1 uses 5 um fingers in MNX and a 4 um finger in MLX. At VSB = 0 and tt, ngspice gives VTH of 0.2203 V, 0.2374 V and 0.2419 V for the three widths. That shift of 17 mV to 23 mV alone explains the factor of about 2 in the off current of MLX. A finger-width axis in the tables, or a sweep at the design's finger width, will be needed before the sizing tool relies on them.
 
 The two forms of the on resistance do not meet. At VTH + 2 n UT the weak-inversion form gives 0.20 to 0.29 times the strong-inversion form, so devices biased just above threshold (MLX at tt and ss, 0 C, MNX at ss, 0 C) read 3 to 5 times too low, and the model places the slowest corner of MNX at tt where ngspice places it at ss, 0 C. The off current of MHX at ss, 0 C is 0.42 of ngspice because drain junction leakage is not in equation (3).
+
+10. MOS capacitors
+------------------
+
+The pump's flying capacitors are MOS capacitors with MIM drawn over them, and the sizing tool takes their charge from a capacitor table. Each table holds one construction at one corner, swept in ngspice with one 10 um finger at L = 1, 2, 5 and 10 um and over the voltage across the plates from 0 V to 1.2 V in 10 mV steps. Capacitance and gate current are stored per um2 of drawn gate area (W times L). The three constructions are listed below.
+
+=========  ==============  ====================================  ==========================
+name       higher plate    lower plate                           voltage
+=========  ==============  ====================================  ==========================
+nmos       gate            source, drain and bulk                V(gate) - V(tied)
+pmos       source, drain   gate                                  V(tied) - V(gate)
+           and n-well
+nmos_bulk  gate            source and drain, bulk 0.3 V below    V(gate) - V(source, drain)
+=========  ==============  ====================================  ==========================
+
+The capacitance is the PSP operating-point cgg plus the overlap capacitances cgsol and cgdol, that is dQgate/dVgate with the other terminals held. At tt, 0.3 V and L = 2 um an AC run (2026-12-22) gave 184.06 fF for the nmos construction against 184.06 fF from the sum, and 90.08 fF for the pmos one against 90.03 fF (a test repeats this on the committed slice). The gate current is PSP's ige, which is positive from the higher plate to the lower in both constructions. An ammeter in series with each gate checks that sense in every sweep wherever the current exceeds 10 pA. Below about 1 pA the ammeter current is not converged at ngspice's default tolerances, so ige is the value kept.
+
+The capacitance per um2 at L = 10 um is given in the table below, against one cap_cmim unit of 72.5 um by 72.5 um and one of 10 um by 10 um at the same corner (`make tables`, 2026-12-22). The cap_cmim figures come from an ngspice AC run at 1 MHz with the kit's capacitor section of each corner (cap_wcs at ss_0c, cap_bcs at ff_70c, cap_typ at tt), and they agree with the model equation (1.5 fF/um2 scaled by the corner plus 40 aF/um of edge) within 0.1%.
+
+=============================  =========  =========  =========
+construction, voltage          ss_0c      tt         ff_70c
+=============================  =========  =========  =========
+nmos, 0 V                      1.53 fF    1.60 fF    2.06 fF
+nmos, 0.26 V                   7.33 fF    8.84 fF    9.94 fF
+nmos, 0.3 V                    8.62 fF    9.65 fF    10.46 fF
+nmos, 0.6 V                    11.38 fF   11.78 fF   12.17 fF
+pmos, 0 V                      2.32 fF    2.36 fF    2.44 fF
+pmos, 0.26 V                   2.21 fF    3.00 fF    6.22 fF
+pmos, 0.3 V                    2.44 fF    4.38 fF    7.92 fF
+pmos, 0.6 V                    11.00 fF   11.51 fF   11.94 fF
+nmos_bulk, 0 V                 1.36 fF    1.39 fF    1.57 fF
+nmos_bulk, 0.26 V              5.66 fF    7.84 fF    9.39 fF
+nmos_bulk, 0.3 V               7.56 fF    9.02 fF    10.09 fF
+nmos_bulk, 0.6 V               11.32 fF   11.73 fF   12.12 fF
+cap_cmim, 72.5 um by 72.5 um   1.652 fF   1.502 fF   1.352 fF
+cap_cmim, 10 um by 10 um       1.666 fF   1.516 fF   1.366 fF
+=============================  =========  =========  =========
+
+The length matters most near 0 V and at the pump's low voltages. At 0 V the overlap and fringe charge of the gate edges is spread over less area at short L, so L = 1 um holds 2.52 fF/um2 (nmos, ss_0c) against 1.53 fF/um2 at 10 um. At 0.26 V to 0.3 V the NMOS constructions hold more at long L, because the long channel has the lower threshold (section 2 of the plan, fact 1): nmos_bulk at 0.3 V and ss_0c holds 4.88 fF/um2 at 1 um, 5.83 fF/um2 at 2 um and 7.56 fF/um2 at 10 um. The pmos construction, still in depletion at 0.3 V, holds more at short L (3.15 fF/um2 at 1 um against 2.44 fF/um2 at 10 um, ss_0c). At 0.6 V the length changes every construction by less than 3%. The pmos construction at ss_0c has its least capacitance, 2.17 fF/um2 at L = 10 um, near 0.22 V.
+
+The gate current per um2 at L = 10 um is listed below.
+
+=========================  ===========  ==========  ==========
+construction, voltage      ss_0c        tt          ff_70c
+=========================  ===========  ==========  ==========
+nmos, 0.3 V                0.077 pA     0.49 pA     3.6 pA
+nmos, 0.6 V                2.0 pA       9.9 pA      56 pA
+pmos, 0.3 V                0.0093 pA    0.094 pA    0.95 pA
+pmos, 0.6 V                1.3 pA       4.5 pA      17 pA
+nmos_bulk, 0.3 V           0.058 pA     0.42 pA     3.2 pA
+nmos_bulk, 0.6 V           1.9 pA       9.6 pA      54 pA
+=========================  ===========  ==========  ==========
+
+At short L the current per um2 is higher at low voltage, because the tunnelling at the gate edges scales with the width: the pmos construction at 0.3 V and L = 2 um leaks 0.031 pA/um2 at ss_0c and 1.5 pA/um2 at ff_70c.
+
+10.1 Hand check
+~~~~~~~~~~~~~~~
+
+`coldstart capacitor --check` runs after the sweep in `make tables` and fails the step when a figure misses by more than 10%. It simulates one capacitor of W = 10 um and L = 5 um at ss_0c with the tied plate at 0 V. The gate steps in 5 ns from 0.26 V to 0.3 V across the plates (from -0.26 V to -0.3 V for the pmos construction, whose gate is the lower plate), and the current of the gate source is integrated over 1 us. The gate current's DC part is left in, since it is about 4 fA and adds some 4 zC against 15 fC. The integral at 0.5 us must lie within 1% of that at 1 us. A second device in the same deck, held at 0.6 V, gives the gate current from its source at the operating point. The table's figures are charge(0.26 V, 0.3 V, 5 um) and the gate current per um2 at 0.6 V, both times the drawn area of 50 um2. The run of 2026-12-22 gave the figures below.
+
+============  =======================  ==========  ==========  =====
+construction  figure                   ngspice     table       ratio
+============  =======================  ==========  ==========  =====
+nmos          charge, 0.26 V to 0.3 V  15.002 fC   14.979 fC   1.002
+nmos          gate current at 0.6 V    104.25 pA   104.25 pA   1.000
+pmos          charge, 0.26 V to 0.3 V  4.763 fC    4.760 fC    1.001
+pmos          gate current at 0.6 V    65.06 pA    65.06 pA    1.000
+============  =======================  ==========  ==========  =====
+
+The two constructions differ by 3.1 times in charge, so a swapped plate fails the check, and a table per um of width would be 5 times off.
+
+10.2 Against the plan
+~~~~~~~~~~~~~~~~~~~~~
+
+The plan's second device table (section 2) gives capacitances read at L = 2 um and gate currents at W = L = 10 um. At L = 2 um this sweep gives the plan's capacitances within 6%, and at L = 10 um its gate currents within 7%. At L = 10 um four capacitances differ from the plan by more than 20%:
+
+- nmos at 0 V, ss_0c: 1.53 fF/um2 against 1.97 fF/um2 (-22%).
+- nmos at 0 V, tt: 1.60 fF/um2 against 2.02 fF/um2 (-21%).
+- nmos at 0.26 V, ss_0c: 7.33 fF/um2 against 5.29 fF/um2 (+39%).
+- nmos_bulk at 0.3 V, ss_0c: 7.56 fF/um2 against 5.53 fF/um2 (+37%).
+
+Two statements of the plan depend on L. At L = 10 um and ss_0c the NMOS constructions hold less than cap_cmim at 0 V (1.53 fF/um2 and 1.36 fF/um2 against 1.65 fF/um2), so a MOS capacitor holds more than MIM at 0 V only as pmos, or as nmos at L = 2 um or less. The bulk held 0.3 V below costs 12% of the capacitance at 0.3 V, ss_0c and L = 10 um (8.62 to 7.56 fF/um2) and 22% at L = 2 um, against the quarter that the plan gives.
+
+The figures of this section were made by `make tables` on 2026-12-22 (`coldstart capacitor`, `coldstart capacitor --check` and `coldstart capacitor --mim`). The nine sweep runs wrote 10.8 kB a table and took 0.8 s on 8 cores (four runs at once) and 0.9 s to 1.2 s under `taskset -c 0,1`. The hand check took 0.7 s and the cap_cmim runs 0.35 s on two cores.
