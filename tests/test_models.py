@@ -12,7 +12,7 @@ from coldstart.gmid import Table
 from coldstart.models import fit
 
 TRUE = {"vt0": 0.40, "gamma": 0.30, "phi_s": 0.80, "n": 1.25, "i0": 3e-7, "mu_cox": 3.5e-4,
-        "offset": 0.015, "n0": 1.20, "mobility": 4.0e-4}
+        "offset": -0.010, "n0": 1.20, "mobility": 4.0e-4}
 
 # the 4 um finger has its threshold 20 mV above the 5 um finger
 NARROW = {4.0: 0.02, 5.0: 0.0}
@@ -280,13 +280,13 @@ def test_slope_factor_against_hand_calculation():
 def test_continuous_fit_recovers_its_parameters(device, finger):
     part = models.fit_device(synthetic(device, "continuous"), 1.0, finger, report=None)
     assert part.vt0 == pytest.approx(0.40 + NARROW[finger], abs=1e-4)
-    assert part.offset == pytest.approx(0.015, abs=5e-4)
+    assert part.offset == pytest.approx(-0.010, abs=5e-4)
     assert part.n0 == pytest.approx(1.20, abs=3e-3)
     assert part.mobility == pytest.approx(4.0e-4, rel=0.01)
     assert part.residuals[3].value < 0.01
 
     # at a switch's bias: VGS = 0.3 V, 0.24 V of forward bias, 10 um
-    threshold = models.threshold(-0.24, 0.40 + NARROW[finger], 0.30, 0.80) + 0.015
+    threshold = models.threshold(-0.24, 0.40 + NARROW[finger], 0.30, 0.80) - 0.010
     n = models.slope_factor(-0.24, 1.20, 0.80)
     truth = models.continuous_on_resistance(0.3, threshold, 10e-6, 1e-6, 4.0e-4, n, KELVIN)
     assert part.continuous_on_resistance(0.3, -0.24, 10e-6) == pytest.approx(truth, rel=0.01)

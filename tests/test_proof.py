@@ -6,6 +6,7 @@ import argparse
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from coldstart import gmid, proof
@@ -166,6 +167,26 @@ def test_worst_corner_placed_elsewhere_is_a_miss():
         assert devices.worst_misses(order) == ["proof:mpx:slowest"]
 
 
+def test_worst_corners_follow_the_continuous_form():
+    # the paper's forms order the corners the other way, and must not be used
+    rows = [devices.Row("mnx", "tt", "ron", 3.0e3, 3.3e3, paper=3.05e3, form="(2)"),
+            devices.Row("mnx", "ss_0c", "ron", 7.0e3, 7.3e3, paper=2.96e3, form="(3)"),
+            devices.Row("mnx", "tt", "ioff", 2.0e-9, 2.7e-9, paper=2.2e-9, form="(3)"),
+            devices.Row("mnx", "ff_70c", "ioff", 4.4e-8, 5.4e-8, paper=1.0e-9, form="(3)")]
+    for order in (rows, rows[::-1]):
+        assert devices.worst_picks(order) == [("mnx", "slowest", "ss_0c", "ss_0c"),
+                                              ("mnx", "leakiest", "ff_70c", "ff_70c")]
+        assert devices.worst_misses(order) == []
+
+
+def test_ron_row_prints_its_four_figures():
+    row = devices.Row("mnx", "ss_0c", "ron", 7.04e3, 7.28e3, paper=2.96e3, form="(3)",
+                      table=7.27e3)
+    line = devices.render({}, [row]).splitlines()[-3]
+    assert line.split() == ["mnx", "ss_0c", "ron", "7.04", "kOhm", "2.96", "kOhm", "(3)",
+                            "7.27", "kOhm", "7.28", "kOhm", "0.97"]
+
+
 def test_compare_both_ways():
     assert devices.compare(["proof:a_tt:ron", "proof:b_tt:ron"],
                            ["proof:b_tt:ron", "proof:c_tt:ioff"]) == (["proof:a_tt:ron"],
@@ -187,6 +208,39 @@ def test_missing_table_fails(tmp_path):
     with pytest.raises(ProofError, match="no table"):
         devices.prove(load(BIAS), ["tt"], LIMITS, tmp_path, tmp_path / "out", PDK_ROOT,
                       report=None)
+
+
+def test_garbled_table_fails(tmp_path):
+    for model in gmid.DEVICES:
+        gmid.path_of(model, "tt", tmp_path).write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(ProofError, match="cannot read"):
+        devices.prove(load(BIAS), ["tt"], LIMITS, tmp_path, tmp_path / "out", PDK_ROOT,
+                      report=None)
+
+
+def small_table():
+    """id_w = 10 uA/V (VGS - 0.3 V)(1 - VSB)(VDS / 10 mV), halved on the 4 um finger."""
+    axes = {"wf": [4.0, 5.0], "l": [0.5, 1.0], "vsb": [-0.3, 0.0], "vds": [0.01, 0.02],
+            "vgs": [0.5, 0.6]}
+    wf, l, vsb, vds, vgs = np.meshgrid(*(np.array(axes[name]) for name in gmid.AXES),
+                                       indexing="ij")
+    current = 1e-5 * (vgs - 0.3) * (1.0 - vsb) * (vds / 0.01) * np.where(wf < 4.5, 0.5, 1.0)
+    values = {name: np.zeros(current.shape) for name in gmid.QUANTITIES}
+    values["id_w"] = current
+    return gmid.Table("nmos", "tt", 27.0, axes, values)
+
+
+def test_table_on_resistance_against_hand_lookup():
+    # VGS 0.55 V, VDS 10 mV, VSB -0.24 V on 5 um fingers: id_w = 10 uA/V x 0.25 V x 1.24
+    # = 3.1 uA/um, so RON = 10 mV / (3.1 uA/um x 10 um) = 322.6 Ohm
+    bias = Bias(0.85, 0.30, 0.31, 0.54, "test")
+    switch = Switch("mnx", "nmos", 10.0, 1.0, 2, bias, bias)
+    assert devices.table_on_resistance(small_table(), switch) == pytest.approx(322.58, rel=1e-4)
+
+    # one 10 um finger lies off the table's finger axis
+    wide = Switch("mnx", "nmos", 10.0, 1.0, 1, bias, bias)
+    with pytest.raises(ProofError, match="wf"):
+        devices.table_on_resistance(small_table(), wide)
 
 
 def test_table_at_wrong_temperature_fails(tmp_path):
