@@ -135,11 +135,71 @@ signoff's netlist carries wire resistance and the klayout-pex netlist does not, 
 9. Device models against ngspice
 --------------------------------
 
-The equation models were fitted to the gm/ID tables and compared with single-device ngspice benches at the biases of cp_stage1 (`make proof`, 2026-12-22). The threshold fits hold within 0.2 mV over VSB from -0.35 V to 0.9 V, and the model's VTH is within 11% of ngspice for every device. Eight figures miss, and each stands as a `proof:` row in signoff/pending. Two causes account for them.
+The sizing tool predicts each switch with one continuous form, the EKV interpolation ID = IS (ln²(1 + exp(xf)) - ln²(1 + exp(xr))) with IS = 2 n mu Cox (W/L) UT², xf = (VGS - VTH) / (2 n UT) and xr = xf - VDS / (2 UT). Its on resistance is the small-signal value at VDS near 0, given by 1/RON = (IS / UT) ln(1 + exp(x)) exp(x) / (1 + exp(x)) with x = (VGS - VTH) / (2 n UT). It tends to equation (2) in strong inversion and to the weak form of equation (3), with I0 = 2 n mu Cox UT², in weak inversion. The off current is ID at the off-state VDS.
 
-The tables are swept with one 10 um finger, while cp_stage1 uses 5 um fingers in MNX and a 4 um finger in MLX. At VSB = 0 and tt, ngspice gives VTH of 0.2203 V, 0.2374 V and 0.2419 V for the three widths. That shift of 17 mV to 23 mV alone explains the factor of about 2 in the off current of MLX. A finger-width axis in the tables, or a sweep at the design's finger width, will be needed before the sizing tool relies on them.
+VTH is equation (1) plus a fitted offset. n is fitted at VSB = 0 and follows the body effect elsewhere as n = 1 + (n0 - 1) sqrt(phiS / (phiS + VSB)), because a single n over the VSB range left residuals of up to 0.65. mu Cox is the third parameter. The three are fitted per device, corner, length and finger width to the channel conductance ID / VDS of the gm/ID tables at VDS = 10 mV, over VGS - VTH from -0.35 V to 0.4 V and VSB from -0.35 V to 0.3 V. That span reaches from the off states of the stage-1 switches to just above the overdrive of MPX. The fit minimises the largest magnitude of ln(model / table), which must stay within 0.35, below ln 1.5. In the run below it was 0.192 to 0.216 for the NMOS fits (L = 1 um) and 0.295 to 0.302 for the PMOS fits (L = 0.5 um). The fits of equations (2) and (3) are kept and printed beside the continuous form.
 
-The two forms of the on resistance do not meet. At VTH + 2 n UT the weak-inversion form gives 0.20 to 0.29 times the strong-inversion form, so devices biased just above threshold (MLX at tt and ss, 0 C, MNX at ss, 0 C) read 3 to 5 times too low, and the model places the slowest corner of MNX at tt where ngspice places it at ss, 0 C. The off current of MHX at ss, 0 C is 0.42 of ngspice because drain junction leakage is not in equation (3).
+The figures in this section come from `coldstart gmid` followed by `coldstart proof --models` (2026-12-22), with the tables at the switches' own finger widths (5 um for MNX and MPX, 4 um for MLX and MHX). The on resistance of each switch is listed below. The paper's form is the one that applies at the switch's VGS, (2) from VTH + 2 n UT up and (3) below. The table figure is VDS / (id_w W) at the on bias. ngspice is the single-device bench at VDS = 10 mV, and the ratio is the continuous form over ngspice.
+
+=======  =======  ==========  ==============  ==========  ==========  =====
+switch   corner   continuous  paper's form    table       ngspice     ratio
+=======  =======  ==========  ==============  ==========  ==========  =====
+MNX      tt       2.98 kOhm   3.05 kOhm (2)   3.32 kOhm   3.32 kOhm   0.90
+MNX      ss_0c    7.04 kOhm   2.96 kOhm (3)   7.27 kOhm   7.28 kOhm   0.97
+MNX      ff_70c   1.86 kOhm   2.13 kOhm (2)   2.19 kOhm   2.19 kOhm   0.85
+MPX      tt       1.54 kOhm   1.98 kOhm (2)   1.78 kOhm   1.78 kOhm   0.87
+MPX      ss_0c    1.83 kOhm   2.34 kOhm (2)   2.17 kOhm   2.17 kOhm   0.84
+MPX      ff_70c   1.31 kOhm   1.69 kOhm (2)   1.50 kOhm   1.50 kOhm   0.88
+MHX      tt       1.23 MOhm   1.32 MOhm (3)   1.55 MOhm   1.55 MOhm   0.79
+MHX      ss_0c    13.8 MOhm   15.4 MOhm (3)   19.3 MOhm   19.3 MOhm   0.72
+MHX      ff_70c   137 kOhm    118 kOhm (3)    148 kOhm    148 kOhm    0.93
+MLX      tt       20.9 kOhm   10.2 kOhm (3)   24.7 kOhm   24.7 kOhm   0.84
+MLX      ss_0c    94.2 kOhm   75.2 kOhm (3)   117 kOhm    117 kOhm    0.81
+MLX      ff_70c   8.42 kOhm   9.09 kOhm (2)   10.5 kOhm   10.5 kOhm   0.80
+=======  =======  ==========  ==============  ==========  ==========  =====
+
+No on resistance misses. The paper's forms read as low as 0.41 of ngspice (MNX at ss, 0 C and MLX at tt), where the switch sits just below VTH + 2 n UT and equation (3) applies. There the two forms differ by 3.4 to 5 times. The table reads the bench within 0.12%, so the tables at the design's finger width hold the device, and the remaining error lies in the form. The continuous form reads low at every switch, for two reasons. The bench reads VDS / ID at 10 mV, which lies 1.02 to 1.22 times above the small-signal value of the same form (most for MHX, in weak inversion, where the factor tends to (VDS / UT) / (1 - exp(-VDS / UT))). The fit leaves the form's own 10 mV value at 0.85 to 1.09 of the table at the switches' biases. Sizing from the continuous form should allow for RON up to 1.4 times its prediction (MHX at ss, 0 C).
+
+The off currents are listed below. The paper's form is equation (3) at the off-state VDS.
+
+=======  =======  ==========  ==========  ==========  =====
+switch   corner   continuous  (3)         ngspice     ratio
+=======  =======  ==========  ==========  ==========  =====
+MNX      tt       1.98 nA     2.02 nA     2.71 nA     0.73
+MNX      ss_0c    91.2 pA     96.7 pA     131 pA      0.70
+MNX      ff_70c   43.9 nA     40.7 nA     54.5 nA     0.80
+MPX      tt       54.8 nA     48.4 nA     51.6 nA     1.06
+MPX      ss_0c    4.29 nA     3.77 nA     3.81 nA     1.13
+MPX      ff_70c   636 nA      614 nA      663 nA      0.96
+MHX      tt       2.21 pA     2.42 pA     2.58 pA     0.86
+MHX      ss_0c    58.5 fA     61.6 fA     138 fA      0.42
+MHX      ff_70c   111 pA      123 pA      110 pA      1.01
+MLX      tt       194 pA      263 pA      238 pA      0.81
+MLX      ss_0c    7.46 pA     10.9 pA     9.73 pA     0.77
+MLX      ff_70c   5.38 nA     6.12 nA     5.77 nA     0.93
+=======  =======  ==========  ==========  ==========  =====
+
+MNX reads 0.70 to 0.80 of ngspice because neither form holds drain-induced barrier lowering. The table's current at L = 1 um grows 1.27 times from VDS = 0.1 V to 0.3 V, and the fit reads it at 10 mV. The one miss is MHX at ss, 0 C, a `proof:` row in signoff/pending. Its gate sits 0.3 V above its drain in the off state. The operating point of that bench in ngspice gives 57.4 fA of channel current (ids), 79.9 fA of gate-to-drain tunnelling (igd) and 0.66 fA of drain junction current (idb). The continuous form is 1.02 times the channel current alone, and the miss is the tunnelling current, which no channel form holds. At tt the same tunnelling is 0.39 pA of the 2.58 pA.
+
+The threshold of equation (1), fitted at each finger width, lies within 1% of ngspice for every switch and state. The continuous form places the slowest corner of every switch at ss, 0 C and the leakiest at ff, 70 C, as ngspice does.
+
+One point of the continuous on resistance is worked below from the parameters that the proof prints for the NMOS at ss, 0 C, L = 1 um and 5 um fingers (VT0 = 0.2985 V, gamma = 0.2349 V^0.5, phiS = 1.0240 V, offset +14.72 mV, n0 = 1.1872, mu Cox = 5.1217e-4 A/V²). The bias is that of MNX in its on state (VGS = 0.3 V, VSB = -0.24 V, W = 10 um). The steps are listed below.
+
+==========================  ===============================================  ============
+quantity                    worked from                                      value
+==========================  ===============================================  ============
+UT                          k 273.15 K / q                                   23.538 mV
+VTH of (1)                  0.2985 + 0.2349 (sqrt(0.784) - sqrt(1.024))      0.26879 V
+VTH of the form             0.26879 V + 14.72 mV                             0.28351 V
+n                           1 + 0.1872 sqrt(1.024 / 0.784)                   1.21394
+x                           (0.3 - 0.28351) / (2 x 1.21394 x 23.538 mV)      0.2886
+IS                          2 x 1.21394 x 5.1217e-4 x 10 x UT²               6.890 uA
+ln(1 + e^x), e^x/(1 + e^x)  e^x = 1.33455                                    0.84782, 0.57165
+1/RON                       6.890 uA / 23.538 mV x 0.84782 x 0.57165         141.86 uS
+RON                                                                          7.049 kOhm
+==========================  ===============================================  ============
+
+The proof prints 7.04 kOhm from the unrounded parameters, and ngspice reads 7.28 kOhm (0.97). Equation (3), which applies at this bias, gives 2.96 kOhm.
 
 10. MOS capacitors
 ------------------

@@ -32,10 +32,13 @@ WEAK_VSB        = (0.0,)        # V
 STRONG_SPAN     = 0.3           # V, above 2 n UT
 MIN_POINTS      = 5
 
-# The span runs from the deepest off state of the stage-1 switches to just above
-# the overdrive of the main PMOS switch, and the VSB range from the kit's forward
-# limit to the reverse bias of the DSCC NMOS. The table starts at VGS = 0, which
-# cuts the span short for an NMOS of low VTH.
+# The continuous span runs from the off states of the stage-1 switches to just
+# above the overdrive of the main PMOS switch, and its VSB range from the kit's
+# forward limit to the reverse bias of the DSCC NMOS. The table starts at
+# VGS = 0, which cuts the span short for an NMOS of low VTH. Its bound stays
+# below ln 1.5, the proof's miss ratio. n is fitted at VSB = 0 and follows the
+# body effect elsewhere, since one n over the whole VSB range left residuals of
+# up to 0.65 on the stage-1 devices.
 CONTINUOUS_SPAN = (-0.35, 0.4)  # V, VGS - VTH
 CONTINUOUS_VSB  = (VSB_MIN, 0.3) # V
 OFFSET_SPAN     = 0.1           # V, either way

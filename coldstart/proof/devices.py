@@ -63,7 +63,7 @@ def table_on_resistance(table, switch):
 
 
 def predict(switch, device, table):
-    """{figure: Row fields but the measurement} of the fitted DEVICE, SI units."""
+    """Row fields of each figure, the measurement aside, from the fitted DEVICE in SI units."""
     width = switch.width * 1e-6
     vgs, _, vsb = switch.sense("on")
     paper = device.on_resistance(vgs, vsb, width)
