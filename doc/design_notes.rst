@@ -135,7 +135,7 @@ signoff's netlist carries wire resistance and the klayout-pex netlist does not, 
 9. Device models against ngspice
 --------------------------------
 
-The sizing tool predicts each switch with one continuous form, the EKV interpolation ID = IS (ln²(1 + exp(xf)) - ln²(1 + exp(xr))) with IS = 2 n mu Cox (W/L) UT², xf = (VGS - VTH) / (2 n UT) and xr = xf - VDS / (2 UT). Its on resistance is the small-signal value at VDS near 0, given by 1/RON = (IS / UT) ln(1 + exp(x)) exp(x) / (1 + exp(x)) with x = (VGS - VTH) / (2 n UT). It tends to equation (2) in strong inversion and to the weak form of equation (3), with I0 = 2 n mu Cox UT², in weak inversion. The off current is ID at the off-state VDS.
+The sizing tool predicts each switch with one continuous form, the EKV interpolation ID = IS (ln²(1 + exp(xf)) - ln²(1 + exp(xr))) with IS = 2 n mu Cox (W/L) UT², xf = (VGS - VTH) / (2 n UT) and xr = xf - VDS / (2 UT). Its small-signal on resistance at VDS near 0 is given by 1/RON = (IS / UT) ln(1 + exp(x)) exp(x) / (1 + exp(x)) with x = (VGS - VTH) / (2 n UT). It tends to equation (2) in strong inversion and to the weak form of equation (3), with I0 = 2 n mu Cox UT², in weak inversion. The proof reads the form as VDS / ID at the bench's drop of 10 mV, as the bench itself is read, because in weak inversion that value lies up to 1.22 times above the small-signal one (the factor tends to (VDS / UT) / (1 - exp(-VDS / UT))). The off current is ID at the off-state VDS.
 
 VTH is equation (1) plus a fitted offset. n is fitted at VSB = 0 and follows the body effect elsewhere as n = 1 + (n0 - 1) sqrt(phiS / (phiS + VSB)), because a single n over the VSB range left residuals of up to 0.65. mu Cox is the third parameter. The three are fitted per device, corner, length and finger width to the channel conductance ID / VDS of the gm/ID tables at VDS = 10 mV, over VGS - VTH from -0.35 V to 0.4 V and VSB from -0.35 V to 0.3 V. That span reaches from the off states of the stage-1 switches to just above the overdrive of MPX. The fit minimises the largest magnitude of ln(model / table), which must stay within 0.35, below ln 1.5. In the run below it was 0.192 to 0.216 for the NMOS fits (L = 1 um) and 0.295 to 0.302 for the PMOS fits (L = 0.5 um). The fits of equations (2) and (3) are kept and printed beside the continuous form.
 
@@ -144,21 +144,21 @@ The figures in this section come from `coldstart gmid` followed by `coldstart pr
 =======  =======  ==========  ==============  ==========  ==========  =====
 switch   corner   continuous  paper's form    table       ngspice     ratio
 =======  =======  ==========  ==============  ==========  ==========  =====
-MNX      tt       2.98 kOhm   3.05 kOhm (2)   3.32 kOhm   3.32 kOhm   0.90
-MNX      ss_0c    7.04 kOhm   2.96 kOhm (3)   7.27 kOhm   7.28 kOhm   0.97
-MNX      ff_70c   1.86 kOhm   2.13 kOhm (2)   2.19 kOhm   2.19 kOhm   0.85
-MPX      tt       1.54 kOhm   1.98 kOhm (2)   1.78 kOhm   1.78 kOhm   0.87
-MPX      ss_0c    1.83 kOhm   2.34 kOhm (2)   2.17 kOhm   2.17 kOhm   0.84
-MPX      ff_70c   1.31 kOhm   1.69 kOhm (2)   1.50 kOhm   1.50 kOhm   0.88
-MHX      tt       1.23 MOhm   1.32 MOhm (3)   1.55 MOhm   1.55 MOhm   0.79
-MHX      ss_0c    13.8 MOhm   15.4 MOhm (3)   19.3 MOhm   19.3 MOhm   0.72
-MHX      ff_70c   137 kOhm    118 kOhm (3)    148 kOhm    148 kOhm    0.93
-MLX      tt       20.9 kOhm   10.2 kOhm (3)   24.7 kOhm   24.7 kOhm   0.84
-MLX      ss_0c    94.2 kOhm   75.2 kOhm (3)   117 kOhm    117 kOhm    0.81
-MLX      ff_70c   8.42 kOhm   9.09 kOhm (2)   10.5 kOhm   10.5 kOhm   0.80
+MNX      tt       3.20 kOhm   3.05 kOhm (2)   3.32 kOhm   3.32 kOhm   0.96
+MNX      ss_0c    7.92 kOhm   2.96 kOhm (3)   7.27 kOhm   7.28 kOhm   1.09
+MNX      ff_70c   1.94 kOhm   2.13 kOhm (2)   2.19 kOhm   2.19 kOhm   0.89
+MPX      tt       1.58 kOhm   1.98 kOhm (2)   1.78 kOhm   1.78 kOhm   0.89
+MPX      ss_0c    1.89 kOhm   2.34 kOhm (2)   2.17 kOhm   2.17 kOhm   0.87
+MPX      ff_70c   1.34 kOhm   1.69 kOhm (2)   1.50 kOhm   1.50 kOhm   0.90
+MHX      tt       1.47 MOhm   1.32 MOhm (3)   1.55 MOhm   1.55 MOhm   0.94
+MHX      ss_0c    16.8 MOhm   15.4 MOhm (3)   19.3 MOhm   19.3 MOhm   0.87
+MHX      ff_70c   155 kOhm    118 kOhm (3)    148 kOhm    148 kOhm    1.05
+MLX      tt       23.3 kOhm   10.2 kOhm (3)   24.7 kOhm   24.7 kOhm   0.94
+MLX      ss_0c    111 kOhm    75.2 kOhm (3)   117 kOhm    117 kOhm    0.95
+MLX      ff_70c   8.97 kOhm   9.09 kOhm (2)   10.5 kOhm   10.5 kOhm   0.85
 =======  =======  ==========  ==============  ==========  ==========  =====
 
-No on resistance misses. The paper's forms read as low as 0.41 of ngspice (MNX at ss, 0 C and MLX at tt), where the switch sits just below VTH + 2 n UT and equation (3) applies. There the two forms differ by 3.4 to 5 times. The table reads the bench within 0.12%, so the tables at the design's finger width hold the device, and the remaining error lies in the form. The continuous form reads low at every switch, for two reasons. The bench reads VDS / ID at 10 mV, which lies 1.02 to 1.22 times above the small-signal value of the same form (most for MHX, in weak inversion, where the factor tends to (VDS / UT) / (1 - exp(-VDS / UT))). The fit leaves the form's own 10 mV value at 0.85 to 1.09 of the table at the switches' biases. Sizing from the continuous form should allow for RON up to 1.4 times its prediction (MHX at ss, 0 C).
+No on resistance misses. The paper's forms read as low as 0.41 of ngspice (MNX at ss, 0 C and MLX at tt), where the switch sits just below VTH + 2 n UT and equation (3) applies. There the two forms differ by 3.4 to 5 times. The table reads the bench within 0.12%, so the tables at the design's finger width hold the device, and the remaining error lies in the form. The continuous form reads 0.85 to 1.09 of ngspice, which is the fit's own error at the switches' biases. Read as the small-signal value instead, it would lie a further 1.02 to 1.22 times lower (most for MHX, in weak inversion), and MHX at ss, 0 C would fall to 0.72 of ngspice.
 
 The off currents are listed below. The paper's form is equation (3) at the off-state VDS.
 
@@ -195,11 +195,14 @@ n                           1 + 0.1872 sqrt(1.024 / 0.784)                   1.2
 x                           (0.3 - 0.28351) / (2 x 1.21394 x 23.538 mV)      0.2886
 IS                          2 x 1.21394 x 5.1217e-4 x 10 x UT²               6.890 uA
 ln(1 + e^x), e^x/(1 + e^x)  e^x = 1.33455                                    0.84782, 0.57165
-1/RON                       6.890 uA / 23.538 mV x 0.84782 x 0.57165         141.86 uS
-RON                                                                          7.049 kOhm
+1/RON, small signal         6.890 uA / 23.538 mV x 0.84782 x 0.57165         141.86 uS
+RON, small signal                                                            7.049 kOhm
+xr                          x - 10 mV / (2 x 23.538 mV)                      0.07618
+ID at VDS = 10 mV           6.890 uA x (0.84782² - ln²(1 + e^xr))            1.2610 uA
+RON at VDS = 10 mV          10 mV / 1.2610 uA                                7.930 kOhm
 ==========================  ===============================================  ============
 
-The proof prints 7.04 kOhm from the unrounded parameters, and ngspice reads 7.28 kOhm (0.97). Equation (3), which applies at this bias, gives 2.96 kOhm.
+The proof prints 7.92 kOhm from the unrounded parameters, and ngspice reads 7.28 kOhm (1.09). Equation (3), which applies at this bias, gives 2.96 kOhm.
 
 10. MOS capacitors
 ------------------

@@ -65,12 +65,16 @@ def table_on_resistance(table, switch):
 def predict(switch, device, table):
     """Row fields of each figure, the measurement aside, from the fitted DEVICE in SI units."""
     width = switch.width * 1e-6
-    vgs, _, vsb = switch.sense("on")
+    vgs, vds, vsb = switch.sense("on")
     paper = device.on_resistance(vgs, vsb, width)
     vgs_off, vds_off, vsb_off = switch.sense("off")
+
+    # The bench reads RON as VDS / ID at its 10 mV drop, which in weak
+    # inversion is up to 1.2 times the small-signal value, so the continuous
+    # form is read the same way.
     return {
         "vth_on":  {"model": device.threshold(vsb)},
-        "ron":     {"model": device.continuous_on_resistance(vgs, vsb, width),
+        "ron":     {"model": vds / device.continuous_current(vgs, vds, vsb, width),
                     "paper": paper.value, "form": PAPER_FORMS[paper.form],
                     "table": table_on_resistance(table, switch)},
         "vth_off": {"model": device.threshold(vsb_off)},
