@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .table import GmidError
+from . import grid_file
+from .table import GmidError, place
 
 AXES          = ("l", "v")
 QUANTITIES    = ("c_a", "ig_a")
@@ -62,13 +63,7 @@ class CapacitorTable:
     # --------------------------------------------------------------------------
 
     def _place(self, name, value):
-        axis = self.axes[name]
-        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
-            raise GmidError(f"{self.construction} {self.corner}: {name} = {value:g} is "
-                            f"outside {axis[0]:g} to {axis[-1]:g}")
-        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-        weight = (value - axis[index]) / (axis[index + 1] - axis[index])
-        return index, float(np.clip(weight, 0.0, 1.0))
+        return place(self.axes[name], value, f"{self.construction} {self.corner}: {name}")
 
     def lookup(self, quantity, v, l):
         """Bilinear value inside the grid; outside it is an error."""
@@ -110,31 +105,13 @@ def path_of(construction, corner, folder="build/gmid"):
 
 
 def save(table, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial.npz")
-    np.savez(partial, construction=table.construction, corner=table.corner,
-             temp=table.temp, width=table.width,
-             **{f"axis_{name}": table.axes[name] for name in AXES},
-             **{f"value_{name}": table.values[name] for name in QUANTITIES})
-    partial.replace(path)
+    grid_file.save(path, {"construction": table.construction, "corner": table.corner,
+                          "temp": table.temp, "width": table.width}, table.axes, table.values)
 
 
 def load(construction, corner, folder="build/gmid"):
     """The table of CONSTRUCTION at CORNER; a missing or garbled file is an error."""
-    path = path_of(construction, corner, folder)
-    if not path.is_file():
-        raise GmidError(f"no capacitor table {path}; run make tables")
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            if str(data["construction"]) != construction or str(data["corner"]) != corner:
-                raise GmidError(f"{path} holds {data['construction']} at {data['corner']}")
-            axes = {name: data[f"axis_{name}"] for name in AXES}
-            values = {name: data[f"value_{name}"] for name in QUANTITIES}
-            temp = float(data["temp"])
-            width = float(data["width"])
-    except GmidError:
-        raise
-    except Exception as error:
-        raise GmidError(f"cannot read {path}: {error}")
-    return CapacitorTable(construction, corner, temp, width, axes, values)
+    header, axes, values = grid_file.load(path_of(construction, corner, folder),
+                                          {"construction": construction, "corner": corner},
+                                          ("temp", "width"), AXES, QUANTITIES)
+    return CapacitorTable(construction, corner, header["temp"], header["width"], axes, values)

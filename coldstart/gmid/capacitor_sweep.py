@@ -11,9 +11,9 @@ import time
 import numpy as np
 
 from .. import spice
-from . import capacitor_check, mim
+from . import capacitor_check, grid_file, mim
 from .capacitor import AXES, CONSTRUCTIONS, MODELS, QUANTITIES, CapacitorTable, path_of, save
-from .sweep import LIMITS, corners, model_file, read_block, volts, workers
+from .sweep import LIMITS, corners, model_file, prepare, read_block, volts, workers
 from .table import GmidError
 
 COMMAND = "coldstart capacitor"
@@ -182,26 +182,10 @@ def run(job):
     return quantities(construction, raw, grid, folder)
 
 
-def check_grid(grid):
-    for axis in AXES:
-        values = np.asarray(grid[axis], dtype=float)
-        if len(values) < 2 or np.any(np.diff(values) <= 0):
-            raise GmidError(f"grid axis {axis} is not rising")
-
-
 def sweep(constructions, names, grid, runs, limits=LIMITS, pdk_root=None):
     """Tables of CONSTRUCTIONS at the corners NAMES, one run a construction and corner."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise GmidError("PDK_ROOT is not set")
-    kit, known = corners(limits)
-    for name in names:
-        if name not in known:
-            raise GmidError(f"{limits}: no corner {name}")
-    for construction in constructions:
-        if construction not in CONSTRUCTIONS:
-            raise GmidError(f"unknown capacitor construction {construction}")
-    check_grid(grid)
+    pdk_root, kit, known = prepare(names, constructions, CONSTRUCTIONS, grid, AXES, limits,
+                                   pdk_root)
 
     jobs = []
     for construction in constructions:
@@ -227,7 +211,7 @@ def sweep(constructions, names, grid, runs, limits=LIMITS, pdk_root=None):
 #  Slice files
 # ------------------------------------------------------------------------------
 
-TITLE = re.compile(r"^# (\S+) (\S+) (\S+) C, swept at W = (\S+) um, per um2 of gate area$")
+TITLE = re.compile(r"^(\S+) (\S+) (\S+) C, swept at W = (\S+) um, per um2 of gate area$")
 
 
 def slice_path(construction, corner, folder):
@@ -235,57 +219,23 @@ def slice_path(construction, corner, folder):
 
 
 def write_slice(table, folder, command):
-    path = slice_path(table.construction, table.corner, folder)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# made by: {command}",
-             f"# {table.construction} {table.corner} {table.temp:g} C, swept at "
-             f"W = {table.width:g} um, per um2 of gate area",
-             "# " + " ".join(AXES + QUANTITIES)]
-    grid = np.meshgrid(*(table.axes[axis] for axis in AXES), indexing="ij")
-    values = [axis.ravel() for axis in grid] + [table.values[name].ravel() for name in QUANTITIES]
-    for row in zip(*values):
-        lines.append(" ".join([f"{value:g}" for value in row[:len(AXES)]] +
-                              [f"{value:.7g}" for value in row[len(AXES):]]))
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
-    return path
+    title = (f"{table.construction} {table.corner} {table.temp:g} C, swept at "
+             f"W = {table.width:g} um, per um2 of gate area")
+    return grid_file.write(slice_path(table.construction, table.corner, folder), command,
+                           title, table.axes, table.values)
 
 
 def read_slice(construction, corner, folder):
     """A committed slice file back as a table; a garbled file is an error."""
     path = slice_path(construction, corner, folder)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise GmidError(f"no slice file {path}")
-    if len(lines) < 4 or not lines[0].startswith(f"# made by: {COMMAND}"):
-        raise GmidError(f"{path}: no 'made by' line")
-    title = TITLE.match(lines[1])
-    if not title or title.group(1, 2) != (construction, corner):
+    title, axes, values = grid_file.read(path, COMMAND, AXES, QUANTITIES)
+    match = TITLE.match(title)
+    if not match or match.group(1, 2) != (construction, corner):
         raise GmidError(f"{path}: holds no {construction} at {corner}")
-    if lines[2].split()[1:] != list(AXES + QUANTITIES):
-        raise GmidError(f"{path}: columns are not {' '.join(AXES + QUANTITIES)}")
     try:
-        temp = float(title.group(3))
-        width = float(title.group(4))
-        data = np.array([[float(text) for text in line.split()] for line in lines[3:]])
+        temp, width = float(match.group(3)), float(match.group(4))
     except ValueError as error:
         raise GmidError(f"{path}: unparsed value ({error})")
-    count = len(AXES) + len(QUANTITIES)
-    if data.ndim != 2 or data.shape[1] != count:
-        raise GmidError(f"{path}: a row does not have {count} columns")
-
-    axes = {axis: np.unique(data[:, index]) for index, axis in enumerate(AXES)}
-    shape = tuple(len(axes[axis]) for axis in AXES)
-    if int(np.prod(shape)) != len(data):
-        raise GmidError(f"{path}: {len(data)} rows do not fill a grid of {shape}")
-    grid = np.meshgrid(*(axes[axis] for axis in AXES), indexing="ij")
-    for index, axis in enumerate(AXES):
-        if not np.array_equal(data[:, index], grid[index].ravel()):
-            raise GmidError(f"{path}: rows are not in grid order")
-    values = {name: data[:, len(AXES) + index].reshape(shape)
-              for index, name in enumerate(QUANTITIES)}
     return CapacitorTable(construction, corner, temp, width, axes, values)
 
 

@@ -6,12 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import math
 import os
-import re
 import time
 import tomllib
 
 from .. import spice
-from .sweep import LIMITS, corners, workers
+from .sweep import LIMITS, corners, kit_library, workers
 from .table import GmidError
 
 CAP_LIB   = "libs.tech/ngspice/models/cornerCAP.lib"
@@ -37,13 +36,7 @@ def sections(limits=LIMITS):
 
 def library(kit, pdk_root, section):
     """The kit's capacitor corner library, checked for SECTION."""
-    path = Path(pdk_root) / kit / CAP_LIB
-    if not path.is_file():
-        raise GmidError(f"no capacitor model file {path}")
-    pattern = re.compile(rf"^\s*\.lib\s+{re.escape(section)}\s*$", re.I | re.M)
-    if not pattern.search(path.read_text(errors="replace")):
-        raise GmidError(f"{path}: no section {section}")
-    return path
+    return kit_library(kit, pdk_root, CAP_LIB, section)
 
 
 # ------------------------------------------------------------------------------

@@ -12,6 +12,7 @@ import tomllib
 import numpy as np
 
 from .. import spice
+from . import grid_file
 from .table import AXES, DEVICES, MODELS, QUANTITIES, GmidError, Table, path_of, save
 
 LIMITS    = "signoff/startup.limits.toml"
@@ -83,15 +84,20 @@ def corners(limits=LIMITS):
     return data["kit"], found
 
 
-def model_file(kit, pdk_root, process):
-    """The kit's corner library, checked for the section of PROCESS."""
-    path = Path(pdk_root) / kit / MODEL_LIB
+def kit_library(kit, pdk_root, relative, section):
+    """A corner library of the kit, checked for SECTION."""
+    path = Path(pdk_root) / kit / relative
     if not path.is_file():
         raise GmidError(f"no model file {path}")
-    section = re.compile(rf"^\s*\.lib\s+mos_{re.escape(process)}\s*$", re.I | re.M)
-    if not section.search(path.read_text(errors="replace")):
-        raise GmidError(f"{path}: no section mos_{process}")
+    pattern = re.compile(rf"^\s*\.lib\s+{re.escape(section)}\s*$", re.I | re.M)
+    if not pattern.search(path.read_text(errors="replace")):
+        raise GmidError(f"{path}: no section {section}")
     return path
+
+
+def model_file(kit, pdk_root, process):
+    """The kit's MOS corner library, checked for the section of PROCESS."""
+    return kit_library(kit, pdk_root, MODEL_LIB, f"mos_{process}")
 
 
 # ------------------------------------------------------------------------------
@@ -251,8 +257,8 @@ def workers():
         return os.cpu_count() or 1
 
 
-def sweep(devices, names, grid, runs, limits=LIMITS, pdk_root=None):
-    """Tables of DEVICES at the corners NAMES, one run a device, corner and L."""
+def prepare(names, kinds, known_kinds, grid, axes, limits, pdk_root):
+    """Kit root, kit and corners of a sweep, its corners, kinds and grid checked."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise GmidError("PDK_ROOT is not set")
@@ -260,13 +266,19 @@ def sweep(devices, names, grid, runs, limits=LIMITS, pdk_root=None):
     for name in names:
         if name not in known:
             raise GmidError(f"{limits}: no corner {name}")
-    for device in devices:
-        if device not in DEVICES:
-            raise GmidError(f"unknown device {device}")
-    for axis in AXES:
+    for kind in kinds:
+        if kind not in known_kinds:
+            raise GmidError(f"unknown kind {kind}, not one of {' '.join(known_kinds)}")
+    for axis in axes:
         values = np.asarray(grid[axis], dtype=float)
         if len(values) < 2 or np.any(np.diff(values) <= 0):
             raise GmidError(f"grid axis {axis} is not rising")
+    return pdk_root, kit, known
+
+
+def sweep(devices, names, grid, runs, limits=LIMITS, pdk_root=None):
+    """Tables of DEVICES at the corners NAMES, one run a device, corner and L."""
+    pdk_root, kit, known = prepare(names, devices, DEVICES, grid, AXES, limits, pdk_root)
 
     jobs = []
     for device in devices:
@@ -302,56 +314,23 @@ def slice_path(device, corner, folder):
 
 
 def write_slice(table, folder, command):
-    path = slice_path(table.device, table.corner, folder)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# made by: {command}",
-             f"# {table.device} {table.corner} {table.temp:g} C, per um of width, "
-             f"one finger of each width wf",
-             "# " + " ".join(AXES + QUANTITIES)]
-    grid = np.meshgrid(*(table.axes[axis] for axis in AXES), indexing="ij")
-    columns = [axis.ravel() for axis in grid] + [table.values[name].ravel() for name in QUANTITIES]
-    for row in zip(*columns):
-        lines.append(" ".join([f"{value:g}" for value in row[:len(AXES)]] +
-                              [f"{value:.7g}" for value in row[len(AXES):]]))
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
-    return path
+    title = (f"{table.device} {table.corner} {table.temp:g} C, per um of width, "
+             f"one finger of each width wf")
+    return grid_file.write(slice_path(table.device, table.corner, folder), command, title,
+                           table.axes, table.values)
 
 
 def read_slice(device, corner, folder):
     """A committed slice file back as a Table; a garbled file is an error."""
     path = slice_path(device, corner, folder)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise GmidError(f"no slice file {path}")
-    if len(lines) < 4 or not lines[0].startswith(f"# made by: {COMMAND}"):
-        raise GmidError(f"{path}: no 'made by' line")
-    title = lines[1].split()
-    if len(title) < 4 or title[1:3] != [device, corner]:
+    title, axes, values = grid_file.read(path, COMMAND, AXES, QUANTITIES)
+    words = title.split()
+    if len(words) < 3 or words[:2] != [device, corner]:
         raise GmidError(f"{path}: holds no {device} at {corner}")
-    if lines[2].split()[1:] != list(AXES + QUANTITIES):
-        raise GmidError(f"{path}: columns are not {' '.join(AXES + QUANTITIES)}")
     try:
-        temp = float(title[3])
-        data = np.array([[float(text) for text in line.split()] for line in lines[3:]])
+        temp = float(words[2])
     except ValueError as error:
         raise GmidError(f"{path}: unparsed value ({error})")
-    width = len(AXES) + len(QUANTITIES)
-    if data.ndim != 2 or data.shape[1] != width:
-        raise GmidError(f"{path}: a row does not have {width} columns")
-
-    axes = {axis: np.unique(data[:, index]) for index, axis in enumerate(AXES)}
-    shape = tuple(len(axes[axis]) for axis in AXES)
-    if int(np.prod(shape)) != len(data):
-        raise GmidError(f"{path}: {len(data)} rows do not fill a grid of {shape}")
-    grid = np.meshgrid(*(axes[axis] for axis in AXES), indexing="ij")
-    for index, axis in enumerate(AXES):
-        if not np.array_equal(data[:, index], grid[index].ravel()):
-            raise GmidError(f"{path}: rows are not in grid order")
-    values = {name: data[:, len(AXES) + index].reshape(shape)
-              for index, name in enumerate(QUANTITIES)}
     return Table(device, corner, temp, axes, values)
 
 

@@ -6,19 +6,27 @@ from pathlib import Path
 
 import numpy as np
 
+from . import grid_file
+from .grid_file import GmidError
+
 AXES       = ("wf", "l", "vsb", "vds", "vgs")
 QUANTITIES = ("id_w", "gm_id", "gds", "gmb", "cgg", "vth", "ig_w")
 DEVICES    = ("nmos", "pmos")
 MODELS     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
-class GmidError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 #  Table
 # ------------------------------------------------------------------------------
+
+def place(axis, value, where):
+    """Index of the interval that holds VALUE and its weight; outside AXIS is an error."""
+    if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+        raise GmidError(f"{where} = {value:g} is outside {axis[0]:g} to {axis[-1]:g}")
+    index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+    weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, float(np.clip(weight, 0.0, 1.0))
+
 
 class Table:
     """Values on a regular grid of finger width WF (um), L (um), VSB, VDS and VGS (V).
@@ -57,13 +65,7 @@ class Table:
     # --------------------------------------------------------------------------
 
     def _place(self, name, value):
-        axis = self.axes[name]
-        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
-            raise GmidError(f"{self.device} {self.corner}: {name} = {value:g} is outside "
-                            f"{axis[0]:g} to {axis[-1]:g}")
-        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-        weight = (value - axis[index]) / (axis[index + 1] - axis[index])
-        return index, float(np.clip(weight, 0.0, 1.0))
+        return place(self.axes[name], value, f"{self.device} {self.corner}: {name}")
 
     def lookup(self, quantity, vgs, vds, vsb, l, wf):
         """Multilinear value inside the grid; outside it is an error."""
@@ -98,29 +100,13 @@ def path_of(device, corner, folder="build/gmid"):
 
 
 def save(table, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial.npz")
-    np.savez(partial, device=table.device, corner=table.corner, temp=table.temp,
-             **{f"axis_{name}": table.axes[name] for name in AXES},
-             **{f"value_{name}": table.values[name] for name in QUANTITIES})
-    partial.replace(path)
+    grid_file.save(path, {"device": table.device, "corner": table.corner, "temp": table.temp},
+                   table.axes, table.values)
 
 
 def load(device, corner, folder="build/gmid"):
     """The table of DEVICE at CORNER; a missing or garbled file is an error."""
-    path = path_of(device, corner, folder)
-    if not path.is_file():
-        raise GmidError(f"no table {path}; run make tables")
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            if str(data["device"]) != device or str(data["corner"]) != corner:
-                raise GmidError(f"{path} holds {data['device']} at {data['corner']}")
-            axes = {name: data[f"axis_{name}"] for name in AXES}
-            values = {name: data[f"value_{name}"] for name in QUANTITIES}
-            temp = float(data["temp"])
-    except GmidError:
-        raise
-    except Exception as error:
-        raise GmidError(f"cannot read {path}: {error}")
-    return Table(device, corner, temp, axes, values)
+    header, axes, values = grid_file.load(path_of(device, corner, folder),
+                                          {"device": device, "corner": corner}, ("temp",),
+                                          AXES, QUANTITIES)
+    return Table(device, corner, header["temp"], axes, values)
