@@ -9,7 +9,7 @@ The project is used through two commands.
 | command | what it does |
 |---|---|
 | `make run` | installs what is missing, builds the cp_stage1 netlist and runs the stage bench at tt |
-| `make test` | installs what is missing, builds every netlist, layout and extracted netlist from source, runs the tests, `signoff run` on both blocks and the isolbox crosscheck, and prints the open items |
+| `make test` | installs what is missing, builds every netlist, layout, extracted netlist and table from source, runs the proof, the tests, `signoff run` on both blocks and the isolbox crosscheck, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -21,45 +21,54 @@ The flow needs ngspice, xschem, KLayout and the IHP SG13G2 kit under PDK_ROOT. S
 
 ## 3. Time budget
 
-The stage bench runs 40 clock periods (400 us) with one ngspice thread. The seconds per time point on signoff's extracted netlist of cp_stage1 are listed below, one corner at a time (`signoff sim signoff/startup.toml stage --corner C` and `coldstart timing`, in a clean clone on this machine, 2026-12-22).
+The stage bench runs 40 clock periods (400 us) with one ngspice thread. signoff extracts cp_stage1 with wire resistance and capacitance (214 resistors and 161 capacitors besides the devices). The seconds per time point on that netlist are listed below, one corner at a time (`signoff sim signoff/startup.toml stage --corner C` and `coldstart timing`, in a clean clone on this machine, 2026-12-22).
 
 | corner | time points | seconds | ms per point |
 |---|---|---|---|
-| tt | 20,784 | 2.51 | 0.121 |
-| ss_0c | 20,750 | 2.65 | 0.128 |
-| ff_70c | 20,728 | 2.79 | 0.135 |
+| tt | 20,488 | 4.41 | 0.215 |
+| ss_0c | 20,493 | 4.79 | 0.234 |
+| ff_70c | 20,485 | 4.67 | 0.228 |
 
-The plan's estimate for an extracted netlist was 3 ms to 10 ms a point. The extracted cp_stage1, with capacitance only, 12 MOS devices, 34 MIM units and 45 wiring capacitors, costs 20 to 80 times less. The whole pump holds several such stages, drivers and the oscillator, so its cost is to be measured again on cp_dbb.
+The same bench on the extraction with capacitance only took 0.12 ms to 0.14 ms a point, so the wire resistance costs about 1.8 times. The plan's estimate for an extracted netlist was 3 ms to 10 ms a point. The whole pump holds several such stages, drivers and the oscillator, so its cost is to be measured again on cp_dbb.
 
-Inside `make test` the corners of a bench run at once, and `make timing` prints the cost of each run. The slowest corner of each bench in the same clean clone is listed below.
+Inside `make test` the corners of a bench run at once, and `make timing` prints the cost of each run. The slowest corner of each bench, in a clean clone held to two cores with taskset (the run of the step table below), is listed below. The klayout-pex runs of `make crosscheck` are slower there because six runs share the two cores.
 
 | bench | netlist | slowest corner | ms per point |
 |---|---|---|---|
-| stage | signoff's (Magic) | ff_70c | 0.134 |
-| stage_step | signoff's (Magic) | ff_70c | 0.148 |
-| stage | klayout-pex, with isolbox | ss_0c | 0.142 |
-| stage_step | klayout-pex, with isolbox | ss_0c | 0.159 |
+| stage | signoff's (Magic, R-C) | ff_70c | 0.259 |
+| stage_step | signoff's (Magic, R-C) | ss_0c | 0.247 |
+| stage | klayout-pex, capacitance and isolbox | ff_70c | 0.470 |
+| stage_step | klayout-pex, capacitance and isolbox | ss_0c | 0.472 |
 
-The gm/ID tables are swept by `make tables` in 54 ngspice runs (one a device, corner and length), 8 at once on this machine. The sweep took 6.2 s of wall time in the clean clone, and 15 s to 17 s when held to two cores with taskset (two runs by hand, 2026-12-22). The six tables hold 169,884 points each, 8.2 MB a file and 47 MB in all, under build/gmid, and are never committed.
+The gm/ID tables are swept by `make tables` in 54 ngspice runs (one a device, corner and length). Each run holds one device per finger width (1, 2, 4, 5 and 10 um) and VSB value, and every point stores ID, gm/ID, gds, gmb, cgg, VTH and the gate current per um of width. The six tables hold 849,420 points each, 47.6 MB a file and 286 MB in all, under build/gmid, and are never committed. The capacitor tables (three constructions at three corners, four lengths, 121 voltages) take 9 runs and 10.8 kB a file. The table below gives the wall time of each part of `make tables` in a clean clone held to two cores with taskset, and on eight cores (2026-12-22).
 
-Each step of `make test` was timed on its own in a clean clone with an empty HOME (8 cores, 2026-12-22). The table below gives the wall time of each.
+| part | runs | two cores | eight cores |
+|---|---|---|---|
+| gm/ID sweep | 54 | 103.9 s | 40.3 s |
+| capacitor sweep | 9 | 0.6 s | 0.4 s |
+| capacitor hand check | 2 | 0.3 s | 0.3 s |
+| cap_cmim read | 3 | 0.03 s | 0.03 s |
+
+Each step of `make test` was timed on its own in a clean clone with an empty HOME, held to two cores with taskset (2026-12-22). The table below gives the wall time of each. The tables and the tests together take 2 min 16 s of the 5 minutes that the plan gives them.
 
 | step | wall time | contents |
 |---|---|---|
 | install | 0.3 s | pytest was already present |
 | generate | 0.3 s | schematic and symbol of cp_stage1 |
 | netlists | 0.4 s | xschem netlist |
-| layout | 2.7 s | klayout.db layout |
-| extract | 29.1 s | klayout-pex install into a new environment and extraction (about 9 s of it) |
-| tables | 6.4 s | gm/ID tables, both devices at three corners |
-| proof | 2.1 s | model fits and single-device benches |
-| tests | 14.6 s | 168 pytest cases |
-| signoff | 8.0 s | startup (DRC, LVS, extraction, two benches at three corners) and chopper |
-| crosscheck | 7.2 s | two benches at three corners on both netlists |
-| timing | 0.8 s | run costs |
+| layout | 2.4 s | klayout.db layout |
+| extract | 36.2 s | klayout-pex install into a new environment and extraction |
+| tables | 105.9 s | gm/ID and capacitor tables, capacitor hand check, cap_cmim read |
+| proof | 7.4 s | model fits and single-device benches |
+| tests | 29.9 s | 262 pytest cases |
+| signoff | 28.0 s | startup (DRC, LVS, R-C extraction, two benches at three corners) and chopper |
+| crosscheck | 29.9 s | two benches at three corners on both netlists |
+| timing | 1.3 s | run costs |
 
-A whole run of .ci/run in a clean clone took 78 s of wall time.
+A whole run of .ci/run in a clean clone took 130 s of wall time on eight cores with other runs beside it (2026-12-22).
 
 ## 4. Models and proof
 
-`coldstart proof --models` fits the equation models of the reference paper (threshold with body effect, on resistance, sub-threshold current) to the gm/ID tables for each device, corner and length that cp_stage1 uses, and prints each fit's residual against its bound. It then prints the model's VTH, RON and off current of each switch and DSCC device beside a single-device ngspice bench at its on-state and off-state bias (designs/cp_stage1_bias.toml), with their ratio. A ratio beyond 1.5 either way, or a slowest or leakiest corner that the model places elsewhere than ngspice, is a miss. Every miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses differ.
+`coldstart proof --models` fits the models to the gm/ID tables for each device, corner, length and finger width that cp_stage1 uses, and prints each fit's residual against its bound. The prediction is one continuous form, the EKV interpolation between the strong-inversion on resistance of equation (2) and the weak-inversion current of equation (3) of the reference paper, with the threshold of equation (1). The paper's two forms are fitted and printed beside it. For each switch and DSCC device the proof prints the VTH, the on resistance and the off current at its on-state and off-state bias (designs/cp_stage1_bias.toml). The on resistance has four figures: the continuous form, the paper's form that applies (named), the table's own VDS / ID at 10 mV, and a single-device ngspice bench. A ratio of the continuous form to ngspice beyond 1.5 either way, or a slowest or leakiest corner that the continuous form places elsewhere than ngspice, is a miss. Every miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses differ.
+
+`make tables` also builds the capacitor table of the MOS capacitors that the pump's flying capacitors use (design notes, section 10). `coldstart capacitor --check` then compares the charge that the table gives for a step from 0.26 V to 0.3 V with a transient of a single capacitor in ngspice, and fails the step beyond 10%.
