@@ -243,6 +243,20 @@ def test_table_on_resistance_against_hand_lookup():
         devices.table_on_resistance(small_table(), wide)
 
 
+def test_continuous_ron_is_read_at_the_bench_drop():
+    # Deep in weak inversion (VGS 0.4 V below VTH) ID = IS exp(2 xf) (1 - exp(-VDS / UT)) and the
+    # small-signal G = IS exp(2 xf) / UT, so 10 mV / ID is the small-signal RON
+    # times a / (1 - exp(-a)), a = 10 mV / 25.852 mV at 300 K: 1.2059.
+    from coldstart.models import Device
+    device = Device("nmos", "tt", 1e-6, 5e-6, 300.0, 0.95, 0.0, 0.8, 1.25, 3e-7, 3.5e-4,
+                    offset=0.0, n0=1.25, mobility=3.5e-4)
+    bias = Bias(0.85, 0.30, 0.31, 0.54, "test")
+    switch = Switch("mnx", "nmos", 10.0, 1.0, 2, bias, bias)
+    predicted = devices.predict(switch, device, small_table())["ron"]["model"]
+    small_signal = device.continuous_on_resistance(0.55, -0.24, 10e-6)
+    assert predicted / small_signal == pytest.approx(1.2059, rel=2e-3)
+
+
 def test_table_at_wrong_temperature_fails(tmp_path):
     for model in gmid.DEVICES:
         table = gmid.load(model, "tt", TABLES)
