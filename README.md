@@ -40,14 +40,14 @@ Inside `make test` the corners of a bench run at once, and `make timing` prints 
 | stage | klayout-pex, capacitance and isolbox | ff_70c | 0.470 |
 | stage_step | klayout-pex, capacitance and isolbox | ss_0c | 0.472 |
 
-The gm/ID tables are swept by `make tables` in 54 ngspice runs (one a device, corner and length). Each run holds one device per finger width (1, 2, 4, 5 and 10 um) and VSB value, and every point stores ID, gm/ID, gds, gmb, cgg, VTH and the gate current per um of width. The six tables hold 849,420 points each, 47.6 MB a file and 286 MB in all, under build/gmid, and are never committed. The capacitor tables (three constructions at three corners, four lengths, 121 voltages) take 9 runs and 10.8 kB a file. The table below gives the wall time of each part of `make tables` in a clean clone held to two cores with taskset, and on eight cores (2026-12-22).
+The gm/ID tables are swept by `make tables` in 54 ngspice runs (one a device, corner and length). Each run holds one device per finger width (1, 2, 4, 5 and 10 um) and VSB value, and every point stores ID, gm/ID, gds, gmb, cgg, VTH and the gate current per um of width. The six tables hold 849,420 points each, 47.6 MB a file and 286 MB in all, under build/gmid, and are never committed. The capacitor tables (three constructions at three corners, four lengths, 121 voltages) take 9 runs and 10.8 kB a file. The table below gives the wall time of each part of `make tables` in a clean clone held to two cores with taskset, and on eight cores in the whole .ci/run below (2026-12-22).
 
 | part | runs | two cores | eight cores |
 |---|---|---|---|
-| gm/ID sweep | 54 | 103.9 s | 40.3 s |
+| gm/ID sweep | 54 | 103.9 s | 39.9 s |
 | capacitor sweep | 9 | 0.6 s | 0.4 s |
-| capacitor hand check | 2 | 0.3 s | 0.3 s |
-| cap_cmim read | 3 | 0.03 s | 0.03 s |
+| capacitor hand check | 2 | 0.3 s | 0.4 s |
+| cap_cmim read | 3 | 0.03 s | 0.04 s |
 
 Each step of `make test` was timed on its own in a clean clone with an empty HOME, held to two cores with taskset (2026-12-22). The table below gives the wall time of each. The tables and the tests together take 2 min 16 s of the 5 minutes that the plan gives them.
 
@@ -60,12 +60,12 @@ Each step of `make test` was timed on its own in a clean clone with an empty HOM
 | extract | 36.2 s | klayout-pex install into a new environment and extraction |
 | tables | 105.9 s | gm/ID and capacitor tables, capacitor hand check, cap_cmim read |
 | proof | 7.4 s | model fits and single-device benches |
-| tests | 29.9 s | 262 pytest cases |
+| tests | 29.9 s | pytest cases (262 in that run) |
 | signoff | 28.0 s | startup (DRC, LVS, R-C extraction, two benches at three corners) and chopper |
 | crosscheck | 29.9 s | two benches at three corners on both netlists |
 | timing | 1.3 s | run costs |
 
-A whole run of .ci/run in a clean clone took 130 s of wall time on eight cores with other runs beside it (2026-12-22).
+A whole run of .ci/run in a clean clone with an empty HOME took 137 s of wall time on eight cores (2026-12-22), with the gm/ID sweep at 39.9 s and the 263 pytest cases at 27.3 s.
 
 ## 4. Models and proof
 
