@@ -90,6 +90,11 @@ def figures_of(output, where):
         values = spice.figures(output)
     except (spice.SpiceError, ValueError) as error:
         raise GmidError(f"{where}: {error}")
+    return checked(values, where)
+
+
+def checked(values, where):
+    """VALUES, once every figure of the check is there and finite."""
     for name in FIGURES:
         if name not in values:
             raise GmidError(f"{where}: ngspice printed no {name}")
@@ -117,10 +122,10 @@ def run(construction, folder, limits=LIMITS, pdk_root=None):
     process, temp = known[CORNER]
     text = deck(construction, CORNER, process, temp, model_file(kit, pdk_root, process))
     try:
-        spice.run(text, folder, pdk_root, kit)
+        values = spice.run(text, folder, pdk_root, kit)
     except (spice.SpiceError, ValueError) as error:
         raise GmidError(str(error))
-    return figures_of((Path(folder) / "run.log").read_text(), folder)
+    return checked(values, folder)
 
 
 def compare(construction, values, table):

@@ -13,7 +13,8 @@ import numpy as np
 from .. import spice
 from . import capacitor_check, grid_file, mim
 from .capacitor import AXES, CONSTRUCTIONS, MODELS, QUANTITIES, CapacitorTable, path_of, save
-from .sweep import LIMITS, corners, model_file, prepare, read_block, volts, workers
+from .sweep import (LIMITS, corners, model_file, prepare, read_block, sweep_step,
+                    volt_axis, volts, workers)
 from .table import GmidError
 
 COMMAND = "coldstart capacitor"
@@ -35,11 +36,6 @@ READS = ("cgg", "cgsol", "cgdol", "ige", "vgs", "vds", "vsb")
 # the figure kept.
 CURRENT_RTOL     = 0.05
 CURRENT_RESOLVED = 1e-11
-
-
-def volt_axis(step):
-    count = int(round(1.2 / step))
-    return np.round(np.arange(count + 1) * step, 9)
 
 
 # ------------------------------------------------------------------------------
@@ -90,10 +86,7 @@ def deck(construction, corner, process, temp, grid, models):
     """One run: a device per length on the swept plate VP, the other plate at 0 V."""
     if construction not in CONSTRUCTIONS:
         raise GmidError(f"unknown capacitor construction {construction}")
-    v = np.asarray(grid["v"], dtype=float)
-    steps = np.diff(v)
-    if len(v) < 2 or not np.allclose(steps, steps[0], rtol=0, atol=1e-9) or steps[0] <= 0:
-        raise GmidError("the voltage axis must rise in equal steps")
+    v, step = sweep_step(grid["v"], "voltage")
     vectors = " ".join(columns(construction, len(grid["l"])))
 
     lines = [f"* MOS capacitor sweep, {construction} at {corner}",
@@ -111,7 +104,7 @@ def deck(construction, corner, process, temp, grid, models):
               f"save {vectors}",
               "set wr_vecnames",
               "set wr_singlescale",
-              f"dc VP {volts(v[0])} {volts(v[-1])} {volts(steps[0])}",
+              f"dc VP {volts(v[0])} {volts(v[-1])} {volts(step)}",
               f"wrdata cap.txt {vectors}",
               ".endc",
               ".end",

@@ -28,9 +28,19 @@ def volts(value):
     return f"{value + 0.0:g}"
 
 
-def vgs_axis(step):
+def volt_axis(step):
+    """0 V to 1.2 V in equal STEPs."""
     count = int(round(1.2 / step))
     return np.round(np.arange(count + 1) * step, 9)
+
+
+def sweep_step(values, name):
+    """The step of an axis that a DC sweep can take; it must rise in equal steps."""
+    values = np.asarray(values, dtype=float)
+    steps = np.diff(values)
+    if len(values) < 2 or not np.allclose(steps, steps[0], rtol=0, atol=1e-9) or steps[0] <= 0:
+        raise GmidError(f"the {name} axis must rise in equal steps")
+    return values, float(steps[0])
 
 
 # ------------------------------------------------------------------------------
@@ -45,7 +55,7 @@ GRID = {
     "l":   (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0),
     "vsb": (-0.35, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.1, 0.2, 0.3, 0.6, 0.9),
     "vds": (0.01, 0.02, 0.03, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
-    "vgs": vgs_axis(0.01),
+    "vgs": volt_axis(0.01),
 }
 
 SLICE = {
@@ -53,7 +63,7 @@ SLICE = {
     "l":   (0.5, 1.0),
     "vsb": (-0.3, 0.0, 0.3),
     "vds": (0.03, 0.3),
-    "vgs": vgs_axis(0.05),
+    "vgs": volt_axis(0.05),
 }
 SLICE_CORNERS = ("tt",)
 
@@ -123,10 +133,7 @@ def deck(device, corner, process, temp, l, grid, models):
     if device not in DEVICES:
         raise GmidError(f"unknown device {device}")
     sense = SENSE[device]
-    vgs = np.asarray(grid["vgs"], dtype=float)
-    steps = np.diff(vgs)
-    if len(vgs) < 2 or not np.allclose(steps, steps[0], rtol=0, atol=1e-9) or steps[0] <= 0:
-        raise GmidError("the VGS axis must rise in equal steps")
+    vgs, step = sweep_step(grid["vgs"], "VGS")
     vectors = " ".join(probes(device, device_count(grid)))
 
     lines = [f"* gm/ID sweep of {MODELS[device]} at {corner}, L = {l:g} um",
@@ -153,7 +160,7 @@ def deck(device, corner, process, temp, l, grid, models):
     for index, vds in enumerate(grid["vds"]):
         lines += [f"alter VD dc={volts(sense * vds)}",
                   f"dc VG {volts(sense * vgs[0])} {volts(sense * vgs[-1])} "
-                  f"{volts(sense * steps[0])}",
+                  f"{volts(sense * step)}",
                   f"wrdata vds{index}.txt {vectors}",
                   "destroy all"]
     lines += [".endc",
