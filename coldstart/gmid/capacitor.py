@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import grid_file
-from .table import GmidError, place
+from .table import GmidError, checked_grid, place
 
 AXES          = ("l", "v")
 QUANTITIES    = ("c_a", "ig_a")
@@ -38,25 +38,11 @@ class CapacitorTable:
         self.width        = float(width)
         if not np.isfinite(self.width) or self.width <= 0:
             raise GmidError(f"{construction} {corner}: width {width} um")
-        self.axes = {}
-        for name in AXES:
-            axis = np.asarray(axes[name], dtype=float)
-            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
-                raise GmidError(f"{construction} {corner}: axis {name} is not rising")
-            self.axes[name] = axis
-        shape = tuple(len(self.axes[name]) for name in AXES)
-        self.values = {}
-        for name in QUANTITIES:
-            array = np.asarray(values[name], dtype=float)
-            if array.shape != shape:
-                raise GmidError(f"{construction} {corner}: {name} has shape {array.shape}, "
-                                f"not {shape}")
-            if not np.all(np.isfinite(array)):
-                raise GmidError(f"{construction} {corner}: {name} holds a value that is "
-                                f"not finite")
+        self.axes, self.values = checked_grid(f"{construction} {corner}", AXES, axes,
+                                              QUANTITIES, values)
+        for name, array in self.values.items():
             if np.any(array < 0):
                 raise GmidError(f"{construction} {corner}: {name} is negative")
-            self.values[name] = array
 
     # --------------------------------------------------------------------------
     #  Interpolation

@@ -19,6 +19,26 @@ MODELS     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 #  Table
 # ------------------------------------------------------------------------------
 
+def checked_grid(where, axis_names, axes, quantity_names, values):
+    """Rising axes and finite values of the grid's shape, as float arrays."""
+    checked_axes = {}
+    for name in axis_names:
+        axis = np.asarray(axes[name], dtype=float)
+        if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
+            raise GmidError(f"{where}: axis {name} is not rising")
+        checked_axes[name] = axis
+    shape = tuple(len(checked_axes[name]) for name in axis_names)
+    checked_values = {}
+    for name in quantity_names:
+        array = np.asarray(values[name], dtype=float)
+        if array.shape != shape:
+            raise GmidError(f"{where}: {name} has shape {array.shape}, not {shape}")
+        if not np.all(np.isfinite(array)):
+            raise GmidError(f"{where}: {name} holds a value that is not finite")
+        checked_values[name] = array
+    return checked_axes, checked_values
+
+
 def place(axis, value, where):
     """Index of the interval that holds VALUE and its weight; outside AXIS is an error."""
     if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
@@ -44,21 +64,8 @@ class Table:
         self.device = device
         self.corner = corner
         self.temp   = float(temp)
-        self.axes   = {}
-        for name in AXES:
-            axis = np.asarray(axes[name], dtype=float)
-            if axis.ndim != 1 or len(axis) < 2 or np.any(np.diff(axis) <= 0):
-                raise GmidError(f"{device} {corner}: axis {name} is not rising")
-            self.axes[name] = axis
-        shape = tuple(len(self.axes[name]) for name in AXES)
-        self.values = {}
-        for name in QUANTITIES:
-            array = np.asarray(values[name], dtype=float)
-            if array.shape != shape:
-                raise GmidError(f"{device} {corner}: {name} has shape {array.shape}, not {shape}")
-            if not np.all(np.isfinite(array)):
-                raise GmidError(f"{device} {corner}: {name} holds a value that is not finite")
-            self.values[name] = array
+        self.axes, self.values = checked_grid(f"{device} {corner}", AXES, axes,
+                                              QUANTITIES, values)
 
     # --------------------------------------------------------------------------
     #  Interpolation
