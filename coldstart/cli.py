@@ -10,16 +10,22 @@ from . import crosscheck, extract, proof, simulate, timing
 from .gmid import GmidError
 from .gmid import capacitor_sweep
 from .gmid import sweep as gmid
-from .schematic import cp_stage1, xschem
+from .schematic import cp_stage1, pump, xschem
 
 GENERATOR = "coldstart generate"
 
 
 def generate(arguments):
+    # every input is read and checked before the first file is written
     sizes = cp_stage1.load_sizes(arguments.sizes)
     devices = cp_stage1.devices(sizes)
+    cell = pump.cp_dbb(pump.load_sized(arguments.sized))
+
     xschem.schematic(f"{arguments.out}/cp_stage1.sch", cp_stage1.PORTS, devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_stage1.sym", cp_stage1.PORTS, GENERATOR)
+    xschem.schematic(f"{arguments.out}/cp_dbb.sch", cell.ports, cell.devices, GENERATOR)
+    xschem.symbol(f"{arguments.out}/cp_dbb.sym", cell.ports, GENERATOR)
+    pump.isolbox_netlist(cell, arguments.isolbox_netlist, GENERATOR)
 
 
 def netlist(arguments):
@@ -66,9 +72,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="coldstart")
     verbs = parser.add_subparsers(dest="verb", required=True)
 
-    verb = verbs.add_parser("generate", help="schematic and symbol of cp_stage1")
+    verb = verbs.add_parser("generate", help="schematics, symbols and benches")
     verb.add_argument("--sizes", default="designs/cp_stage1.toml")
+    verb.add_argument("--sized", default="build/startup.sized.json")
     verb.add_argument("--out", default="xschem")
+    verb.add_argument("--isolbox-netlist", default="build/netlist/cp_dbb_isolbox.spice")
     verb.set_defaults(run=generate)
 
     verb = verbs.add_parser("netlist", help="netlist a schematic through xschem")

@@ -1,0 +1,381 @@
+# ==============================================================================
+#  pump.py -- stage description and the bulk-biased pump cp_dbb
+# ==============================================================================
+
+from dataclasses import dataclass, field
+import json
+import math
+from pathlib import Path
+
+from .xschem import Device, GeneratorError
+
+PORTS    = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
+MODELS   = ("sg13_lv_nmos", "sg13_lv_pmos")
+FINGER   = 10.0     # um, widest finger
+GRID     = 0.01     # um, finger width step
+MIM_SIDE = 75.0     # um, largest cmim side kept by the generator
+
+# isolbox outline around a device, as the cp_stage1 layout draws it (um)
+ISOLBOX_MARGIN = 1.00 + 0.60 + 1.00 + 1.05
+CONTACTED_GAP  = 0.62
+
+
+@dataclass
+class Isolbox:
+    """Kit isolbox: p-well inside, NWell ring, substrate outside."""
+    name:  str
+    pwell: str
+    nwell: str
+    w:     float    # um
+    l:     float    # um
+
+
+@dataclass
+class Cell:
+    name:      str
+    ports:     tuple
+    devices:   list = field(default_factory=list)
+    isolboxes: list = field(default_factory=list)
+
+
+# ------------------------------------------------------------------------------
+#  Size checks
+# ------------------------------------------------------------------------------
+
+def _number(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GeneratorError(f"{where} is not a number")
+    if value <= 0:
+        raise GeneratorError(f"{where} is not positive")
+    return float(value)
+
+
+def mos_size(where, size):
+    """Checked w, l, ng of one MOS; fingers within the layout's limits."""
+    if not isinstance(size, dict):
+        raise GeneratorError(f"{where}: no device size")
+    w, l = _number(f"{where}.w", size.get("w")), _number(f"{where}.l", size.get("l"))
+    ng = size.get("ng")
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise GeneratorError(f"{where}.ng is not a whole number of fingers")
+    finger = w / ng
+    if finger > FINGER + 1e-9:
+        raise GeneratorError(f"{where}: finger {finger:g} um is wider than {FINGER:g} um")
+    if abs(finger / GRID - round(finger / GRID)) > 1e-6:
+        raise GeneratorError(f"{where}: finger {finger:g} um is off the {GRID:g} um grid")
+    return w, l, ng
+
+
+def mim_size(where, size):
+    if not isinstance(size, dict):
+        raise GeneratorError(f"{where}: no cmim size")
+    w, l = _number(f"{where}.w", size.get("w")), _number(f"{where}.l", size.get("l"))
+    if w > MIM_SIDE or l > MIM_SIDE:
+        raise GeneratorError(f"{where}: cmim side over {MIM_SIDE:g} um")
+    return w, l
+
+
+def _count(where, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise GeneratorError(f"{where} is not a positive whole number")
+    return value
+
+
+def _um(value):
+    return f"{round(float(value), 4)!r}u"
+
+
+def mos(name, model, nets, size, where):
+    w, l, ng = mos_size(where, size)
+    return Device(name, model, nets, {"w": _um(w), "l": _um(l), "ng": ng, "m": 1})
+
+
+def mim(name, nets, size, where):
+    w, l = mim_size(where, size)
+    return Device(name, "cap_cmim", nets, {"w": _um(w), "l": _um(l), "m": 1})
+
+
+def isolbox_around(name, pwell, nwell, size):
+    """Isolbox of one MOS, outline estimated from its fingers."""
+    w, l, ng = size["w"], size["l"], size["ng"]
+    across = ng * (l + CONTACTED_GAP) + CONTACTED_GAP
+    along  = w / ng + 0.60
+    return Isolbox(name, pwell, nwell, round(along + 2 * ISOLBOX_MARGIN, 2),
+                   round(across + 2 * ISOLBOX_MARGIN, 2))
+
+
+# ------------------------------------------------------------------------------
+#  Stage description
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Stage:
+    """One cross-coupled stage with its DSCC, from LOW to HIGH."""
+    low:        str
+    high:       str
+    sizes:      dict
+    suffix:     str = ""          # net and device suffix, "" in cp_stage1
+    pmos_gate:  str = "clock"     # stage-1 PMOS on the clocks, later stages cross-coupled
+    dscc_bulk:  str = "VSS"       # DSCC nmos bulk: VSS, or its own rail in an isolbox
+    nwell:      str = "NWB"       # isolbox NWell and DSCC n-well
+    cap_nwell:  str = "VIN"       # NWell of an nmos capacitor's isolbox
+
+    def net(self, name):
+        return f"{name}{self.suffix}"
+
+    def devices(self):
+        """Switches, DSCC, bulk and flying capacitors; isolboxes apart."""
+        x, y, bx, by = (self.net(name) for name in ("X", "Y", "BX", "BY"))
+        s, where = self.suffix, f"stage{self.suffix or ''}"
+        sizes = self.sizes
+        if self.pmos_gate == "clock":
+            gate_x, gate_y = "CLKB", "CLK"
+        elif self.pmos_gate == "cross":
+            gate_x, gate_y = y, x
+        else:
+            raise GeneratorError(f"{where}: pmos gate {self.pmos_gate}")
+        if self.dscc_bulk == "VSS":
+            low_bulk_x = low_bulk_y = "VSS"
+        elif self.dscc_bulk == "source":
+            low_bulk_x = low_bulk_y = self.low
+        else:
+            raise GeneratorError(f"{where}: DSCC bulk {self.dscc_bulk}")
+
+        result = [
+            # main switches
+            mos(f"MNX{s}", MODELS[0], (x, y, self.low, bx), sizes["switch_n"], f"{where}.switch_n"),
+            mos(f"MNY{s}", MODELS[0], (y, x, self.low, by), sizes["switch_n"], f"{where}.switch_n"),
+            mos(f"MPX{s}", MODELS[1], (x, gate_x, self.high, bx), sizes["switch_p"], f"{where}.switch_p"),
+            mos(f"MPY{s}", MODELS[1], (y, gate_y, self.high, by), sizes["switch_p"], f"{where}.switch_p"),
+            # DSCC, high rail and low rail
+            mos(f"MHX{s}", MODELS[1], (bx, x, self.high, self.nwell), sizes["dscc_p"], f"{where}.dscc_p"),
+            mos(f"MHY{s}", MODELS[1], (by, y, self.high, self.nwell), sizes["dscc_p"], f"{where}.dscc_p"),
+            mos(f"MLX{s}", MODELS[0], (bx, x, self.low, low_bulk_x), sizes["dscc_n"], f"{where}.dscc_n"),
+            mos(f"MLY{s}", MODELS[0], (by, y, self.low, low_bulk_y), sizes["dscc_n"], f"{where}.dscc_n"),
+        ]
+
+        # bulk-net capacitors, bulk net on the top plate
+        plate = sizes["bulk_cap"].get("to", "VSS")
+        if plate not in ("VSS", "low"):
+            raise GeneratorError(f"{where}.bulk_cap.to is {plate}, not VSS or low")
+        plate = self.low if plate == "low" else "VSS"
+        for net in (bx, by):
+            result.append(mim(f"C{net}", (net, plate), sizes["bulk_cap"], f"{where}.bulk_cap"))
+
+        # flying capacitors: MOS capacitors, then cmim units with the node on top
+        for node, clock in ((x, "CLK"), (y, "CLKB")):
+            result += self._capacitor(node, clock, where)
+        return result
+
+    def _capacitor(self, node, clock, where):
+        result = []
+        capacitor = self.sizes.get("capacitor")
+        if capacitor is None:
+            raise GeneratorError(f"{where}: no flying capacitor")
+        construction = capacitor.get("construction")
+        if construction is not None:
+            count = _count(f"{where}.capacitor.count", capacitor.get("count"))
+            size = {"w": capacitor.get("finger_w", 0) * capacitor.get("ng", 0)
+                    if isinstance(capacitor.get("finger_w"), (int, float))
+                    and isinstance(capacitor.get("ng"), int) else None,
+                    "l": capacitor.get("l"), "ng": capacitor.get("ng")}
+            if construction in ("nmos", "nmos_bulk"):
+                bulk = clock if construction == "nmos" else "VSS"
+                nets, model = (clock, node, clock, bulk), MODELS[0]
+            elif construction == "pmos":
+                nets, model = (node, clock, node, node), MODELS[1]
+            else:
+                raise GeneratorError(f"{where}: capacitor construction {construction}")
+            for unit in range(1, count + 1):
+                result.append(mos(f"MC{node}_{unit}", model, nets, size, f"{where}.capacitor"))
+        units = capacitor.get("mim")
+        if units is not None:
+            count = _count(f"{where}.capacitor.mim.count", units.get("count"))
+            separator = "_" if self.suffix else ""
+            for unit in range(1, count + 1):
+                result.append(mim(f"C{node}{separator}{unit}", (node, clock), units,
+                                  f"{where}.capacitor.mim"))
+        if not result:
+            raise GeneratorError(f"{where}: flying capacitor has neither MOS nor cmim")
+        return result
+
+    def isolboxes(self):
+        """Every NMOS on a switched or raised bulk, and nmos capacitors."""
+        s, sizes = self.suffix, self.sizes
+        result = [isolbox_around(f"IMNX{s}", self.net("BX"), self.nwell, sizes["switch_n"]),
+                  isolbox_around(f"IMNY{s}", self.net("BY"), self.nwell, sizes["switch_n"])]
+        if self.dscc_bulk == "source":
+            result += [isolbox_around(f"IMLX{s}", self.low, self.nwell, sizes["dscc_n"]),
+                       isolbox_around(f"IMLY{s}", self.low, self.nwell, sizes["dscc_n"])]
+        capacitor = sizes["capacitor"]
+        if capacitor.get("construction") == "nmos":
+            side = math.sqrt(capacitor["mos_area_um2"]) * 1.1 + 2 * ISOLBOX_MARGIN
+            for node, clock in (("X", "CLK"), ("Y", "CLKB")):
+                result.append(Isolbox(f"IMC{node}{s}", clock, self.cap_nwell,
+                                      round(side, 2), round(side, 2)))
+        return result
+
+
+# ------------------------------------------------------------------------------
+#  cp_dbb
+# ------------------------------------------------------------------------------
+
+def load_sized(path):
+    """The sized file written by coldstart size."""
+    try:
+        with open(path) as stream:
+            sized = json.load(stream)
+    except (OSError, json.JSONDecodeError) as error:
+        raise GeneratorError(f"cannot read sized file {path}: {error}")
+    if not isinstance(sized, dict):
+        raise GeneratorError(f"{path}: not a sized file")
+    for key in ("stage1", "stage2", "aux", "input_switch", "reservoir", "output_switch",
+                "selector", "steering"):
+        if key not in sized:
+            raise GeneratorError(f"{path}: no {key}")
+    return sized
+
+
+def stages(sized):
+    stage1 = Stage("VD0", "VD1", sized["stage1"], suffix="1", pmos_gate="clock",
+                   dscc_bulk=sized["stage1"].get("dscc_n_bulk", "VSS"))
+    stage2 = Stage("VD1", "VD2", sized["stage2"], suffix="2", pmos_gate="cross",
+                   dscc_bulk=sized["stage2"].get("dscc_n_bulk", "source"))
+    return stage1, stage2
+
+
+def _selector(size):
+    """Highest of VIN, VD2, VOUT and VD3; VIN passes one device only."""
+    devices = []
+    for name, a, b, out in (("A", "VD2", "VOUT", "NSA"),
+                            ("B", "NSA", "VD3", "NSB"),
+                            ("C", "VIN", "NSB", "NWB")):
+        devices.append(mos(f"MS{name}1", MODELS[1], (out, b, a, out), size, "selector"))
+        devices.append(mos(f"MS{name}2", MODELS[1], (out, a, b, out), size, "selector"))
+    return devices
+
+
+def _steering(sizes):
+    """EN steering of the switch gates (GSW) and the input switch n-well (NWI)."""
+    n, p = sizes["nmos"], sizes["pmos"]
+    return [
+        # EN inverted between VIN and VNEG
+        mos("MEP",  MODELS[1], ("ENB", "EN", "VIN", "VIN"), p, "steering.pmos"),
+        mos("MEN",  MODELS[0], ("ENB", "EN", "VNEG", "VNEG"), n, "steering.nmos"),
+        # level shifter between NWB and VNEG
+        mos("MGN1", MODELS[0], ("GSW", "EN", "VNEG", "VNEG"), n, "steering.nmos"),
+        mos("MGN2", MODELS[0], ("GSWB", "ENB", "VSS", "VSS"), n, "steering.nmos"),
+        mos("MGP1", MODELS[1], ("GSW", "GSWB", "NWB", "NWB"), p, "steering.pmos"),
+        mos("MGP2", MODELS[1], ("GSWB", "GSW", "NWB", "NWB"), p, "steering.pmos"),
+        # input switch n-well: VIN while EN is high, NWB while it is low
+        mos("MW1",  MODELS[1], ("NWI", "GSW", "VIN", "NWB"), p, "steering.pmos"),
+        mos("MW2",  MODELS[1], ("NWI", "GSWB", "NWB", "NWB"), p, "steering.pmos"),
+    ]
+
+
+def cp_dbb(sized):
+    """Device and isolbox list of the two-stage bulk-biased pump."""
+    cell = Cell("cp_dbb", PORTS)
+    stage1, stage2 = stages(sized)
+
+    # input switch and VD0 reservoir
+    cell.devices.append(mos("MIN", MODELS[1], ("VD0", "GSW", "VIN", "NWI"),
+                            sized["input_switch"], "input_switch"))
+    reservoir = dict(sized["reservoir"])
+    count = _count("reservoir.count", reservoir.get("count"))
+    size = {"w": reservoir.get("finger_w", 0) * reservoir.get("ng", 0), "l": reservoir.get("l"),
+            "ng": reservoir.get("ng")}
+    for unit in range(1, count + 1):
+        cell.devices.append(mos(f"MCR_{unit}", MODELS[0], ("VSS", "VD0", "VSS", "VSS"), size,
+                                "reservoir"))
+
+    # two main stages
+    for stage in (stage1, stage2):
+        cell.devices += stage.devices()
+        cell.isolboxes += stage.isolboxes()
+
+    # auxiliary stage from VD2 to VD3, static wells only
+    aux = sized["aux"]
+    cell.devices += [
+        mos("MNX3", MODELS[0], ("X3", "Y3", "VD2", "VD1"), aux["switch_n"], "aux.switch_n"),
+        mos("MNY3", MODELS[0], ("Y3", "X3", "VD2", "VD1"), aux["switch_n"], "aux.switch_n"),
+        mos("MPX3", MODELS[1], ("X3", "Y3", "VD3", "VD3"), aux["switch_p"], "aux.switch_p"),
+        mos("MPY3", MODELS[1], ("Y3", "X3", "VD3", "VD3"), aux["switch_p"], "aux.switch_p"),
+        mim("CX3", ("X3", "CLK"), aux["capacitor"], "aux.capacitor"),
+        mim("CY3", ("Y3", "CLKB"), aux["capacitor"], "aux.capacitor"),
+    ]
+    # p-wells one stage down, so that the selector's drop never lifts them over NWB
+    cell.isolboxes += [isolbox_around("IMNX3", "VD1", "NWB", aux["switch_n"]),
+                       isolbox_around("IMNY3", "VD1", "NWB", aux["switch_n"])]
+
+    # output switch, selector and steering
+    cell.devices.append(mos("MOUT", MODELS[1], ("VOUT", "GSW", "VD2", "NWB"),
+                            sized["output_switch"], "output_switch"))
+    cell.devices += _selector(sized["selector"])
+    cell.devices += _steering(sized["steering"])
+    cell.isolboxes += [isolbox_around("IMEN", "VNEG", "NWB", sized["steering"]["nmos"]),
+                       isolbox_around("IMGN1", "VNEG", "NWB", sized["steering"]["nmos"])]
+
+    names = [device.name for device in cell.devices] + [box.name for box in cell.isolboxes]
+    if len(names) != len(set(names)):
+        raise GeneratorError("cp_dbb: two devices of one name")
+    return cell
+
+
+# ------------------------------------------------------------------------------
+#  Junctions and NWell margins, for the benches
+# ------------------------------------------------------------------------------
+
+def junctions(cell):
+    """(p, n) of every source, drain and well junction; forward when p is higher."""
+    pairs = []
+    for device in cell.devices:
+        if device.model == "sg13_lv_nmos":
+            drain, _, source, bulk = device.nets
+            pairs += [(bulk, drain), (bulk, source)]
+        elif device.model == "sg13_lv_pmos":
+            drain, _, source, bulk = device.nets
+            pairs += [(drain, bulk), (source, bulk), ("VSS", bulk)]
+    for box in cell.isolboxes:
+        pairs += [(box.pwell, box.nwell), ("VSS", box.nwell)]
+    unique = []
+    for pair in pairs:
+        if pair[0] != pair[1] and pair not in unique:
+            unique.append(pair)
+    return unique
+
+
+def margins(cell):
+    """(NWell, p-well) of every isolbox."""
+    unique = []
+    for box in cell.isolboxes:
+        pair = (box.nwell, box.pwell)
+        if pair not in unique:
+            unique.append(pair)
+    return unique
+
+
+# ------------------------------------------------------------------------------
+#  Simulation netlist with isolboxes
+# ------------------------------------------------------------------------------
+
+def spice_line(device):
+    values = " ".join(f"{key}={value}" for key, value in device.params.items())
+    return f"X{device.name} {' '.join(device.nets)} {device.model} {values}"
+
+
+def isolbox_netlist(cell, path, generator):
+    """Subcircuit of CELL with every isolbox as the kit's three-terminal device."""
+    lines = [f"* made by: {generator}",
+             f"* {cell.name} with its isolboxes, which the schematic leaves out",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    lines += [spice_line(device) for device in cell.devices]
+    for box in cell.isolboxes:
+        lines.append(f"X{box.name} {box.pwell} {box.nwell} VSS isolbox "
+                     f"w={_um(box.w)} l={_um(box.l)}")
+    lines += [f".ends {cell.name}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text("\n".join(lines))
+    temporary.replace(path)

@@ -1,0 +1,184 @@
+# ==============================================================================
+#  test_pump.py -- stage description and cp_dbb generator
+# ==============================================================================
+
+import json
+
+import pytest
+
+from coldstart.schematic import cp_stage1, pump, xschem
+
+SIZED = "tests/cases/pump/sized.json"
+
+
+def _sized(edit=None):
+    sized = json.load(open(SIZED))
+    if edit:
+        edit(sized)
+    return sized
+
+
+def _write(tmp_path, sized):
+    path = tmp_path / "sized.json"
+    path.write_text(json.dumps(sized))
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Device list
+# ------------------------------------------------------------------------------
+
+def test_cell_ports_and_unique_names():
+    cell = pump.cp_dbb(_sized())
+    assert cell.ports == ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
+    names = [device.name for device in cell.devices]
+    assert len(names) == len(set(names))
+
+
+def test_both_stages_from_one_description():
+    cell = pump.cp_dbb(_sized())
+    by_name = {device.name: device for device in cell.devices}
+    assert by_name["MNX1"].nets == ("X1", "Y1", "VD0", "BX1")
+    assert by_name["MNX2"].nets == ("X2", "Y2", "VD1", "BX2")
+    # stage-1 PMOS on the clocks, stage 2 cross-coupled
+    assert by_name["MPX1"].nets == ("X1", "CLKB", "VD1", "BX1")
+    assert by_name["MPX2"].nets == ("X2", "Y2", "VD2", "BX2")
+    # DSCC rails are the adjacent pump nodes
+    assert by_name["MHX2"].nets == ("BX2", "X2", "VD2", "NWB")
+    assert by_name["MLX2"].nets == ("BX2", "X2", "VD1", "VD1")
+
+
+def test_capacitor_constructions():
+    cell = pump.cp_dbb(_sized(lambda s: s["stage2"]["capacitor"].update(construction="pmos")))
+    by_name = {device.name: device for device in cell.devices}
+    # nmos: gate on the pump node, source, drain and p-well on the clock
+    assert by_name["MCX1_1"].nets == ("CLK", "X1", "CLK", "CLK")
+    # pmos: gate on the clock, source, drain and n-well on the pump node
+    assert by_name["MCY2_1"].nets == ("Y2", "CLKB", "Y2", "Y2")
+    count = _sized()["stage1"]["capacitor"]["count"]
+    assert sum(name.startswith("MCX1_") for name in by_name) == count
+
+
+def test_stage1_capacitor_isolbox_on_vin():
+    cell = pump.cp_dbb(_sized())
+    boxes = {box.name: box for box in cell.isolboxes}
+    assert (boxes["IMCX1"].pwell, boxes["IMCX1"].nwell) == ("CLK", "VIN")
+    assert (boxes["IMNX1"].pwell, boxes["IMNX1"].nwell) == ("BX1", "NWB")
+    for box in cell.isolboxes:
+        if not box.name.startswith("IMC"):
+            assert box.nwell == "NWB"
+
+
+def test_output_and_input_switch():
+    by_name = {device.name: device for device in pump.cp_dbb(_sized()).devices}
+    assert by_name["MOUT"].nets == ("VOUT", "GSW", "VD2", "NWB")
+    assert by_name["MIN"].nets == ("VD0", "GSW", "VIN", "NWI")
+
+
+def test_selector_passes_vin_through_one_device():
+    devices = [device for device in pump.cp_dbb(_sized()).devices if device.name.startswith("MS")]
+    assert len(devices) == 6
+    vin = [device for device in devices if "VIN" in (device.nets[0], device.nets[2])]
+    assert len(vin) == 1 and vin[0].nets[0] == "NWB"
+
+
+# ------------------------------------------------------------------------------
+#  Junctions and margins
+# ------------------------------------------------------------------------------
+
+def test_junctions_of_each_kind():
+    cell = pump.cp_dbb(_sized())
+    pairs = pump.junctions(cell)
+    assert ("BX1", "X1") in pairs          # nmos bulk over drain
+    assert ("X1", "BX1") in pairs          # pmos drain over n-well
+    assert ("VSS", "BX1") in pairs         # n-well over substrate
+    assert ("CLK", "VIN") in pairs         # capacitor p-well over its NWell
+    assert ("VD0", "NWI") in pairs         # input switch, VD0 side
+    assert len(pairs) == len(set(pairs))
+    assert all(p != n for p, n in pairs)
+
+
+def test_margins_are_isolbox_wells():
+    margins = pump.margins(pump.cp_dbb(_sized()))
+    assert ("NWB", "BX2") in margins and ("VIN", "CLKB") in margins
+    assert len(margins) == len(set(margins))
+
+
+# ------------------------------------------------------------------------------
+#  Bad inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_sized_file_fails(tmp_path):
+    with pytest.raises(xschem.GeneratorError):
+        pump.load_sized(tmp_path / "none.json")
+
+
+def test_garbled_sized_file_fails(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text('{"stage1": {')
+    with pytest.raises(xschem.GeneratorError):
+        pump.load_sized(path)
+
+
+def test_sized_file_without_stage_fails(tmp_path):
+    path = _write(tmp_path, _sized(lambda s: s.pop("stage2")))
+    with pytest.raises(xschem.GeneratorError, match="stage2"):
+        pump.load_sized(path)
+
+
+@pytest.mark.parametrize("size", [{"w": 0.0, "l": 1.0, "ng": 1},
+                                  {"w": 40.0, "l": 1.0, "ng": 2},
+                                  {"w": 10.005, "l": 1.0, "ng": 1},
+                                  {"w": 10.0, "l": 1.0, "ng": 1.5},
+                                  {"w": "10", "l": 1.0, "ng": 1}])
+def test_bad_switch_size_fails(size):
+    with pytest.raises(xschem.GeneratorError):
+        pump.cp_dbb(_sized(lambda s: s["stage1"].update(switch_n=size)))
+
+
+def test_finger_at_the_limit_passes():
+    pump.cp_dbb(_sized(lambda s: s["stage1"].update(switch_n={"w": 20.0, "l": 1.0, "ng": 2})))
+
+
+def test_cmim_side_over_limit_fails():
+    with pytest.raises(xschem.GeneratorError):
+        pump.cp_dbb(_sized(lambda s: s["stage1"]["capacitor"]["mim"].update(w=75.01)))
+
+
+def test_unknown_construction_fails():
+    with pytest.raises(xschem.GeneratorError):
+        pump.cp_dbb(_sized(lambda s: s["stage2"]["capacitor"].update(construction="nokit")))
+
+
+# ------------------------------------------------------------------------------
+#  Netlists
+# ------------------------------------------------------------------------------
+
+def test_isolbox_netlist_holds_every_device_once(tmp_path):
+    cell = pump.cp_dbb(_sized())
+    path = tmp_path / "cp_dbb_isolbox.spice"
+    pump.isolbox_netlist(cell, path, "test")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "* made by: test"
+    devices = [line for line in lines if line.startswith("X") and " isolbox " not in line]
+    boxes = [line for line in lines if " isolbox " in line]
+    assert len(devices) == len(cell.devices) and len(boxes) == len(cell.isolboxes)
+    assert "XIMCX1 CLK VIN VSS isolbox" in "\n".join(boxes)
+
+
+def test_isolbox_netlist_matches_xschem(tmp_path):
+    cell = pump.cp_dbb(_sized())
+    xschem.schematic(tmp_path / "cp_dbb.sch", cell.ports, cell.devices, "test")
+    xschem.netlist(tmp_path / "cp_dbb.sch", tmp_path / "cp_dbb.spice")
+    pump.isolbox_netlist(cell, tmp_path / "iso.spice", "test")
+    ours = sorted(line for line in (tmp_path / "iso.spice").read_text().splitlines()
+                  if line.startswith("X") and " isolbox " not in line)
+    theirs = sorted(line for line in (tmp_path / "cp_dbb.spice").read_text().splitlines()
+                    if line.startswith("X"))
+    assert ours == theirs
+
+
+def test_cp_stage1_is_one_stage():
+    stage = cp_stage1.stage(cp_stage1.load_sizes("designs/cp_stage1.toml"))
+    assert (stage.low, stage.high, stage.suffix) == ("VIN", "VD1", "")
+    assert len(stage.devices()) == 8 + 2 + 32
