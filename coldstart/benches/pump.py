@@ -1,0 +1,360 @@
+# ==============================================================================
+#  pump.py -- ngspice benches of the pump cell cp_dbb
+# ==============================================================================
+
+from dataclasses import dataclass
+from pathlib import Path
+import math
+import os
+import re
+import tempfile
+
+CELL      = "cp_dbb"
+PORTS     = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
+GENERATOR = "coldstart generate"
+NET       = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
+
+COUT      = "168p"
+WINDOW    = 20       # clock periods of a settled figure
+STEPS     = 200      # largest time step is the clock period over this
+EDGE      = 8        # clock edges take the period over this
+CROSSING  = 0.5      # V, cold-start threshold on VOUT
+VNEG      = -0.2     # V, level of VNEG while running
+TOLERANCE = 0.01     # C, for matching the simulation temperature
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Descriptions
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bench:
+    name:    str
+    about:   str
+    load:    str         # load element on VOUT beside COUT
+    ohms:    float       # resistive load, 0 for the current sink
+    cold:    bool        # VIN, EN and VNEG step from 0 V
+    figures: tuple
+    periods: dict        # clock periods of a run by temperature in C
+
+
+SETTLED = ("vout_mv", "drift_pct", "fwd_mv", "nw_margin_mv", "fclk_khz")
+
+# Bench lengths are counts of clock periods at 0 C (ss_0c), 27 C (tt) and
+# 70 C (ff_70c), set from run times.
+BENCHES = {bench.name: bench for bench in (
+    Bench("pump_rl500", "cp_dbb from cold start into 500 kOhm and 168 pF",
+          "RLOAD VOUT 0 500k", 500e3, True,
+          ("t_cross_us", "vce_pct") + SETTLED,
+          {0: 60, 27: 120, 70: 400}),
+    Bench("pump_load2u", "cp_dbb into a 2 uA sink and 168 pF",
+          "ILOAD VOUT 0 2u", 0.0, False,
+          SETTLED,
+          {0: 60, 27: 120, 70: 400}),
+    Bench("pump_rl100", "cp_dbb into 100 kOhm and 168 pF, with its input power",
+          "RLOAD VOUT 0 100k", 100e3, False,
+          ("pce_pct", "pin_nw", "pout_nw", "pen_nw", "pneg_nw") + SETTLED,
+          {0: 60, 27: 120, 70: 400}),
+)}
+
+
+# ------------------------------------------------------------------------------
+#  Input checks
+# ------------------------------------------------------------------------------
+
+def bench_of(name):
+    if name not in BENCHES:
+        raise BenchError(f"unknown bench {name!r}, known: {', '.join(BENCHES)}")
+    return BENCHES[name]
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_frequencies(frequencies):
+    """Clock frequency in Hz by temperature in C; temperatures must be distinct."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise BenchError("no clock frequency table (temperature in C -> Hz)")
+    for temperature, hertz in frequencies.items():
+        if not _number(temperature):
+            raise BenchError(f"clock table: temperature {temperature!r} is not a number")
+        if not _number(hertz) or hertz <= 0:
+            raise BenchError(f"clock table: {hertz!r} Hz at {temperature} C is not a frequency")
+    temperatures = sorted(frequencies)
+    for low, high in zip(temperatures, temperatures[1:]):
+        if high - low < 2 * TOLERANCE:
+            raise BenchError(f"clock table: {low} C and {high} C cannot be told apart")
+    return frequencies
+
+
+def check_pairs(pairs, kind):
+    """A list of (net, net) pairs with distinct net names."""
+    if not isinstance(pairs, (list, tuple)) or not pairs:
+        raise BenchError(f"no {kind} pairs given")
+    for index, pair in enumerate(pairs, start=1):
+        if (not isinstance(pair, (list, tuple)) or len(pair) != 2
+                or not all(isinstance(net, str) and NET.match(net) for net in pair)):
+            raise BenchError(f"{kind} {index}: {pair!r} is not a pair of two net names")
+        if pair[0].upper() == pair[1].upper():
+            raise BenchError(f"{kind} {index}: {pair!r} names one net twice")
+    return [tuple(pair) for pair in pairs]
+
+
+def periods_at(bench, frequencies, periods):
+    """Clock periods of a run at each temperature of the clock table."""
+    table = bench.periods if periods is None else periods
+    if not isinstance(table, dict):
+        raise BenchError(f"{bench.name}: bench lengths must be a table by temperature")
+    counts = {}
+    for temperature in frequencies:
+        found = [count for key, count in table.items()
+                 if _number(key) and abs(key - temperature) < TOLERANCE]
+        if not found:
+            raise BenchError(f"{bench.name} has no length at {temperature} C")
+        count = found[0]
+        if not isinstance(count, int) or isinstance(count, bool) or count < WINDOW + 2:
+            raise BenchError(f"{bench.name}: {count!r} periods at {temperature} C, "
+                             f"at least {WINDOW + 2} needed")
+        counts[temperature] = count
+    return counts
+
+
+# ------------------------------------------------------------------------------
+#  Deck parts
+# ------------------------------------------------------------------------------
+
+def probe(net):
+    """The bench's vector of a cell net: a port, or an inner net of XDUT."""
+    if net.upper() in PORTS:
+        return f"v({net.lower()})"
+    return f"v(xdut.{net.lower()})"
+
+
+def ruled(title):
+    rule = "* " + "-" * 78
+    return [rule, f"*  {title}", rule, ""]
+
+
+def banner(bench, generator):
+    rule = "* " + "=" * 78
+    return [f"* {bench.name} -- made by: {generator}",
+            rule, f"*  {bench.name}.spice -- {bench.about}", rule]
+
+
+def start_note(bench):
+    if bench.cold:
+        return ["* VIN, EN and VNEG step from 0 V with every node at 0 V (uic)."]
+    return ["* Every node starts at 0 V (uic), as in the block. An operating point start",
+            "* settled only a few periods sooner, and it began with VOUT far below VSS",
+            "* under the sink and with NWells below their p-wells."]
+
+
+def sources(bench):
+    if bench.cold:
+        vin  = "PWL(0 0 1u {vdd})"
+        vneg = f"PWL(0 0 50u 0 51u {VNEG:g})"
+    else:
+        vin  = "{vdd}"
+        vneg = f"{VNEG:g}"
+    return [
+        *ruled("Supplies and clocks"),
+        ".csparam vdd = {vdd}",
+        "",
+        f"VVIN  VIN  0 {vin}",
+        f"VEN   EN   0 {vin}",
+        f"VVNEG VNEG 0 {vneg}",
+        "VVSS  VSS  0 0",
+        "",
+        "* timing is set in the control block from the temperature",
+        "VCLK  CLK  0 PULSE(0 {vdd} 10u 1u 1u 3u 10u)",
+        "VCLKB CLKB 0 PULSE(0 {vdd} 15u 1u 1u 3u 10u)",
+        ""]
+
+
+def load(bench):
+    return [*ruled("Load and device under test"),
+            bench.load,
+            f"CLOAD VOUT 0 {COUT}",
+            f"XDUT  {' '.join(PORTS)} {CELL}",
+            ""]
+
+
+def clock(bench, frequencies, counts, steps):
+    lines = ["* clock frequency and run length from the simulation temperature",
+             "let celsius = $temp",
+             "let fclk = 0",
+             "let periods = 0"]
+    for temperature in sorted(frequencies):
+        offset = f"celsius + {-temperature:g}" if temperature < 0 else f"celsius - {temperature:g}"
+        lines += [f"if abs({offset}) < {TOLERANCE:g}",
+                  f"  let fclk = {frequencies[temperature]:.9g}",
+                  f"  let periods = {counts[temperature]}",
+                  "end"]
+    return lines + [
+        "if fclk = 0",
+        f'  echo "Error: {bench.name} has no clock frequency at $temp C"',
+        "  quit 1",
+        "end",
+        "",
+        "* First edge one period after the start. The PULSE vector is passed whole",
+        "* because $& rounds to six digits, which lets the clocks overlap by microvolts.",
+        "let period = 1 / fclk",
+        "let clock = vector(7)",
+        "let clock[0] = 0",
+        "let clock[1] = vdd",
+        "let clock[2] = period",
+        f"let clock[3] = period / {EDGE}",
+        f"let clock[4] = period / {EDGE}",
+        f"let clock[5] = period / 2 - period / {EDGE}",
+        "let clock[6] = period",
+        "alter @vclk[pulse] = clock",
+        "let clock[2] = 1.5 * period",
+        "alter @vclkb[pulse] = clock",
+        f"let step = period / {steps}",
+        "let stop = periods * period",
+        "tran $&step $&stop uic",
+        ""]
+
+
+def settled(bench):
+    # meas names must differ from node names: a meas called vout replaces v(vout)
+    lines = [f"* settled window: the last {WINDOW} clock periods, its halves for drift",
+             f"let window = stop - {WINDOW} * period",
+             f"let middle = stop - {WINDOW // 2} * period",
+             "meas tran vout_mean avg v(vout) from=$&window to=$&stop",
+             "meas tran vout_early avg v(vout) from=$&window to=$&middle",
+             "meas tran vout_late avg v(vout) from=$&middle to=$&stop",
+             "let vout_mv = 1000 * vout_mean",
+             "let drift_pct = 100 * abs((vout_late - vout_early) / vout_mean)",
+             "let fclk_khz = fclk / 1000",
+             ""]
+    if "vce_pct" in bench.figures:
+        lines += ["meas tran vin_mean avg v(vin) from=$&window to=$&stop",
+                  "let vce_pct = 100 * vout_mean / (3 * vin_mean)",
+                  ""]
+    if "t_cross_us" in bench.figures:
+        lines += ["* first rise through the threshold; stays -1 when the meas fails",
+                  "let crossing = -1",
+                  f"meas tran crossing when v(vout)={CROSSING:g} rise=1",
+                  ""]
+    if "pce_pct" in bench.figures:
+        lines += ["* power delivered by each source; the drivers draw the clocks' from VIN",
+                  f"let p_load = v(vout) * v(vout) / {bench.ohms:g}",
+                  "let p_vin = -v(vin) * i(vvin)",
+                  "let p_clock = -v(clk) * i(vclk) - v(clkb) * i(vclkb)",
+                  "let p_en = -v(en) * i(ven)",
+                  "let p_neg = -v(vneg) * i(vvneg)",
+                  "meas tran pout avg p_load from=$&window to=$&stop",
+                  "meas tran pvin avg p_vin from=$&window to=$&stop",
+                  "meas tran pclock avg p_clock from=$&window to=$&stop",
+                  "meas tran pen avg p_en from=$&window to=$&stop",
+                  "meas tran pneg avg p_neg from=$&window to=$&stop",
+                  "let pin = pvin + pclock",
+                  "let pce_pct = 100 * pout / pin",
+                  "let pin_nw = 1e9 * pin",
+                  "let pout_nw = 1e9 * pout",
+                  "let pen_nw = 1e9 * pen",
+                  "let pneg_nw = 1e9 * pneg",
+                  ""]
+    return lines
+
+
+def limits(junctions, margins):
+    lines = ["* largest forward bias of any junction over the run"]
+    for index, (p_net, n_net) in enumerate(junctions):
+        bias = f"{probe(p_net)} - {probe(n_net)}"
+        lines.append(f"let forward = {bias}" if index == 0 else f"let forward = max(forward, {bias})")
+    lines += ["let fwd_mv = 1000 * vecmax(forward)", "",
+              "* least isolbox NWell over its p-well over the run"]
+    for index, (nwell, pwell) in enumerate(margins):
+        margin = f"{probe(nwell)} - {probe(pwell)}"
+        lines.append(f"let margin = {margin}" if index == 0 else f"let margin = min(margin, {margin})")
+    return lines + ["let nw_margin_mv = 1000 * vecmin(margin)", ""]
+
+
+def report(bench):
+    lines = []
+    for name in bench.figures:
+        if name == "t_cross_us":
+            lines += ["if crossing > 0",
+                      "  let t_cross_us = 1e6 * crossing",
+                      '  echo "t_cross_us = $&t_cross_us"',
+                      "else",
+                      f'  echo "Error: VOUT never rises through {1000 * CROSSING:g} mV"',
+                      "end"]
+        else:
+            lines.append(f'echo "{name} = $&{name}"')
+    return lines + ["", "* run cost, read by coldstart timing", "rusage trantime accept"]
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def deck(name, frequencies, junctions, margins, periods=None, steps=STEPS,
+         generator=GENERATOR):
+    """The ngspice deck of bench NAME for cp_dbb."""
+    bench = bench_of(name)
+    frequencies = check_frequencies(frequencies)
+    junctions = check_pairs(junctions, "junction")
+    margins = check_pairs(margins, "margin")
+    counts = periods_at(bench, frequencies, periods)
+    if not isinstance(steps, int) or isinstance(steps, bool) or steps < 10:
+        raise BenchError(f"{steps!r} time steps a period, at least 10 needed")
+
+    lines = [*banner(bench, generator),
+             *start_note(bench),
+             "",
+             *sources(bench),
+             *load(bench),
+             *ruled("Run and figures"),
+             ".options method=gear",
+             "",
+             ".control",
+             *clock(bench, frequencies, counts, steps),
+             *settled(bench),
+             *limits(junctions, margins),
+             *report(bench),
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+#  Files
+# ------------------------------------------------------------------------------
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, path)
+
+
+def write_all(folder, frequencies, junctions, margins, lengths=None, generator=GENERATOR):
+    """Every pump bench as FOLDER/NAME.spice; all are made before any is written.
+
+    LENGTHS may give a bench's clock periods by temperature in place of its own.
+    """
+    lengths = {} if lengths is None else lengths
+    if not isinstance(lengths, dict):
+        raise BenchError("bench lengths must be a table by bench name")
+    for name in lengths:
+        bench_of(name)
+    texts = {name: deck(name, frequencies, junctions, margins, periods=lengths.get(name),
+                        generator=generator)
+             for name in BENCHES}
+    paths = []
+    for name, text in texts.items():
+        path = Path(folder) / f"{name}.spice"
+        write(path, text)
+        paths.append(path)
+    return paths
