@@ -118,9 +118,9 @@ def test_power_against_hand_calculation(tmp_path):
     supply = 0.09 / 100e3
     pin = supply + 2 * clock
     pout = 0.09 / 100e3
-    assert values["pin_nw"] == pytest.approx(1e9 * pin, rel=2e-3)
+    assert values["pin_nw"] == pytest.approx(1e9 * pin, rel=1e-3)
     assert values["pout_nw"] == pytest.approx(1e9 * pout, rel=1e-4)
-    assert values["pce_pct"] == pytest.approx(100 * pout / pin, rel=2e-3)
+    assert values["pce_pct"] == pytest.approx(100 * pout / pin, rel=1e-3)
     assert values["pen_nw"] == pytest.approx(1e9 * 0.09 / 300e3, rel=1e-4)
     assert values["pneg_nw"] == pytest.approx(1e9 * 0.04 / 200e3, rel=1e-4)
 
@@ -139,9 +139,10 @@ def test_clock_period_from_temperature(tmp_path, temperature):
     assert values["fclk_khz"] == pytest.approx(FREQUENCIES[temperature] / 1e3)
     assert values["t_cross_us"] == pytest.approx(period_us * (1 + 0.25 / 2.4), rel=1e-4)
 
-    # CLK and CLKB never overlap and have a mean of VIN / 2
+    # CLK and CLKB never overlap, and CLK has a mean of VIN / 2 in every period
     assert abs(values["fwd_mv"]) < 1e-3
     assert values["vout_mv"] == pytest.approx(300.0, abs=0.01)
+    assert values["drift_pct"] < 1e-3
 
 
 def test_temperature_outside_the_table_voids_the_run(tmp_path):
@@ -150,6 +151,19 @@ def test_temperature_outside_the_table_voids_the_run(tmp_path):
     log = (tmp_path / "run" / "run.log").read_text()
     assert "no clock frequency at 50 C" in log
     assert not spice.FIGURE.search(log)
+
+
+# ------------------------------------------------------------------------------
+#  Supplies
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["pump_rl500", "pump_load2u"])
+def test_vneg_level_and_en_on_vin(tmp_path, name):
+    # VSS - VNEG reads the -0.2 V level, and EN - VIN is zero both ways
+    values = run(tmp_path, name, "clock.spice", junctions=[("VSS", "VNEG")],
+                 margins=[("EN", "VIN"), ("VIN", "EN")], periods=22)
+    assert values["fwd_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert values["nw_margin_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------

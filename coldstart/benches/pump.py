@@ -221,20 +221,33 @@ def clock(bench, frequencies, counts, steps):
         ""]
 
 
+def mean(name, vector, span):
+    """Lines that set NAME to the mean of VECTOR over the named span."""
+    first, last, periods = span
+    return [f"meas tran {name}_area integ {vector} from={first} to={last}",
+            f"let {name} = {name}_area / ({periods} * period)"]
+
+
 def settled(bench):
+    window = ("window", "finish", WINDOW)
+    half = WINDOW // 2
+
     # meas names must differ from node names: a meas called vout replaces v(vout)
-    lines = [f"* settled window: the last {WINDOW} clock periods, its halves for drift",
-             f"let window = stop - {WINDOW} * period",
-             f"let middle = stop - {WINDOW // 2} * period",
-             "meas tran vout_mean avg v(vout) from=$&window to=$&stop",
-             "meas tran vout_early avg v(vout) from=$&window to=$&middle",
-             "meas tran vout_late avg v(vout) from=$&middle to=$&stop",
+    lines = [f"* settled window: the last {WINDOW} clock periods and its halves for drift",
+             "* Means are integrals over the span, because meas avg is off by about",
+             "* one time step over the window.",
+             "let finish = vecmax(time)",
+             f"let window = finish - {WINDOW} * period",
+             f"let middle = finish - {half} * period",
+             *mean("vout_mean", "v(vout)", window),
+             *mean("vout_early", "v(vout)", ("window", "middle", half)),
+             *mean("vout_late", "v(vout)", ("middle", "finish", half)),
              "let vout_mv = 1000 * vout_mean",
              "let drift_pct = 100 * abs((vout_late - vout_early) / vout_mean)",
              "let fclk_khz = fclk / 1000",
              ""]
     if "vce_pct" in bench.figures:
-        lines += ["meas tran vin_mean avg v(vin) from=$&window to=$&stop",
+        lines += [*mean("vin_mean", "v(vin)", window),
                   "let vce_pct = 100 * vout_mean / (3 * vin_mean)",
                   ""]
     if "t_cross_us" in bench.figures:
@@ -249,11 +262,11 @@ def settled(bench):
                   "let p_clock = -v(clk) * i(vclk) - v(clkb) * i(vclkb)",
                   "let p_en = -v(en) * i(ven)",
                   "let p_neg = -v(vneg) * i(vvneg)",
-                  "meas tran pout avg p_load from=$&window to=$&stop",
-                  "meas tran pvin avg p_vin from=$&window to=$&stop",
-                  "meas tran pclock avg p_clock from=$&window to=$&stop",
-                  "meas tran pen avg p_en from=$&window to=$&stop",
-                  "meas tran pneg avg p_neg from=$&window to=$&stop",
+                  *mean("pout", "p_load", window),
+                  *mean("pvin", "p_vin", window),
+                  *mean("pclock", "p_clock", window),
+                  *mean("pen", "p_en", window),
+                  *mean("pneg", "p_neg", window),
                   "let pin = pvin + pclock",
                   "let pce_pct = 100 * pout / pin",
                   "let pin_nw = 1e9 * pin",
