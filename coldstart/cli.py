@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import crosscheck, extract, proof, simulate, timing
+from . import benches, crosscheck, extract, proof, simulate, timing
 from .gmid import GmidError
 from .gmid import capacitor_sweep
 from .gmid import sweep as gmid
@@ -19,13 +19,31 @@ def generate(arguments):
     # every input is read and checked before the first file is written
     sizes = cp_stage1.load_sizes(arguments.sizes)
     devices = cp_stage1.devices(sizes)
-    cell = pump.cp_dbb(pump.load_sized(arguments.sized))
+    sized = pump.load_sized(arguments.sized)
+    cell = pump.cp_dbb(sized)
+    frequencies = clock_table(sized)
+    junctions, margins = pump.junctions(cell), pump.margins(cell)
 
     xschem.schematic(f"{arguments.out}/cp_stage1.sch", cp_stage1.PORTS, devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_stage1.sym", cp_stage1.PORTS, GENERATOR)
     xschem.schematic(f"{arguments.out}/cp_dbb.sch", cell.ports, cell.devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_dbb.sym", cell.ports, GENERATOR)
     pump.isolbox_netlist(cell, arguments.isolbox_netlist, GENERATOR)
+    benches.write_all(arguments.benches, frequencies, junctions, margins)
+
+
+def clock_table(sized):
+    """Clock frequency by corner temperature, from the sized file."""
+    _, corners = gmid.corners()
+    clocks = sized.get("clock_hz")
+    if not isinstance(clocks, dict):
+        raise xschem.GeneratorError("sized file: no clock_hz table")
+    table = {}
+    for name, (_, temp) in corners.items():
+        if name not in clocks:
+            raise xschem.GeneratorError(f"sized file: no clock frequency at {name}")
+        table[temp] = clocks[name]
+    return table
 
 
 def netlist(arguments):
@@ -77,6 +95,7 @@ def main(argv=None):
     verb.add_argument("--sized", default="build/startup.sized.json")
     verb.add_argument("--out", default="xschem")
     verb.add_argument("--isolbox-netlist", default="build/netlist/cp_dbb_isolbox.spice")
+    verb.add_argument("--benches", default="benches")
     verb.set_defaults(run=generate)
 
     verb = verbs.add_parser("netlist", help="netlist a schematic through xschem")
@@ -114,7 +133,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (xschem.GeneratorError, timing.TimingError, extract.ExtractError,
+    except (xschem.GeneratorError, benches.BenchError, timing.TimingError, extract.ExtractError,
             simulate.SimulateError, crosscheck.CrosscheckError, GmidError) as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 2

@@ -110,7 +110,8 @@ def test_well_margin_either_side_of_zero(tmp_path, first, least):
 # ------------------------------------------------------------------------------
 
 def test_power_against_hand_calculation(tmp_path):
-    values = run(tmp_path, "pump_rl100", "power.spice", periods=22, steps=80)
+    # 40 periods of 5 us, so that the window starts after VNEG has stepped at 51 us
+    values = run(tmp_path, "pump_rl100", "power.spice", periods=40, steps=80)
 
     # A clock with edges of period/8 holds 0.3 V for 3/8 of the period and
     # ramps for 1/4, so its mean square is 0.09 (3/8 + 1/12) V2.
@@ -229,3 +230,29 @@ def test_lengths_of_unknown_bench_fail(tmp_path):
         benches.write_all(tmp_path, FREQUENCIES, [("BX1", "X1")], [("NWB", "BX1")],
                           lengths={"pump_rl50": {0: 30, 27: 50, 70: 300}})
     assert not list(tmp_path.iterdir())
+
+
+# ------------------------------------------------------------------------------
+#  Load step of the stepped benches
+# ------------------------------------------------------------------------------
+
+# From 1 V through 100 kOhm: 833.3 mV on the starting 500 kOhm, 500 mV on 100 kOhm
+# and 800 mV under the 2 uA sink, so a window before the step would read high.
+@pytest.mark.parametrize("name, expected", [("pump_rl100", 500.0), ("pump_load2u", 800.0)])
+def test_load_steps_before_the_window(tmp_path, name, expected):
+    values = run(tmp_path, name, "source.spice", periods=80)
+    assert values["vout_mv"] == pytest.approx(expected, abs=0.5)
+    assert values["drift_pct"] < 0.01
+
+
+def test_rl500_keeps_its_load(tmp_path):
+    values = run(tmp_path, "pump_rl500", "source.spice", periods=80)
+    assert values["vout_mv"] == pytest.approx(1000 * 5 / 6, abs=0.5)
+
+
+@pytest.mark.parametrize("periods, step", [(60, 20), (120, 50), (200, 90)])
+def test_step_period_is_halfway_to_the_window(periods, step):
+    text = benches.deck("pump_rl100", FREQUENCIES, PORTS_ONLY, PORTS_ONLY,
+                        periods={key: periods for key in FREQUENCIES})
+    assert "let clock[2] = floor((periods - 20) / 2) * period" in text
+    assert (periods - 20) // 2 == step and step + 1 <= periods - 20

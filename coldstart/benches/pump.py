@@ -37,28 +37,31 @@ class Bench:
     about:   str
     load:    str         # load element on VOUT beside COUT
     ohms:    float       # resistive load, 0 for the current sink
-    cold:    bool        # VIN, EN and VNEG step from 0 V
+    stepped: bool        # starts on RSTART, then steps to its own load
     figures: tuple
     periods: dict        # clock periods of a run by temperature in C
 
 
 SETTLED = ("vout_mv", "drift_pct", "fwd_mv", "nw_margin_mv", "fclk_khz")
 
+RSTART = 500e3       # Ohm, load of a stepped bench before its step
+
 # Bench lengths are counts of clock periods at 0 C (ss_0c), 27 C (tt) and
-# 70 C (ff_70c), set from run times.
+# 70 C (ff_70c), set from run times. A stepped bench changes its load halfway
+# to the settled window.
 BENCHES = {bench.name: bench for bench in (
     Bench("pump_rl500", "cp_dbb from cold start into 500 kOhm and 168 pF",
-          "RLOAD VOUT 0 500k", 500e3, True,
+          "RLOAD VOUT 0 500k", 500e3, False,
           ("t_cross_us", "vce_pct") + SETTLED,
-          {0: 60, 27: 120, 70: 400}),
+          {0: 60, 27: 120, 70: 200}),
     Bench("pump_load2u", "cp_dbb into a 2 uA sink and 168 pF",
-          "ILOAD VOUT 0 2u", 0.0, False,
+          f"BLOAD VOUT 0 I = (1 - v(step)) * v(vout) / {RSTART:g} + v(step) * 2u", 0.0, True,
           SETTLED,
-          {0: 60, 27: 120, 70: 400}),
+          {0: 60, 27: 120, 70: 200}),
     Bench("pump_rl100", "cp_dbb into 100 kOhm and 168 pF, with its input power",
-          "RLOAD VOUT 0 100k", 100e3, False,
+          f"BLOAD VOUT 0 I = v(vout) * ((1 - v(step)) / {RSTART:g} + v(step) / 100k)", 100e3, True,
           ("pce_pct", "pin_nw", "pout_nw", "pen_nw", "pneg_nw") + SETTLED,
-          {0: 60, 27: 120, 70: 400}),
+          {0: 100, 27: 120, 70: 200}),
 )}
 
 
@@ -147,20 +150,18 @@ def banner(bench, generator):
 
 
 def start_note(bench):
-    if bench.cold:
-        return ["* VIN, EN and VNEG step from 0 V with every node at 0 V (uic)."]
-    return ["* Every node starts at 0 V (uic), as in the block. An operating point start",
-            "* settled only a few periods sooner, and it began with VOUT far below VSS",
-            "* under the sink and with NWells below their p-wells."]
+    lines = ["* VIN, EN and VNEG step from 0 V with every node at 0 V (uic). VNEG",
+             "* reaches its target at 51 us, an allowance for its own pump."]
+    if bench.stepped:
+        lines += ["* The load is 500 kOhm until it steps to the bench's own load halfway to",
+                  "* the settled window, because a sink from 0 V drove VOUT below VSS and",
+                  "* VNEG at its target from t = 0 lifted the stage-1 bulk nets over NWB."]
+    return lines
 
 
 def sources(bench):
-    if bench.cold:
-        vin  = "PWL(0 0 1u {vdd})"
-        vneg = f"PWL(0 0 50u 0 51u {VNEG:g})"
-    else:
-        vin  = "{vdd}"
-        vneg = f"{VNEG:g}"
+    vin  = "PWL(0 0 1u {vdd})"
+    vneg = f"PWL(0 0 50u 0 51u {VNEG:g})"
     return [
         *ruled("Supplies and clocks"),
         ".csparam vdd = {vdd}",
@@ -177,7 +178,10 @@ def sources(bench):
 
 
 def load(bench):
+    step = ["* load step, timed in the control block",
+            "VSTEP STEP 0 PULSE(0 1 1 1u 1u 1 2)"] if bench.stepped else []
     return [*ruled("Load and device under test"),
+            *step,
             bench.load,
             f"CLOAD VOUT 0 {COUT}",
             f"XDUT  {' '.join(PORTS)} {CELL}",
@@ -215,6 +219,14 @@ def clock(bench, frequencies, counts, steps):
         "alter @vclk[pulse] = clock",
         "let clock[2] = 1.5 * period",
         "alter @vclkb[pulse] = clock",
+        *(["",
+           "* load step halfway to the settled window, over one clock edge",
+           "let clock[0] = 0",
+           "let clock[1] = 1",
+           f"let clock[2] = floor((periods - {WINDOW}) / 2) * period",
+           "let clock[5] = 2 * periods * period",
+           "let clock[6] = 4 * periods * period",
+           "alter @vstep[pulse] = clock"] if bench.stepped else []),
         f"let step = period / {steps}",
         "let stop = periods * period",
         "tran $&step $&stop uic",
@@ -282,12 +294,13 @@ def limits(junctions, margins):
     for index, (p_net, n_net) in enumerate(junctions):
         bias = f"{probe(p_net)} - {probe(n_net)}"
         lines.append(f"let forward = {bias}" if index == 0 else f"let forward = max(forward, {bias})")
-    lines += ["let fwd_mv = 1000 * vecmax(forward)", "",
+    # figures are held to 1 nV, so that a clock top equal to VIN reads 0
+    lines += ["let fwd_mv = floor(1e9 * vecmax(forward) + 0.5) / 1e6", "",
               "* least isolbox NWell over its p-well over the run"]
     for index, (nwell, pwell) in enumerate(margins):
         margin = f"{probe(nwell)} - {probe(pwell)}"
         lines.append(f"let margin = {margin}" if index == 0 else f"let margin = min(margin, {margin})")
-    return lines + ["let nw_margin_mv = 1000 * vecmin(margin)", ""]
+    return lines + ["let nw_margin_mv = floor(1e9 * vecmin(margin) + 0.5) / 1e6", ""]
 
 
 def report(bench):

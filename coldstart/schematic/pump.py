@@ -244,14 +244,14 @@ def stages(sized):
     return stage1, stage2
 
 
-def _selector(size):
+def _selector(size, vin_size):
     """Highest of VIN, VD2, VOUT and VD3; VIN passes one device only."""
     devices = []
-    for name, a, b, out in (("A", "VD2", "VOUT", "NSA"),
-                            ("B", "NSA", "VD3", "NSB"),
-                            ("C", "VIN", "NSB", "NWB")):
-        devices.append(mos(f"MS{name}1", MODELS[1], (out, b, a, out), size, "selector"))
-        devices.append(mos(f"MS{name}2", MODELS[1], (out, a, b, out), size, "selector"))
+    for name, a, b, out, pair in (("A", "VD2", "VOUT", "NSA", size),
+                                  ("B", "NSA", "VD3", "NSB", size),
+                                  ("C", "VIN", "NSB", "NWB", vin_size)):
+        devices.append(mos(f"MS{name}1", MODELS[1], (out, b, a, out), pair, "selector"))
+        devices.append(mos(f"MS{name}2", MODELS[1], (out, a, b, out), pair, "selector"))
     return devices
 
 
@@ -311,7 +311,7 @@ def cp_dbb(sized):
     # output switch, selector and steering
     cell.devices.append(mos("MOUT", MODELS[1], ("VOUT", "GSW", "VD2", "NWB"),
                             sized["output_switch"], "output_switch"))
-    cell.devices += _selector(sized["selector"])
+    cell.devices += _selector(sized["selector"], sized.get("selector_vin", sized["selector"]))
     cell.devices += _steering(sized["steering"])
     cell.isolboxes += [isolbox_around("IMEN", "VNEG", "NWB", sized["steering"]["nmos"]),
                        isolbox_around("IMGN1", "VNEG", "NWB", sized["steering"]["nmos"])]
