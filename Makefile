@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= ihp-sg13g2
 export PDK_ROOT PDK
 
-NETLISTS = build/netlist/cp_stage1.spice
+NETLISTS = build/netlist/cp_stage1.spice build/netlist/cp_dbb.spice
 
 # klayout-pex installs on Python 3.12 only, which pyenv holds
 PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
@@ -15,16 +15,16 @@ PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12
 KPEX_VENV   = build/kpex/venv
 KPEX        = $(KPEX_VENV)/bin/kpex
 
-.PHONY: run test install generate netlists layout extract tables proof tests signoff crosscheck timing pending
+.PHONY: run test install size generate netlists layout extract tables proof tests signoff crosscheck timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
 # ------------------------------------------------------------------------------
 
-run: install generate netlists
-	signoff sim signoff/startup.toml stage --schematic --corner tt
+run: install tables size generate netlists
+	signoff sim signoff/startup.toml pump_rl500 --schematic --corner tt
 
-test: install generate netlists layout extract tables proof tests signoff crosscheck timing pending
+test: install tables size generate netlists layout extract proof tests signoff crosscheck timing pending
 
 # the package runs from the root; pip install . is for users
 install:
@@ -34,6 +34,10 @@ install:
 # ------------------------------------------------------------------------------
 #  Flow steps
 # ------------------------------------------------------------------------------
+
+# the pump's sizes come from the tables, so size runs after make tables
+size:
+	$(PYTHON) -m coldstart.cli size designs/startup.toml
 
 generate:
 	$(PYTHON) -m coldstart.cli generate
@@ -85,11 +89,17 @@ signoff:
 	signoff run signoff/chopper.toml
 
 # signoff cannot simulate the isolbox junctions, so its stage rows are run
-# again on the klayout-pex netlist that keeps them
+# again on the klayout-pex netlist that keeps them, and the pump's cold start
+# on the generator's netlist with every isolbox as the kit's device
 crosscheck:
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches stage stage_step --netlist build/kpex/cp_stage1.spice \
 	  --signoff-netlist build/signoff/startup/netlists/cp_stage1.spice \
+	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
+	  --out build/crosscheck
+	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
+	  --benches pump_rl500 --netlist build/netlist/cp_dbb_isolbox.spice \
+	  --signoff-netlist build/netlist/cp_dbb.spice \
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck
 
@@ -98,6 +108,10 @@ timing:
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/stage_step tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/stage tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/stage_step tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_rl500 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_load2u tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_rl100 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/pump_rl500 tt ss_0c ff_70c
 
 pending:
 	@echo "open items (signoff/pending):"
