@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import crosscheck, extract, proof, simulate, timing
+from . import crosscheck, extract, proof, simulate, sizing, timing
 from .gmid import GmidError
 from .gmid import capacitor_sweep
 from .gmid import sweep as gmid
@@ -102,12 +102,14 @@ def main(argv=None):
     gmid.register(verbs)
     capacitor_sweep.register(verbs)
     proof.register(verbs)
+    sizing.register(verbs)
 
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)
     except (xschem.GeneratorError, timing.TimingError, extract.ExtractError,
-            simulate.SimulateError, crosscheck.CrosscheckError, GmidError) as error:
+            simulate.SimulateError, crosscheck.CrosscheckError, GmidError,
+            sizing.SizingError) as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 2
     return status or 0

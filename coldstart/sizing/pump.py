@@ -1,0 +1,822 @@
+# ==============================================================================
+#  pump.py -- sizing of the bulk-biased pump from its targets
+# ==============================================================================
+
+from dataclasses import dataclass, replace
+import math
+
+import numpy as np
+
+from .. import gmid, models
+from ..gmid import GmidError, capacitor
+from ..models import ModelError
+from . import rules
+from .charge import Node, Supply, area_for_swing, burst_peak, supply, transfer_drop
+from .design import SizingError
+
+STAGES    = ("stage1", "stage2")
+SWITCHES  = ("stage1.switch_n", "stage1.switch_p", "stage2.switch_n", "stage2.switch_p")
+MODELS    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# RON is read as VDS / ID of the continuous form at 10 mV, as the proof's bench
+# reads it. The small-signal value at VDS near 0 lies 1.02 to 1.22 times lower
+# in weak inversion, so this reading sizes the switches slightly wider.
+RON_VDS     = 0.01          # V
+RON_READING = "VDS / ID of the continuous form at VDS = 10 mV, as the proof's bench reads RON"
+
+# reservoir on VD0: nmos gate on VD0, source, drain and bulk on VSS
+RESERVOIR = "nmos"
+
+# a stage-1 bulk-net dump takes at most this share of the VD0 ripple budget
+DUMP_SHARE = 0.5
+
+SWING_STEP  = 1e-3          # V, coarse split of the swing between the stages
+SWING_FINE  = 2e-5          # V
+MAX_ROUNDS  = 30
+SOLVE_LIMIT = 200
+SOLVE_TOL   = 1e-9          # V
+R_SPAN      = (1.0, 1e9)    # Ohm, input switch search
+
+
+# ------------------------------------------------------------------------------
+#  Sizes
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Switch:
+    model:  str             # nmos or pmos
+    l:      float           # um
+    finger: float           # um
+    ng:     int
+    source: str = "sized"
+
+    @property
+    def w(self):
+        return round(self.finger * self.ng, 2)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    construction: str
+    l:            float     # um
+    finger:       float     # um
+    ng:           int
+    count:        int
+    mim:          object    # rules Mim or None
+
+    @property
+    def area(self):
+        return self.count * self.ng * self.finger * self.l
+
+
+# ------------------------------------------------------------------------------
+#  Tables and fitted devices
+# ------------------------------------------------------------------------------
+
+class Models:
+    """Capacitor tables and fitted switches of a table folder, each loaded once."""
+
+    def __init__(self, folder, corners):
+        self.folder  = folder
+        self.corners = corners
+        self._tables = {}
+        self._fits   = {}
+
+    def _checked(self, table, what, corner):
+        if not math.isclose(table.temp, self.corners[corner][1], abs_tol=1e-6):
+            raise SizingError(f"{what} table at {corner} was swept at {table.temp:g} C, "
+                              f"not {self.corners[corner][1]:g} C")
+        return table
+
+    def capacitor(self, construction, corner):
+        key = ("cap", construction, corner)
+        if key not in self._tables:
+            try:
+                table = capacitor.load(construction, corner, self.folder)
+            except GmidError as error:
+                raise SizingError(str(error))
+            self._tables[key] = self._checked(table, construction, corner)
+        return self._tables[key]
+
+    def _device_table(self, model, corner):
+        key = ("mos", model, corner)
+        if key not in self._tables:
+            try:
+                table = gmid.load(model, corner, self.folder)
+            except GmidError as error:
+                raise SizingError(str(error))
+            self._tables[key] = self._checked(table, model, corner)
+        return self._tables[key]
+
+    def lengths(self, construction, corner):
+        return [float(l) for l in self.capacitor(construction, corner).axes["l"]]
+
+    def fingers(self, model, corner):
+        return [float(w) for w in self._device_table(model, corner).axes["wf"]]
+
+    def device(self, model, corner, length, finger):
+        key = (model, corner, length, finger)
+        if key not in self._fits:
+            try:
+                self._fits[key] = models.fit_device(self._device_table(model, corner), length,
+                                                    finger, report=None)
+            except (ModelError, GmidError) as error:
+                raise SizingError(f"{model} fit at {corner}, L = {length:g} um, "
+                                  f"finger {finger:g} um: {error}")
+        return self._fits[key]
+
+
+def on_resistance(device, vgs, vsb, width):
+    """RON in Ohm of WIDTH um at the RON reading."""
+    try:
+        current = device.continuous_current(vgs, RON_VDS, max(vsb, models.VSB_MIN), width * 1e-6)
+    except ModelError as error:
+        raise SizingError(str(error))
+    if not current > 0:
+        raise SizingError(f"no channel current at VGS = {vgs:g} V, VSB = {vsb:g} V")
+    return RON_VDS / current
+
+
+def off_current(device, vds, width):
+    try:
+        return device.continuous_current(0.0, vds, 0.0, width * 1e-6)
+    except ModelError as error:
+        raise SizingError(str(error))
+
+
+# ------------------------------------------------------------------------------
+#  Picks
+# ------------------------------------------------------------------------------
+
+def slowest_clock(clock):
+    """Corner of the least clock frequency, where each node moves most charge."""
+    return min(clock, key=lambda corner: clock[corner])
+
+
+def greatest(values):
+    """Key of the greatest value of a dict."""
+    return max(values, key=lambda key: values[key])
+
+
+def least(values):
+    return min(values, key=lambda key: values[key])
+
+
+# ------------------------------------------------------------------------------
+#  Operating point
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class StagePoint:
+    v_low:       float      # V across the capacitor, end of the charge phase
+    v_high:      float      # V across the capacitor, end of the delivery phase
+    charge:      float      # C per half period
+    capacitance: float      # F, greatest over the swing
+    drop_n:      float      # V left across the NMOS at the end of its phase
+    drop_p:      float      # V left across the PMOS path
+    gate:        float      # A, gate current at V_low
+
+
+@dataclass(frozen=True)
+class Point:
+    corner:    str
+    frequency: float        # Hz
+    charge:    float        # C per half period of the load
+    vd0:       object       # charge.Supply
+    vd1:       float        # V
+    vd2:       float        # V, mean
+    vout:      float        # V
+    stages:    dict         # {stage: StagePoint}
+    dump:      float        # C, stage-1 bulk net into VD0 per half period
+
+    @property
+    def half_period(self):
+        return 0.5 / self.frequency
+
+
+def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0):
+    """VD0 to VOUT at IOUT with the given nodes, bulk-net capacitors and switches.
+
+    RESIST holds the switch resistances; without it the switches are ideal and
+    VD0 is VIN. Each node moves the load's charge and its bulk net's swing per
+    half period, and the nodes' phase voltages follow from the capacitor
+    tables stage by stage. For the switch losses a node is taken as a linear
+    capacitor of its greatest capacitance over the swing.
+
+    A node's gate current, read at V_low, flows in both phases: the capacitor
+    swings by the charge it delivers plus one half period of it, and draws
+    one more half period's worth from the rail below.
+    """
+    half = 0.5 / frequency
+    charge = iout * half
+    r = resist or {}
+    vd0 = Supply(vin, vin, vin, vin, vin)
+    vd1, vd2 = 2 * vin, 3 * vin
+    low1, c1 = vin, None
+    gate1 = gate2 = 0.0
+    drops = {name: 0.0 for name in ("n1", "p1", "n2", "p2")}
+    previous = None
+
+    for _ in range(SOLVE_LIMIT):
+        # stage 1, charged from VD0 behind the input switch and its reservoir
+        dump = bulk["stage1"] * max(vd1 - vd0.mean, 0.0)
+        charge1 = charge + dump + (2 * gate2 + gate1) * half
+        if c1 is not None and "input_switch" in r:
+            vd0 = supply(vin, r["input_switch"], reservoir, r["stage1.switch_n"], c1,
+                         charge1 + gate1 * half, dump, half)
+            low1 = vd0.node
+        elif c1 is not None:
+            low1 = vin - transfer_drop(charge1, r.get("stage1.switch_n", 0.0), c1, frequency)
+        high1 = nodes["stage1"].high_voltage(low1, charge1)
+        c1 = nodes["stage1"].settle_capacitance(high1, low1)
+        gate1 = nodes["stage1"].gate_current(low1)
+        drops["n1"] = vd0.end - low1
+        drops["p1"] = transfer_drop(charge1, r.get("stage1.switch_p", 0.0), c1, frequency)
+        vd1 = high1 + vin - drops["p1"]
+
+        # stage 2, whose delivery runs through the output switch
+        charge2 = charge + bulk["stage2"] * max(vd2 - vd1, 0.0) + gate2 * half
+        low2 = vd1 - drops["n2"]
+        high2 = nodes["stage2"].high_voltage(low2, charge2)
+        c2 = nodes["stage2"].settle_capacitance(high2, low2)
+        gate2 = nodes["stage2"].gate_current(low2)
+        path = r.get("stage2.switch_p", 0.0) + r.get("output_switch", 0.0)
+        drops["n2"] = transfer_drop(charge2, r.get("stage2.switch_n", 0.0), c2, frequency)
+        drops["p2"] = transfer_drop(charge2, path, c2, frequency)
+        vout = high2 + vin - drops["p2"]
+        vd2 = vout + iout * r.get("output_switch", 0.0)
+
+        state = np.array([low1, vd0.mean, vd1, vd2, gate1 * 1e3, gate2 * 1e3, *drops.values()])
+        if previous is not None and np.max(np.abs(state - previous)) < SOLVE_TOL:
+            break
+        previous = state
+    else:
+        raise SizingError(f"operating point at {corner} did not settle in {SOLVE_LIMIT} rounds")
+
+    stages = {"stage1": StagePoint(low1, high1, charge1, c1, drops["n1"], drops["p1"], gate1),
+              "stage2": StagePoint(low2, high2, charge2, c2, drops["n2"], drops["p2"], gate2)}
+    return Point(corner, frequency, charge, vd0, vd1, vd2, vout, stages, dump)
+
+
+def knees(point, resist):
+    """{switch: knee frequency} of the stage switches, the output switch counted
+    with the stage-2 PMOS whose delivery it carries."""
+    found = {}
+    for name in SWITCHES:
+        stage = point.stages[name.split(".")[0]]
+        resistance = resist[name]
+        if name == "stage2.switch_p":
+            resistance += resist["output_switch"]
+        try:
+            found[name] = models.knee_frequency(resistance, stage.capacitance)
+        except ModelError as error:
+            raise SizingError(f"{name}: {error}")
+    return found
+
+
+def stage_knees(point, resist):
+    """Knee of each stage, the least of its two switches."""
+    found = knees(point, resist)
+    return {stage: found[least({name: found[name] for name in SWITCHES
+                                if name.startswith(stage)})]
+            for stage in STAGES}
+
+
+# ------------------------------------------------------------------------------
+#  Biases
+# ------------------------------------------------------------------------------
+
+def biases(point, vin, vneg):
+    """(VGS, VSB) of every switch in its conducting phase, in the conducting sense.
+
+    The DSCC puts a conducting device's bulk on the rail of the other side of
+    its stage, VD(k-1) - VDk from its source at the 2 uA point. Switches gated
+    by a flying node (both NMOS and the stage-2 PMOS) are read at VGS = VIN,
+    which is the stage-2 PMOS's drive halfway through its delivery and the
+    NMOS's drive at the start of its charge phase. The stage-1 PMOS has its
+    gate on the clock at 0 V and its source near VD1.
+    """
+    vd0 = point.vd0.mean
+    return {
+        "stage1.switch_n": (vin, vd0 - point.vd1),
+        "stage1.switch_p": (point.vd1, vd0 - point.vd1),
+        "stage2.switch_n": (vin, point.vd1 - point.vd2),
+        "stage2.switch_p": (vin, point.vd1 - point.vd2),
+        # gate on VNEG, n-well on the selector output, which the unloaded
+        # auxiliary stage holds at VD3 = VD2 + VIN
+        "output_switch":   (point.vd2 - vneg, vin),
+        # gate on VNEG, n-well on VIN
+        "input_switch":    (vin - vneg, 0.0),
+    }
+
+
+def resistances(switches, point, vin, vneg, model_set, scale=None):
+    """{switch: RON} at POINT's corner; SCALE divides the widths of named switches."""
+    scale = scale or {}
+    bias = biases(point, vin, vneg)
+    found = {}
+    for name, switch in switches.items():
+        device = model_set.device(switch.model, point.corner, switch.l, switch.finger)
+        vgs, vsb = bias[name]
+        found[name] = on_resistance(device, vgs, vsb, switch.w / scale.get(name, 1.0))
+    return found
+
+
+# ------------------------------------------------------------------------------
+#  Flying capacitors
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Split:
+    swing:        dict      # {stage: V}
+    choice:       dict      # {stage: (construction, l)}
+    area:         dict      # {stage: um2}
+
+
+def splits(design, model_set, corner, density, bulk):
+    """Every pairing of stage constructions and lengths at its least total gate
+    area over the split of the swing, least area first.
+
+    With ideal switches and VD0 = VIN, VOUT = 3 VIN - s1 - s2, so the target
+    f C sets s1 + s2 = IOUT / fc_target. MIM is taken over all of each area.
+    """
+    targets = design.targets
+    total = targets.iout / targets.fc_target
+    if total >= targets.vin:
+        raise SizingError(f"a swing of {total:.3f} V per two stages leaves no headroom at "
+                          f"VIN = {targets.vin:g} V")
+    charge = targets.iout * 0.5 / targets.clock[corner]
+    candidates = [(construction, l) for construction in design.constructions
+                  for l in model_set.lengths(construction, corner)]
+    tables = {construction: model_set.capacitor(construction, corner)
+              for construction in design.constructions}
+
+    def areas(stage, candidate, first):
+        construction, l = candidate
+        swing = first if stage == "stage1" else total - first
+        v_low = targets.vin if stage == "stage1" else 2 * targets.vin - first
+        need = charge + bulk[stage] * (targets.vin - swing)
+        return np.array([area_for_swing(tables[construction], l, low, step, charge_, density.area)
+                         for low, step, charge_ in np.broadcast(v_low, swing, need)])
+
+    coarse = np.arange(SWING_STEP, total - SWING_STEP / 2, SWING_STEP)
+    ones = {candidate: areas("stage1", candidate, coarse) for candidate in candidates}
+    twos = {candidate: areas("stage2", candidate, coarse) for candidate in candidates}
+    found = []
+    for one in candidates:
+        for two in candidates:
+            sums = ones[one] + twos[two]
+            if not np.any(np.isfinite(sums)):
+                continue
+            middle = float(coarse[int(np.argmin(sums))])
+            fine = np.arange(max(middle - SWING_STEP, SWING_FINE),
+                             min(middle + SWING_STEP, total - SWING_FINE), SWING_FINE)
+            area1, area2 = areas("stage1", one, fine), areas("stage2", two, fine)
+            index = int(np.argmin(area1 + area2))
+            first = float(fine[index])
+            found.append(Split({"stage1": first, "stage2": total - first},
+                               {"stage1": one, "stage2": two},
+                               {"stage1": float(area1[index]), "stage2": float(area2[index])}))
+    if not found:
+        raise SizingError(f"no construction gives {charge * 1e12:.2f} pC over a total swing "
+                          f"of {total:.3f} V")
+    return sorted(found, key=lambda split: split.area["stage1"] + split.area["stage2"])
+
+
+def instances(construction, l, area, finger, ng_max):
+    """Instances of up to NG_MAX fingers that hold at least AREA um2."""
+    per_instance = ng_max * finger * l
+    count = max(1, math.ceil(area / per_instance - 1e-9))
+    ng = max(1, math.ceil(area / (count * finger * l) - 1e-9))
+    return Capacitor(construction, l, finger, ng, count, None)
+
+
+def covered(cap, mim_rules):
+    """The capacitor with cmim units over all of its gate area that the units allow."""
+    return replace(cap, mim=rules.units(cap.area, mim_rules.unit_max))
+
+
+def node(model_set, cap, corner, density):
+    mim = density.capacitance(cap.mim) if cap.mim else 0.0
+    return Node(model_set.capacitor(cap.construction, corner), cap.l, cap.area, mim)
+
+
+# ------------------------------------------------------------------------------
+#  Switch widths
+# ------------------------------------------------------------------------------
+
+def width_for(model_set, model, length, finger_max, needs):
+    """Fingers of the least width whose RON meets every (corner, VGS, VSB, R_max) of NEEDS.
+
+    Fingers are the table's finger widths up to FINGER_MAX, since each fit
+    holds at one finger width. A switch narrower than the widest finger takes
+    one finger of the least width that holds it.
+    """
+    corner = needs[0][0]
+    grid = sorted(w for w in model_set.fingers(model, corner) if w <= finger_max + 1e-9)
+    if not grid:
+        raise SizingError(f"no {model} table finger width up to {finger_max:g} um")
+
+    def needed(finger):
+        widths = []
+        for corner, vgs, vsb, r_max in needs:
+            if not r_max > 0:
+                raise SizingError(f"{model} switch needs RON below {r_max:g} Ohm at {corner}")
+            device = model_set.device(model, corner, length, finger)
+            widths.append(finger * on_resistance(device, vgs, vsb, finger) / r_max)
+        return max(widths)
+
+    widest = grid[-1]
+    width = needed(widest)
+    if width >= widest:
+        return Switch(model, length, widest, math.ceil(width / widest - 1e-9))
+    for finger in grid:
+        if needed(finger) <= finger:
+            return Switch(model, length, finger, 1)
+    return Switch(model, length, widest, 1)
+
+
+def input_limit(vin, budgets, c_res, point, r_n1):
+    """Greatest input switch RON that keeps VD0's ripple and drop in budget at POINT,
+    with R_N1 the stage-1 NMOS that charges the node."""
+    stage = point.stages["stage1"]
+
+    def meets(r_in):
+        vd0 = supply(vin, r_in, c_res, r_n1, stage.capacitance, stage.charge, point.dump,
+                     point.half_period)
+        return vd0.ripple <= budgets.vd0_ripple and vin - vd0.low <= budgets.input_drop
+
+    low, high = math.log(R_SPAN[0]), math.log(R_SPAN[1])
+    if not meets(R_SPAN[0]):
+        raise SizingError(f"at {point.corner} no input switch keeps VD0 within "
+                          f"{budgets.vd0_ripple * 1000:g} mV of ripple with the reservoir's "
+                          f"{c_res * 1e12:.1f} pF")
+    if meets(R_SPAN[1]):
+        return R_SPAN[1]
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if meets(math.exp(middle)):
+            low = middle
+        else:
+            high = middle
+    return math.exp(low)
+
+
+# ------------------------------------------------------------------------------
+#  Sizing
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Result:
+    design:      object
+    models:      object
+    slow:        str
+    split:       Split
+    capacitors:  dict       # {stage: Capacitor}
+    reservoir:   Capacitor
+    switches:    dict       # {name: Switch}
+    points:      dict       # {corner: Point}
+    resist:      dict       # {corner: {switch: RON}}
+    reservoir_c: dict       # {corner: F}
+    density:     dict
+    mim_rules:   object
+    mim_total:   float      # um2
+    quarter:     Point
+    off:         dict       # {corner: A} of the input switch
+    passed:      list       # (split, corner, A) of smaller pairings over the gate budget
+
+
+def widest(old, new):
+    """NEW, but never narrower than OLD; rounds then cannot cycle at a finger step."""
+    if old is None or old.finger != new.finger or new.ng >= old.ng:
+        return new
+    return old
+
+
+class _Pump:
+    """State of one sizing run. Drive is sized at the corner of the slowest clock
+    and every corner is checked."""
+
+    def __init__(self, design, model_set, density, mim_rules):
+        self.design    = design
+        self.models    = model_set
+        self.density   = density
+        self.mim_rules = mim_rules
+        self.targets   = design.targets
+        self.budgets   = design.budgets
+        self.corners   = list(design.targets.clock)
+        for corner in self.corners:
+            if corner not in density:
+                raise SizingError(f"no cap_cmim figure at {corner}")
+        self.slow = slowest_clock(self.targets.clock)
+        self.bulk = {corner: {stage: density[corner].capacitance(design.stages[stage].bulk_cap)
+                              for stage in STAGES}
+                     for corner in self.corners}
+
+    def nodes(self, capacitors, corner):
+        return {stage: node(self.models, capacitors[stage], corner, self.density[corner])
+                for stage in STAGES}
+
+    def solve(self, capacitors, corner, resist=None, reservoir=0.0):
+        return solve(self.nodes(capacitors, corner), self.bulk[corner], self.targets.vin,
+                     self.targets.iout, self.targets.clock[corner], corner, resist, reservoir)
+
+    def ron(self, name, switch, point, scale=1.0):
+        return resistances({name: switch}, point, self.targets.vin, self.targets.vneg,
+                           self.models, {name: scale})[name]
+
+    # flying capacitors
+
+    def gate_total(self, capacitors):
+        """{corner: gate current of the four flying nodes} with ideal switches."""
+        found = {}
+        for corner in self.corners:
+            point = self.solve(capacitors, corner)
+            found[corner] = sum(2 * point.stages[stage].gate for stage in STAGES)
+        return found
+
+    def quantized(self, split):
+        capacitors = {}
+        for stage in STAGES:
+            construction, l = split.choice[stage]
+            cap = instances(construction, l, split.area[stage], self.design.cap_finger,
+                            self.design.cap_ng_max)
+            capacitors[stage] = covered(cap, self.mim_rules)
+
+        # the cmim units fall a little short of the gate area and the gate
+        # current adds charge, so stage 2 takes fingers until the ideal VOUT is
+        # back on target
+        target = 3 * self.targets.vin - self.targets.iout / self.targets.fc_target
+        for _ in range(1000):
+            if self.solve(capacitors, self.slow).vout >= target - 1e-12:
+                return capacitors
+            cap = capacitors["stage2"]
+            cap = replace(cap, ng=cap.ng + 1) if cap.ng < self.design.cap_ng_max else \
+                replace(cap, count=cap.count + 1)
+            capacitors["stage2"] = covered(cap, self.mim_rules)
+        raise SizingError("the flying capacitors do not reach the target f C")
+
+    def capacitors(self):
+        """The pairing of least area whose gate current at its leakiest corner is in
+        budget; the pairings passed over are kept for the summary."""
+        passed = []
+        for split in splits(self.design, self.models, self.slow, self.density[self.slow],
+                            self.bulk[self.slow]):
+            capacitors = self.quantized(split)
+            gate = self.gate_total(capacitors)
+            worst = greatest(gate)
+            if gate[worst] <= self.budgets.gate:
+                return split, capacitors, passed
+            passed.append((split, worst, gate[worst]))
+        best, worst, current = passed[0]
+        raise SizingError(f"no capacitor construction keeps the flying nodes' gate current "
+                          f"within {self.budgets.gate * 1e9:g} nA; the least is "
+                          f"{min(item[2] for item in passed) * 1e9:.0f} nA")
+
+    # reservoir
+
+    def window(self, point):
+        top = point.vd0.high if point.vd0.ripple > 0 else self.targets.vin
+        return top - self.budgets.vd0_ripple, top
+
+    def reservoir(self, point):
+        """MOS capacitor on VD0 that takes a stage-1 bulk-net dump within DUMP_SHARE
+        of the ripple budget, MIM over it, the length of least area."""
+        need = point.dump / (DUMP_SHARE * self.budgets.vd0_ripple)
+        bottom, top = self.window(point)
+        table = self.models.capacitor(RESERVOIR, point.corner)
+        areas = {l: need * (top - bottom)
+                 / Node(table, l, 1.0, self.density[point.corner].area).charge(bottom, top)
+                 for l in self.models.lengths(RESERVOIR, point.corner)}
+        l = least(areas)
+        cap = instances(RESERVOIR, l, areas[l], self.design.cap_finger, self.design.cap_ng_max)
+        return covered(cap, self.mim_rules)
+
+    def reservoir_capacitance(self, cap, point):
+        """Linear capacitance of the reservoir over VD0's window at POINT."""
+        bottom, top = self.window(point)
+        held = node(self.models, cap, point.corner, self.density[point.corner])
+        return held.charge(bottom, top) / (top - bottom)
+
+    # switches
+
+    def switches(self, point, previous, c_res):
+        design, ratio = self.design, self.budgets.knee_ratio
+        vin, vneg, corner = self.targets.vin, self.targets.vneg, point.corner
+        bias = biases(point, vin, vneg)
+        sized = {}
+
+        # output switch at the peak of a stage-2 delivery; the first round takes
+        # the delivery at the knee target
+        stage2 = point.stages["stage2"]
+        if previous:
+            tau = (self.ron("stage2.switch_p", previous["stage2.switch_p"], point)
+                   + self.ron("output_switch", previous["output_switch"], point)) \
+                * stage2.capacitance
+        else:
+            tau = 1.0 / (4.0 * ratio * point.frequency)
+        peak = burst_peak(stage2.charge, tau, point.half_period)
+        need = [(corner, *bias["output_switch"], self.budgets.output_drop / peak)]
+        sized["output_switch"] = width_for(self.models, "pmos", design.supply_l,
+                                           design.finger_max, need)
+        r_out = self.ron("output_switch", sized["output_switch"], point)
+
+        # stage switches from the knee frequency
+        for name in SWITCHES:
+            stage, kind = name.split(".")
+            model = "nmos" if kind == "switch_n" else "pmos"
+            length = design.nmos_l if model == "nmos" else design.pmos_l
+            r_max = 1.0 / (4.0 * ratio * point.frequency * point.stages[stage].capacitance)
+            if name == "stage2.switch_p":
+                r_max -= r_out
+            sized[name] = width_for(self.models, model, length, design.finger_max,
+                                    [(corner, *bias[name], r_max)])
+
+        if previous:
+            sized = {name: widest(previous[name], switch) for name, switch in sized.items()}
+        sized["input_switch"] = self.input_switch(point, sized["stage1.switch_n"], c_res)
+        return sized
+
+    def input_switch(self, point, switch_n, c_res):
+        """Input switch that keeps VD0's ripple and drop in budget with the reservoir."""
+        r_n1 = self.ron("stage1.switch_n", switch_n, point)
+        r_max = input_limit(self.targets.vin, self.budgets, c_res, point, r_n1)
+        bias = biases(point, self.targets.vin, self.targets.vneg)["input_switch"]
+        return width_for(self.models, "pmos", self.design.supply_l, self.design.finger_max,
+                         [(point.corner, *bias, r_max)])
+
+    def leaks(self, switch):
+        off = self.input_off(switch)
+        return off[models.leakiest(off)] > self.budgets.input_off
+
+    def grown(self, point, switch_n, reservoir):
+        """The least reservoir, in whole fingers, whose input switch leaks within its share."""
+        def fits(fingers):
+            cap = instances(RESERVOIR, reservoir.l, fingers * reservoir.finger * reservoir.l,
+                            reservoir.finger, self.design.cap_ng_max)
+            cap = covered(cap, self.mim_rules)
+            switch = self.input_switch(point, switch_n, self.reservoir_capacitance(cap, point))
+            return cap, not self.leaks(switch)
+
+        low = reservoir.count * reservoir.ng
+        high = low
+        for _ in range(20):
+            high *= 2
+            if fits(high)[1]:
+                break
+        else:
+            raise SizingError(f"no reservoir up to {high * reservoir.finger * reservoir.l:.0f} "
+                              f"um2 lets the input switch leak within "
+                              f"{self.budgets.input_off * 1e9:g} nA")
+        while high - low > 1:
+            middle = (low + high) // 2
+            if fits(middle)[1]:
+                high = middle
+            else:
+                low = middle
+        return fits(high)[0]
+
+    def input_off(self, switch):
+        """Off current of the input switch at every corner: gate and n-well on the
+        selector output at VIN, VIN across it."""
+        return {corner: off_current(self.models.device(switch.model, corner, switch.l,
+                                                       switch.finger),
+                                    self.targets.vin, switch.w)
+                for corner in self.corners}
+
+    # whole run
+
+    def run(self):
+        for name, stage in self.design.stages.items():
+            rules.check_unit(f"{name}.bulk_cap", stage.bulk_cap, self.mim_rules)
+        rules.check_unit("aux.capacitor", self.design.aux_capacitor, self.mim_rules)
+        rules.check_total(self.design.fixed_mim_area(), self.mim_rules,
+                          f"{self.design.path}, bulk-net and auxiliary units alone,")
+
+        split, capacitors, passed = self.capacitors()
+        point = self.solve(capacitors, self.slow)
+        switches, reservoir, state = None, None, None
+        for _ in range(MAX_ROUNDS):
+            floor = self.reservoir(point)
+            if reservoir is None or floor.area > reservoir.area:
+                reservoir = floor
+            switches = self.switches(point, switches, self.reservoir_capacitance(reservoir, point))
+            if self.leaks(switches["input_switch"]):
+                reservoir = self.grown(point, switches["stage1.switch_n"], reservoir)
+            c_res = self.reservoir_capacitance(reservoir, point)
+            switches["input_switch"] = self.input_switch(point, switches["stage1.switch_n"], c_res)
+            resist = resistances(switches, point, self.targets.vin, self.targets.vneg,
+                                 self.models)
+            point = self.solve(capacitors, self.slow, resist, c_res)
+            now = (tuple((name, switch.finger, switch.ng) for name, switch in switches.items()),
+                   (reservoir.l, reservoir.ng, reservoir.count))
+            if now == state:
+                break
+            state = now
+        else:
+            raise SizingError(f"switch widths did not settle in {MAX_ROUNDS} rounds")
+
+        # every corner at the settled sizes; the biases follow each corner's point
+        points, resist, c_res = {}, {}, {}
+        for corner in self.corners:
+            ideal = self.solve(capacitors, corner)
+            resist[corner] = resistances(switches, ideal, self.targets.vin, self.targets.vneg,
+                                         self.models)
+            c_res[corner] = self.reservoir_capacitance(reservoir, ideal)
+            for _ in range(MAX_ROUNDS):
+                points[corner] = self.solve(capacitors, corner, resist[corner], c_res[corner])
+                again = resistances(switches, points[corner], self.targets.vin,
+                                    self.targets.vneg, self.models)
+                settled = all(abs(again[name] / resist[corner][name] - 1) < 1e-9
+                              for name in again)
+                resist[corner] = again
+                c_res[corner] = self.reservoir_capacitance(reservoir, points[corner])
+                if settled:
+                    break
+            else:
+                raise SizingError(f"operating point at {corner} did not settle with its biases")
+
+        # main-stage switches cut to a quarter of their width
+        slow = points[self.slow]
+        quarter_r = dict(resist[self.slow])
+        for name in SWITCHES:
+            quarter_r[name] = self.ron(name, switches[name], slow, 4.0)
+        quarter = self.solve(capacitors, self.slow, quarter_r, c_res[self.slow])
+
+        mim_total = (sum(2 * capacitors[stage].mim.area for stage in STAGES
+                         if capacitors[stage].mim)
+                     + (reservoir.mim.area if reservoir.mim else 0.0)
+                     + self.design.fixed_mim_area())
+        result = Result(self.design, self.models, self.slow, split, capacitors, reservoir,
+                        switches, points, resist, c_res, self.density, self.mim_rules,
+                        mim_total, quarter, self.input_off(switches["input_switch"]), passed)
+        check(result)
+        return result
+
+
+def size(design, model_set, density, mim_rules):
+    """Sized pump of DESIGN; a target or budget it cannot meet is a SizingError."""
+    return _Pump(design, model_set, density, mim_rules).run()
+
+
+def gate_current(result, stage, corner):
+    """Gate current of one flying node at its charge-phase voltage, in A."""
+    return result.points[corner].stages[stage].gate
+
+
+# ------------------------------------------------------------------------------
+#  Checks
+# ------------------------------------------------------------------------------
+
+def check_knee(where, knee, clock, ratio):
+    if not knee >= ratio * clock:
+        raise SizingError(f"{where}: knee {knee / 1e3:.1f} kHz is below {ratio:g} times the "
+                          f"{clock / 1e3:g} kHz clock")
+
+
+def check_drop(where, drop, budget):
+    if not drop <= budget:
+        raise SizingError(f"{where}: {drop * 1000:.2f} mV is above its {budget * 1000:g} mV budget")
+
+
+def check_off(where, current, share):
+    if not current <= share:
+        raise SizingError(f"{where}: off current {current * 1e9:.3f} nA is above its "
+                          f"{share * 1e9:g} nA share")
+
+
+def check_gate(where, current, budget):
+    if not current <= budget:
+        raise SizingError(f"{where}: gate current {current * 1e9:.1f} nA is above its "
+                          f"{budget * 1e9:g} nA budget")
+
+
+def check_vout(where, vout, target):
+    if not vout >= target:
+        raise SizingError(f"{where}: VOUT {vout * 1000:.1f} mV is below {target * 1000:g} mV")
+
+
+def check(result):
+    """Every target, budget and rule of a sized result; the first miss is an error.
+
+    Knees, drop and ripple are held at the slowest clock, where they were
+    sized; VOUT at IOUT at every corner, and the off current at the leakiest.
+    """
+    design = result.design
+    targets, budgets = design.targets, design.budgets
+    slow = result.points[result.slow]
+    for stage, knee in stage_knees(slow, result.resist[result.slow]).items():
+        check_knee(f"{stage} at {result.slow}", knee, targets.clock[result.slow],
+                   budgets.knee_ratio)
+    check_drop(f"input switch drop at {result.slow}", targets.vin - slow.vd0.low,
+               budgets.input_drop)
+    check_drop(f"VD0 ripple at {result.slow}", slow.vd0.ripple, budgets.vd0_ripple)
+    for corner, point in result.points.items():
+        check_vout(f"{corner} at {targets.iout * 1e6:g} uA", point.vout, targets.vout)
+    gate = {corner: sum(2 * point.stages[stage].gate for stage in STAGES)
+            for corner, point in result.points.items()}
+    worst = greatest(gate)
+    check_gate(f"flying nodes at {worst}", gate[worst], budgets.gate)
+    leaky = models.leakiest(result.off)
+    check_off(f"input switch at {leaky}", result.off[leaky], budgets.input_off)
+    rules.check_total(result.mim_total, result.mim_rules)
