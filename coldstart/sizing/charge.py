@@ -10,55 +10,73 @@ import numpy as np
 from ..gmid import GmidError
 from .design import SizingError
 
-BISECTIONS = 60
 
-
-@dataclass(frozen=True)
 class Node:
     """A MOS capacitor of one construction with MIM drawn over it.
 
     V is the pump node over its clock, as the capacitor table reads it for
-    every construction. AREA is the drawn gate area (um2), MIM the capacitance
-    of the units over it (F).
+    every construction. AREA is the drawn gate area (um2) and MIM the
+    capacitance of the units over it (F). The table's c is linear between its
+    voltages, so the node's charge is quadratic between them; the cumulative
+    charge at the table's voltages is kept, and charges and their inverse are
+    exact within it.
     """
 
-    table:  object          # CapacitorTable at the corner in use
-    length: float           # um
-    area:   float           # um2
-    mim:    float = 0.0     # F
+    def __init__(self, table, length, area, mim=0.0):
+        self.table  = table
+        self.length = float(length)
+        self.area   = float(area)
+        self.mim    = float(mim)
+        try:
+            row, weight = table._place("l", self.length)
+        except GmidError as error:
+            raise SizingError(str(error))
+        rows = table.values["c_a"]
+        self.axis = np.asarray(table.axes["v"], dtype=float)
+        self.c = self.area * (rows[row] * (1.0 - weight) + rows[row + 1] * weight) + self.mim
+        steps = np.diff(self.axis)
+        self.cumulative = np.concatenate([[0.0],
+                                          np.cumsum(0.5 * (self.c[1:] + self.c[:-1]) * steps)])
+
+    def _inside(self, v):
+        if not self.axis[0] - 1e-9 <= v <= self.axis[-1] + 1e-9:
+            raise SizingError(f"{self.table.construction} {self.table.corner}: V = {v:g} is "
+                              f"outside {self.axis[0]:g} to {self.axis[-1]:g}")
+        index = int(np.clip(np.searchsorted(self.axis, v) - 1, 0, len(self.axis) - 2))
+        return index, min(max(v - self.axis[index], 0.0), self.axis[index + 1] - self.axis[index])
+
+    def _held(self, v):
+        index, offset = self._inside(v)
+        slope = (self.c[index + 1] - self.c[index]) / (self.axis[index + 1] - self.axis[index])
+        return self.cumulative[index] + self.c[index] * offset + 0.5 * slope * offset ** 2
 
     def charge(self, v_from, v_to):
         """Charge (C) the node takes from V_FROM to V_TO."""
-        try:
-            mos = self.table.charge(v_from, v_to, self.length)
-        except GmidError as error:
-            raise SizingError(str(error))
-        return self.area * mos + self.mim * (v_to - v_from)
+        return float(self._held(v_to) - self._held(v_from))
 
     def high_voltage(self, v_low, charge):
         """V_high at which the node has given CHARGE from V_LOW; the table's
         lowest voltage not reaching it is an error."""
-        bottom = float(self.table.axes["v"][0])
-        if v_low <= bottom:
-            raise SizingError(f"{self.table.construction}: V_low {v_low:.4f} V is at the "
-                              f"table's bottom")
-        if self.charge(bottom, v_low) < charge:
+        target = self._held(v_low) - charge
+        if target < 0:
             raise SizingError(f"{self.table.construction} node of {self.area:.0f} um2 cannot "
                               f"give {charge * 1e12:.3f} pC below {v_low:.4f} V")
-        low, high = bottom, v_low
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            if self.charge(middle, v_low) > charge:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        index = int(np.clip(np.searchsorted(self.cumulative, target, side="right") - 1, 0,
+                            len(self.axis) - 2))
+        left = target - self.cumulative[index]
+        step = self.axis[index + 1] - self.axis[index]
+        slope = (self.c[index + 1] - self.c[index]) / step
+        if abs(slope) * step < 1e-9 * self.c[index]:
+            offset = left / self.c[index]
+        else:
+            offset = (-self.c[index] + math.sqrt(max(self.c[index] ** 2 + 2.0 * slope * left,
+                                                     0.0))) / slope
+        return float(self.axis[index] + min(max(offset, 0.0), step))
 
     def capacitance(self, v):
-        try:
-            return self.area * self.table.lookup("c_a", v, self.length) + self.mim
-        except GmidError as error:
-            raise SizingError(str(error))
+        index, offset = self._inside(v)
+        step = self.axis[index + 1] - self.axis[index]
+        return float(self.c[index] + (self.c[index + 1] - self.c[index]) * offset / step)
 
     def settle_capacitance(self, v_high, v_low):
         """Greatest capacitance over the swing, which sets the slowest settling.
@@ -66,9 +84,9 @@ class Node:
         c is linear between the table's voltages, so the greatest lies at a
         grid voltage inside the swing or at one of its ends.
         """
-        axis = self.table.axes["v"]
-        inside = [float(v) for v in axis if v_high < v < v_low]
-        return max(self.capacitance(v) for v in [v_high, v_low] + inside)
+        inside = self.c[(self.axis > v_high) & (self.axis < v_low)]
+        ends = max(self.capacitance(v_high), self.capacitance(v_low))
+        return float(max(ends, inside.max())) if len(inside) else ends
 
     def gate_current(self, v):
         try:

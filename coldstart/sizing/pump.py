@@ -36,6 +36,7 @@ MAX_ROUNDS  = 30
 SOLVE_LIMIT = 200
 SOLVE_TOL   = 1e-9          # V
 R_SPAN      = (1.0, 1e9)    # Ohm, input switch search
+NARROW      = 0.8           # finger search starts at this share of the width needed
 
 
 # ------------------------------------------------------------------------------
@@ -310,15 +311,14 @@ def biases(point, vin, vneg):
     }
 
 
-def resistances(switches, point, vin, vneg, model_set, scale=None):
-    """{switch: RON} at POINT's corner; SCALE divides the widths of named switches."""
-    scale = scale or {}
+def resistances(switches, point, vin, vneg, model_set):
+    """{switch: RON} at POINT's corner and biases."""
     bias = biases(point, vin, vneg)
     found = {}
     for name, switch in switches.items():
         device = model_set.device(switch.model, point.corner, switch.l, switch.finger)
         vgs, vsb = bias[name]
-        found[name] = on_resistance(device, vgs, vsb, switch.w / scale.get(name, 1.0))
+        found[name] = on_resistance(device, vgs, vsb, switch.w)
     return found
 
 
@@ -430,8 +430,11 @@ def width_for(model_set, model, length, finger_max, needs):
     width = needed(widest)
     if width >= widest:
         return Switch(model, length, widest, math.ceil(width / widest - 1e-9))
+
+    # narrower fingers shift VTH by tens of mV at most, so fingers well below
+    # the width needed at the widest one are not fitted
     for finger in grid:
-        if needed(finger) <= finger:
+        if finger >= NARROW * width and needed(finger) <= finger:
             return Switch(model, length, finger, 1)
     return Switch(model, length, widest, 1)
 
@@ -521,9 +524,9 @@ class _Pump:
         return solve(self.nodes(capacitors, corner), self.bulk[corner], self.targets.vin,
                      self.targets.iout, self.targets.clock[corner], corner, resist, reservoir)
 
-    def ron(self, name, switch, point, scale=1.0):
+    def ron(self, name, switch, point):
         return resistances({name: switch}, point, self.targets.vin, self.targets.vneg,
-                           self.models, {name: scale})[name]
+                           self.models)[name]
 
     # flying capacitors
 
@@ -568,7 +571,6 @@ class _Pump:
             if gate[worst] <= self.budgets.gate:
                 return split, capacitors, passed
             passed.append((split, worst, gate[worst]))
-        best, worst, current = passed[0]
         raise SizingError(f"no capacitor construction keeps the flying nodes' gate current "
                           f"within {self.budgets.gate * 1e9:g} nA; the least is "
                           f"{min(item[2] for item in passed) * 1e9:.0f} nA")
@@ -686,6 +688,20 @@ class _Pump:
 
     # whole run
 
+    def settle(self, capacitors, switches, reservoir, corner):
+        """Operating point at CORNER whose switch biases are its own."""
+        point = self.solve(capacitors, corner)
+        for _ in range(MAX_ROUNDS):
+            resist = resistances(switches, point, self.targets.vin, self.targets.vneg,
+                                 self.models)
+            c_res = self.reservoir_capacitance(reservoir, point)
+            again = self.solve(capacitors, corner, resist, c_res)
+            moved = abs(again.vout - point.vout) + abs(again.vd1 - point.vd1)
+            point = again
+            if moved < SOLVE_TOL:
+                return point, resist, c_res
+        raise SizingError(f"operating point at {corner} did not settle with its own biases")
+
     def run(self):
         for name, stage in self.design.stages.items():
             rules.check_unit(f"{name}.bulk_cap", stage.bulk_cap, self.mim_rules)
@@ -716,31 +732,19 @@ class _Pump:
         else:
             raise SizingError(f"switch widths did not settle in {MAX_ROUNDS} rounds")
 
-        # every corner at the settled sizes; the biases follow each corner's point
+        # every corner at the settled sizes
         points, resist, c_res = {}, {}, {}
         for corner in self.corners:
-            ideal = self.solve(capacitors, corner)
-            resist[corner] = resistances(switches, ideal, self.targets.vin, self.targets.vneg,
-                                         self.models)
-            c_res[corner] = self.reservoir_capacitance(reservoir, ideal)
-            for _ in range(MAX_ROUNDS):
-                points[corner] = self.solve(capacitors, corner, resist[corner], c_res[corner])
-                again = resistances(switches, points[corner], self.targets.vin,
-                                    self.targets.vneg, self.models)
-                settled = all(abs(again[name] / resist[corner][name] - 1) < 1e-9
-                              for name in again)
-                resist[corner] = again
-                c_res[corner] = self.reservoir_capacitance(reservoir, points[corner])
-                if settled:
-                    break
-            else:
-                raise SizingError(f"operating point at {corner} did not settle with its biases")
+            points[corner], resist[corner], c_res[corner] = self.settle(capacitors, switches,
+                                                                        reservoir, corner)
 
-        # main-stage switches cut to a quarter of their width
-        slow = points[self.slow]
+        # Main-stage switches cut to a quarter of their width hold RON four
+        # times higher at the sized pump's biases. With biases of its own the
+        # stage-1 PMOS, read at VGS = VD1, weakens as VD1 falls and the
+        # operating point runs away, so those are not used.
         quarter_r = dict(resist[self.slow])
         for name in SWITCHES:
-            quarter_r[name] = self.ron(name, switches[name], slow, 4.0)
+            quarter_r[name] *= 4.0
         quarter = self.solve(capacitors, self.slow, quarter_r, c_res[self.slow])
 
         mim_total = (sum(2 * capacitors[stage].mim.area for stage in STAGES
