@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coldstart import cli, models, sizing
+from coldstart import cli, models, sizing, spice
 from coldstart.gmid import CapacitorTable, sweep
 from coldstart.sizing import charge, design, pump, rules, sized
 from coldstart.sizing.design import Mim, SizingError
@@ -159,12 +159,15 @@ def linear_nodes(capacitance):
 
 
 def test_linear_pump_against_hand():
-    # VOUT = 3 VIN - 2 IOUT / (2 f C) = 0.9 V - 0.25 V at 8 uA/V
-    point = pump.solve(linear_nodes(8e-6 / 60e3), {"stage1": 0.0, "stage2": 0.0}, 0.3, 2e-6,
-                       60e3, "ss_0c")
-    assert point.vout == pytest.approx(0.65, abs=1e-9)
+    # VOUT = 3 VIN - 2 IOUT / (2 f C) = 0.9 V - 0.25 V at 8 uA/V at the end of a
+    # delivery; the load then drains C and COUT together, 16.667 pC from 301 pF
+    c, cout, q = 8e-6 / 60e3, 168e-12, 2e-6 / 120e3
+    point = pump.solve(linear_nodes(c), {"stage1": 0.0, "stage2": 0.0}, 0.3, 2e-6, 60e3,
+                       "ss_0c", cout=cout)
+    assert point.vout_end == pytest.approx(0.65, abs=1e-9)
     assert point.vd1 == pytest.approx(0.475, abs=1e-9)
     assert point.stages["stage2"].v_high == pytest.approx(0.65 - 0.3, abs=1e-9)
+    assert point.vout == pytest.approx(0.65 + 0.5 * q / (c + cout), abs=1e-6)
 
 
 def test_bulk_charge_counts_against_hand():
@@ -173,7 +176,7 @@ def test_bulk_charge_counts_against_hand():
     c, cb, q = 8e-6 / 60e3, 10e-12, 2e-6 / 120e3
     point = pump.solve(linear_nodes(c), {"stage1": 0.0, "stage2": cb}, 0.3, 2e-6, 60e3, "ss_0c")
     rise = (0.3 - q / c) / (1 + cb / c)
-    assert point.vout - point.vd1 == pytest.approx(rise, abs=1e-9)
+    assert point.vout_end - point.vd1 == pytest.approx(rise, abs=1e-9)
 
 
 def test_transfer_drop_against_hand():
@@ -215,7 +218,7 @@ def test_switch_losses_lower_vout():
     quarter = pump.solve(nodes, bulk, 0.3, 2e-6, 60e3, "ss_0c",
                          {name: value * (4 if name in pump.SWITCHES else 1)
                           for name, value in resist.items()}, 50e-12)
-    assert quarter.vout < lossy.vout < ideal.vout
+    assert quarter.vout_end < lossy.vout_end < ideal.vout_end
 
 
 # ------------------------------------------------------------------------------
@@ -393,10 +396,10 @@ def test_sizing_over_hand_tables_meets_its_targets():
     for stage in pump.STAGES:
         assert result.split.swing[stage] == pytest.approx(0.125, abs=1e-3)
         assert result.capacitors[stage].construction == "nmos"
-    assert slow.vout >= 0.5
+    assert slow.vout_end >= 0.5 and slow.vout > slow.vout_end
     for stage, knee in pump.stage_knees(slow, result.resist["ss_0c"]).items():
         assert knee >= 2 * 60e3
-    assert result.quarter.vout < slow.vout
+    assert result.quarter.vout_end < slow.vout_end
 
 
 @pytest.mark.parametrize("c_nmos, c_pmos, expected", [(8e-15, 6e-15, "nmos"),
@@ -507,6 +510,53 @@ def test_size_verb_writes_through_a_temporary_name(tmp_path, capsys, stand_ins):
 #  The real tables (make tables runs first)
 # ------------------------------------------------------------------------------
 
+def pump_bench(data, density, folder):
+    """The sized flying capacitors in a two-stage pump with ideal switches.
+
+    Switches of 1 kOhm are gated by phases that open before each clock edge
+    and close after it, so no node reverts charge, and the bulk nets are left
+    out. Returns the capacitor voltages at the end of each phase and VOUT.
+    """
+    period = 1 / data["clock_hz"]["ss_0c"]
+    end = 400 * period
+    models = f"{PDK_ROOT}/{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib"
+    lines = ["* sized flying capacitors with ideal switches, ss_0c", f".lib {models} mos_ss",
+             ".temp 0", "", "VIN vin 0 0.3",
+             f"VCLK clk 0 pulse(0 0.3 0 50n 50n {period / 2 - 50e-9:.6e} {period:.6e})",
+             f"VCLKB clkb 0 pulse(0.3 0 0 50n 50n {period / 2 - 50e-9:.6e} {period:.6e})",
+             f"VPH1 ph1 0 pulse(0 1 60n 1n 1n {period / 2 - 80e-9:.6e} {period:.6e})",
+             f"VPH2 ph2 0 pulse(0 1 {period / 2 + 60e-9:.6e} 1n 1n {period / 2 - 80e-9:.6e} "
+             f"{period:.6e})",
+             ".model ideal sw vt=0.5 vh=0 ron=1k roff=1e12"]
+    for stage, low, high in (("1", "vin", "vd1"), ("2", "vd1", "vout")):
+        cap = data[f"stage{stage}"]["capacitor"]
+        fingers = cap["count"] * cap["ng"]
+        size = f"w={fingers * cap['finger_w']:g}u l={cap['l']:g}u ng={fingers} m=1"
+        mim = density.capacitance(Mim(**cap["mim"]))
+        for node, clock, on_high, on_low in (("x", "clk", "ph1", "ph2"), ("y", "clkb", "ph2", "ph1")):
+            name = f"{node}{stage}"
+            if cap["construction"] == "nmos":
+                lines.append(f"XC{name} {clock} {name} {clock} {clock} sg13_lv_nmos {size}")
+            else:
+                lines.append(f"XC{name} {name} {clock} {name} {name} sg13_lv_pmos {size}")
+            lines += [f"CM{name} {name} {clock} {mim:.6e}",
+                      f"S{name}N {low} {name} {on_low} 0 ideal",
+                      f"S{name}P {name} {high} {on_high} 0 ideal"]
+    charged, delivered = end - 100e-9, end - period / 2 - 100e-9
+    lines += ["CVD1 vd1 0 1p", "COUT vout 0 168p", "ILOAD vout 0 2u",
+              ".ic v(vout)=0.65 v(vd1)=0.5 v(x1)=0.2 v(y1)=0.2 v(x2)=0.4 v(y2)=0.4", "",
+              ".control", f"tran 50n {end:.6e}",
+              "let across1 = v(x1) - v(clk)", "let across2 = v(x2) - v(clk)",
+              f"meas tran low1 find across1 at={charged:.6e}",
+              f"meas tran high1 find across1 at={delivered:.6e}",
+              f"meas tran low2 find across2 at={charged:.6e}",
+              f"meas tran high2 find across2 at={delivered:.6e}",
+              f"meas tran vout_mean avg v(vout) from={end - 20 * period:.6e} to={end:.6e}",
+              "print low1", "print high1", "print low2", "print high2", "print vout_mean",
+              ".endc", ".end", ""]
+    return spice.run("\n".join(lines), folder, PDK_ROOT, KIT)
+
+
 def test_size_on_the_built_tables(tmp_path, capsys):
     out = tmp_path / "startup.sized.json"
     status = cli.main(["size", DESIGN, "--out", str(out), "--runs", str(tmp_path / "mim")])
@@ -515,7 +565,7 @@ def test_size_on_the_built_tables(tmp_path, capsys):
     figures = data["predicted"]
 
     # the run holds its own targets and the plan's order of magnitude
-    assert figures["vout_ss_0c_v"] >= 0.5
+    assert figures["vout_end_ss_0c_v"] >= 0.5
     assert figures["knee_ratio_stage1_ss_0c"] >= 2 and figures["knee_ratio_stage2_ss_0c"] >= 2
     assert data["mim"]["total_um2"] <= data["mim"]["limit_um2"] == LIMIT
     assert 40000 < figures["flying_area_um2"] < 120000
@@ -527,3 +577,24 @@ def test_size_on_the_built_tables(tmp_path, capsys):
         capacitance = figures[f"capacitance_{stage}_ss_0c_f"]
         assert figures[f"knee_{stage}_switch_n_ss_0c_hz"] == pytest.approx(
             1 / (4 * ron * capacitance), rel=1e-4)
+
+    # the solver's phase voltages against an ngspice pump of the same
+    # capacitors with ideal switches and no bulk nets
+    kit, known = sweep.corners()
+    density = rules.mim_density(tmp_path / "mim", "signoff/startup.limits.toml")["ss_0c"]
+    stand_in = pump.Models("build/gmid", known)
+    nodes = {}
+    for stage in pump.STAGES:
+        cap = data[stage]["capacitor"]
+        held = pump.Capacitor(cap["construction"], cap["l"], cap["finger_w"], cap["ng"],
+                              cap["count"], Mim(**cap["mim"]))
+        nodes[stage] = pump.node(stand_in, held, "ss_0c", density)
+    point = pump.solve(nodes, {"stage1": 0.0, "stage2": 0.0}, 0.3, 2e-6, 60e3, "ss_0c",
+                       cout=168e-12)
+    measured = pump_bench(data, density, tmp_path / "bench")
+    for name, predicted in (("low1", point.stages["stage1"].v_low),
+                            ("high1", point.stages["stage1"].v_high),
+                            ("low2", point.stages["stage2"].v_low),
+                            ("high2", point.stages["stage2"].v_high)):
+        assert measured[name] == pytest.approx(predicted, abs=0.005), name
+    assert measured["vout_mean"] == pytest.approx(point.vout, abs=0.01)

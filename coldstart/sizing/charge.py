@@ -73,6 +73,27 @@ class Node:
                                                      0.0))) / slope
         return float(self.axis[index] + min(max(offset, 0.0), step))
 
+    def low_voltage(self, v_high, charge):
+        """V_low from which the node gives CHARGE down to V_HIGH."""
+        target = self._held(v_high) + charge
+        if target > self.cumulative[-1]:
+            raise SizingError(f"{self.table.construction} node of {self.area:.0f} um2 cannot "
+                              f"take {charge * 1e12:.3f} pC above {v_high:.4f} V")
+        low, high = v_high, float(self.axis[-1])
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self._held(middle) < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def mean_voltage(self, v_high, charge, points=201):
+        """Mean voltage over a ramp that gives CHARGE at a constant current down to V_HIGH."""
+        v = np.linspace(v_high, self.low_voltage(v_high, charge), points)
+        held = np.array([self._held(value) for value in v])
+        return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(held)) / (held[-1] - held[0]))
+
     def capacitance(self, v):
         index, offset = self._inside(v)
         step = self.axis[index + 1] - self.axis[index]

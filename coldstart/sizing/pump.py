@@ -186,7 +186,8 @@ class Point:
     vd0:       object       # charge.Supply
     vd1:       float        # V
     vd2:       float        # V, mean
-    vout:      float        # V
+    vout:      float        # V, mean
+    vout_end:  float        # V, at the end of a delivery, the lowest
     stages:    dict         # {stage: StagePoint}
     dump:      float        # C, stage-1 bulk net into VD0 per half period
 
@@ -195,7 +196,7 @@ class Point:
         return 0.5 / self.frequency
 
 
-def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0):
+def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0, cout=0.0):
     """VD0 to VOUT at IOUT with the given nodes, bulk-net capacitors and switches.
 
     RESIST holds the switch resistances; without it the switches are ideal and
@@ -207,12 +208,16 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0)
     A node's gate current, read at V_low, flows in both phases: the capacitor
     swings by the charge it delivers plus one half period of it, and draws
     one more half period's worth from the rail below.
+
+    VOUT falls over each delivery as the load drains COUT and the delivering
+    node together; the mean VOUT is taken over that ramp from its end value,
+    the delivery's charge taken as shared at once.
     """
     half = 0.5 / frequency
     charge = iout * half
     r = resist or {}
     vd0 = Supply(vin, vin, vin, vin, vin)
-    vd1, vd2 = 2 * vin, 3 * vin
+    vd1, vout = 2 * vin, 3 * vin
     low1, c1 = vin, None
     gate1 = gate2 = 0.0
     drops = {name: 0.0 for name in ("n1", "p1", "n2", "p2")}
@@ -236,7 +241,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0)
         vd1 = high1 + vin - drops["p1"]
 
         # stage 2, whose delivery runs through the output switch
-        charge2 = charge + bulk["stage2"] * max(vd2 - vd1, 0.0) + gate2 * half
+        charge2 = charge + bulk["stage2"] * max(vout - vd1, 0.0) + gate2 * half
         low2 = vd1 - drops["n2"]
         high2 = nodes["stage2"].high_voltage(low2, charge2)
         c2 = nodes["stage2"].settle_capacitance(high2, low2)
@@ -245,18 +250,23 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0)
         drops["n2"] = transfer_drop(charge2, r.get("stage2.switch_n", 0.0), c2, frequency)
         drops["p2"] = transfer_drop(charge2, path, c2, frequency)
         vout = high2 + vin - drops["p2"]
-        vd2 = vout + iout * r.get("output_switch", 0.0)
 
-        state = np.array([low1, vd0.mean, vd1, vd2, gate1 * 1e3, gate2 * 1e3, *drops.values()])
+        state = np.array([low1, vd0.mean, vd1, vout, gate1 * 1e3, gate2 * 1e3, *drops.values()])
         if previous is not None and np.max(np.abs(state - previous)) < SOLVE_TOL:
             break
         previous = state
     else:
         raise SizingError(f"operating point at {corner} did not settle in {SOLVE_LIMIT} rounds")
 
+    # output ripple, the stage-2 node read over VOUT - VIN during its delivery
+    ramp = Node(nodes["stage2"].table, nodes["stage2"].length, nodes["stage2"].area,
+                nodes["stage2"].mim + cout)
+    mean = ramp.mean_voltage(vout - vin, charge2 - gate2 * half) + vin
+    vd2 = mean + iout * r.get("output_switch", 0.0)
+
     stages = {"stage1": StagePoint(low1, high1, charge1, c1, drops["n1"], drops["p1"], gate1),
               "stage2": StagePoint(low2, high2, charge2, c2, drops["n2"], drops["p2"], gate2)}
-    return Point(corner, frequency, charge, vd0, vd1, vd2, vout, stages, dump)
+    return Point(corner, frequency, charge, vd0, vd1, vd2, mean, vout, stages, dump)
 
 
 def knees(point, resist):
@@ -291,21 +301,23 @@ def biases(point, vin, vneg):
     """(VGS, VSB) of every switch in its conducting phase, in the conducting sense.
 
     The DSCC puts a conducting device's bulk on the rail of the other side of
-    its stage, VD(k-1) - VDk from its source at the 2 uA point. Switches gated
+    its stage, VD(k-1) - VDk from its source at the 2 uA point, with VD2 at the
+    end of a delivery. Switches gated
     by a flying node (both NMOS and the stage-2 PMOS) are read at VGS = VIN,
     which is the stage-2 PMOS's drive halfway through its delivery and the
     NMOS's drive at the start of its charge phase. The stage-1 PMOS has its
     gate on the clock at 0 V and its source near VD1.
     """
     vd0 = point.vd0.mean
+    vd2 = point.vout_end + point.vd2 - point.vout
     return {
         "stage1.switch_n": (vin, vd0 - point.vd1),
         "stage1.switch_p": (point.vd1, vd0 - point.vd1),
-        "stage2.switch_n": (vin, point.vd1 - point.vd2),
-        "stage2.switch_p": (vin, point.vd1 - point.vd2),
+        "stage2.switch_n": (vin, point.vd1 - vd2),
+        "stage2.switch_p": (vin, point.vd1 - vd2),
         # gate on VNEG, n-well on the selector output, which the unloaded
         # auxiliary stage holds at VD3 = VD2 + VIN
-        "output_switch":   (point.vd2 - vneg, vin),
+        "output_switch":   (vd2 - vneg, vin),
         # gate on VNEG, n-well on VIN
         "input_switch":    (vin - vneg, 0.0),
     }
@@ -522,7 +534,8 @@ class _Pump:
 
     def solve(self, capacitors, corner, resist=None, reservoir=0.0):
         return solve(self.nodes(capacitors, corner), self.bulk[corner], self.targets.vin,
-                     self.targets.iout, self.targets.clock[corner], corner, resist, reservoir)
+                     self.targets.iout, self.targets.clock[corner], corner, resist, reservoir,
+                     self.targets.cout)
 
     def ron(self, name, switch, point):
         return resistances({name: switch}, point, self.targets.vin, self.targets.vneg,
@@ -551,7 +564,7 @@ class _Pump:
         # back on target
         target = 3 * self.targets.vin - self.targets.iout / self.targets.fc_target
         for _ in range(1000):
-            if self.solve(capacitors, self.slow).vout >= target - 1e-12:
+            if self.solve(capacitors, self.slow).vout_end >= target - 1e-12:
                 return capacitors
             cap = capacitors["stage2"]
             cap = replace(cap, ng=cap.ng + 1) if cap.ng < self.design.cap_ng_max else \
@@ -804,7 +817,8 @@ def check(result):
     """Every target, budget and rule of a sized result; the first miss is an error.
 
     Knees, drop and ripple are held at the slowest clock, where they were
-    sized; VOUT at IOUT at every corner, and the off current at the leakiest.
+    sized; VOUT at IOUT at every corner, at the end of a delivery where it is
+    lowest, and the off current at the leakiest.
     """
     design = result.design
     targets, budgets = design.targets, design.budgets
@@ -816,7 +830,7 @@ def check(result):
                budgets.input_drop)
     check_drop(f"VD0 ripple at {result.slow}", slow.vd0.ripple, budgets.vd0_ripple)
     for corner, point in result.points.items():
-        check_vout(f"{corner} at {targets.iout * 1e6:g} uA", point.vout, targets.vout)
+        check_vout(f"{corner} at {targets.iout * 1e6:g} uA", point.vout_end, targets.vout)
     gate = {corner: sum(2 * point.stages[stage].gate for stage in STAGES)
             for corner, point in result.points.items()}
     worst = greatest(gate)

@@ -55,7 +55,9 @@ def predicted(result):
         figures[f"vd1_{corner}_v"] = point.vd1
         figures[f"vd2_{corner}_v"] = point.vd2
         figures[f"vout_{corner}_v"] = point.vout
+        figures[f"vout_end_{corner}_v"] = point.vout_end
     figures[f"vout_quarter_{slow}_v"] = result.quarter.vout
+    figures[f"vout_end_quarter_{slow}_v"] = result.quarter.vout_end
 
     # knee frequencies
     for corner, point in result.points.items():
@@ -182,9 +184,11 @@ def summary(result, data):
                      f"{knee['stage2'] / point.frequency:7.2f} x {gate * 1e9:11.2f} nA")
     leaky = models.leakiest(result.off)
     lines += ["",
-              f"VOUT at {slow}, 2 uA: {figures[f'vout_{slow}_v']:.4f} V (target f C gives "
-              f"{figures['vout_target_v']:.4f} V with ideal switches), main switches at a "
-              f"quarter width: {figures[f'vout_quarter_{slow}_v']:.4f} V",
+              f"VOUT at {slow}, 2 uA: {figures[f'vout_{slow}_v']:.4f} V mean, "
+              f"{figures[f'vout_end_{slow}_v']:.4f} V at the end of a delivery (the target "
+              f"f C gives {figures['vout_target_v']:.4f} V there with ideal switches)",
+              f"main switches at a quarter width: {figures[f'vout_quarter_{slow}_v']:.4f} V "
+              f"mean, {figures[f'vout_end_quarter_{slow}_v']:.4f} V at the end of a delivery",
               f"input switch off at {leaky}: {result.off[leaky] * 1e9:.3f} nA; "
               f"MIM {result.mim_total:.0f} um2 of {result.mim_rules.total_max:.0f} um2 (MIM.gR)",
               f"RON reading: {RON_READING}"]
