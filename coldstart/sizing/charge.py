@@ -8,6 +8,7 @@ import math
 import numpy as np
 
 from ..gmid import GmidError
+from ..gmid.table import place
 from .design import SizingError
 
 
@@ -28,7 +29,8 @@ class Node:
         self.area   = float(area)
         self.mim    = float(mim)
         try:
-            row, weight = table._place("l", self.length)
+            row, weight = place(table.axes["l"], self.length,
+                                f"{table.construction} {table.corner}: l")
         except GmidError as error:
             raise SizingError(str(error))
         rows = table.values["c_a"]

@@ -24,6 +24,10 @@ MODELS    = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 RON_VDS     = 0.01          # V
 RON_READING = "VDS / ID of the continuous form at VDS = 10 mV, as the proof's bench reads RON"
 
+QUARTER_MODEL = ("main-stage RON four times higher at the sized pump's biases; each switch "
+                 "leaves (q / C) / (exp(T / (2 RON C)) - 1) of its gap at the end of its half "
+                 "period, C the node's greatest capacitance over its swing")
+
 # reservoir on VD0: nmos gate on VD0, source, drain and bulk on VSS
 RESERVOIR = "nmos"
 
@@ -211,7 +215,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
 
     VOUT falls over each delivery as the load drains COUT and the delivering
     node together; the mean VOUT is taken over that ramp from its end value,
-    the delivery's charge taken as shared at once.
+    the node and COUT taken as sharing their charge at once at the edge.
     """
     half = 0.5 / frequency
     charge = iout * half
@@ -261,7 +265,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
     # output ripple, the stage-2 node read over VOUT - VIN during its delivery
     ramp = Node(nodes["stage2"].table, nodes["stage2"].length, nodes["stage2"].area,
                 nodes["stage2"].mim + cout)
-    mean = ramp.mean_voltage(vout - vin, charge2 - gate2 * half) + vin
+    mean = ramp.mean_voltage(vout - vin, charge + gate2 * half) + vin
     vd2 = mean + iout * r.get("output_switch", 0.0)
 
     stages = {"stage1": StagePoint(low1, high1, charge1, c1, drops["n1"], drops["p1"], gate1),
@@ -302,11 +306,11 @@ def biases(point, vin, vneg):
 
     The DSCC puts a conducting device's bulk on the rail of the other side of
     its stage, VD(k-1) - VDk from its source at the 2 uA point, with VD2 at the
-    end of a delivery. Switches gated
-    by a flying node (both NMOS and the stage-2 PMOS) are read at VGS = VIN,
-    which is the stage-2 PMOS's drive halfway through its delivery and the
-    NMOS's drive at the start of its charge phase. The stage-1 PMOS has its
-    gate on the clock at 0 V and its source near VD1.
+    end of a delivery. Switches gated by a flying node (both NMOS and the
+    stage-2 PMOS) are read at VGS = VIN, which is the stage-2 PMOS's drive
+    halfway through its delivery and the NMOS's drive at the start of its
+    charge phase. The stage-1 PMOS has its gate on the clock at 0 V and its
+    source near VD1.
     """
     vd0 = point.vd0.mean
     vd2 = point.vout_end + point.vd2 - point.vout
@@ -368,8 +372,8 @@ def splits(design, model_set, corner, density, bulk):
         swing = first if stage == "stage1" else total - first
         v_low = targets.vin if stage == "stage1" else 2 * targets.vin - first
         need = charge + bulk[stage] * (targets.vin - swing)
-        return np.array([area_for_swing(tables[construction], l, low, step, charge_, density.area)
-                         for low, step, charge_ in np.broadcast(v_low, swing, need)])
+        return np.array([area_for_swing(tables[construction], l, *values, density.area)
+                         for values in np.broadcast(v_low, swing, need)])
 
     coarse = np.arange(SWING_STEP, total - SWING_STEP / 2, SWING_STEP)
     ones = {candidate: areas("stage1", candidate, coarse) for candidate in candidates}
@@ -457,7 +461,8 @@ def input_limit(vin, budgets, c_res, point, r_n1):
     stage = point.stages["stage1"]
 
     def meets(r_in):
-        vd0 = supply(vin, r_in, c_res, r_n1, stage.capacitance, stage.charge, point.dump,
+        vd0 = supply(vin, r_in, c_res, r_n1, stage.capacitance,
+                     stage.charge + stage.gate * point.half_period, point.dump,
                      point.half_period)
         return vd0.ripple <= budgets.vd0_ripple and vin - vd0.low <= budgets.input_drop
 
@@ -774,6 +779,13 @@ class _Pump:
 def size(design, model_set, density, mim_rules):
     """Sized pump of DESIGN; a target or budget it cannot meet is a SizingError."""
     return _Pump(design, model_set, density, mim_rules).run()
+
+
+def reservoir_charge(result):
+    """Charge the reservoir moves over VD0's swing at the slowest clock."""
+    point = result.points[result.slow]
+    held = node(result.models, result.reservoir, result.slow, result.density[result.slow])
+    return held.charge(point.vd0.low, point.vd0.high)
 
 
 def gate_current(result, stage, corner):

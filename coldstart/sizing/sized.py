@@ -6,7 +6,8 @@ from pathlib import Path
 import json
 
 from .. import models
-from .pump import MODELS, RON_READING, STAGES, gate_current, knees, stage_knees
+from .pump import (MODELS, QUARTER_MODEL, RON_READING, STAGES, gate_current, knees,
+                   reservoir_charge, stage_knees)
 
 
 def _round(value, digits=6):
@@ -123,7 +124,7 @@ def content(result, made_by):
                 "capacitor": mim(design.aux_capacitor)},
         "input_switch":  sized_device(result.switches["input_switch"]),
         "reservoir":     capacitor(result.reservoir, vd0.high, vd0.low,
-                                   result.reservoir_c[slow] * vd0.ripple),
+                                   reservoir_charge(result)),
         "output_switch": sized_device(result.switches["output_switch"]),
         "selector":      device(design.selector, "pmos", "design file"),
         "steering":      {"nmos": device(design.steering_nmos, "nmos", "design file"),
@@ -131,6 +132,7 @@ def content(result, made_by):
         "mim":           {"total_um2": round(result.mim_total, 2),
                           "limit_um2": float(result.mim_rules.total_max)},
         "ron_reading":   RON_READING,
+        "quarter_width_model": QUARTER_MODEL,
         "predicted":     predicted(result),
         "from_design_file": design.reasons(),
     }

@@ -72,3 +72,22 @@ A whole run of .ci/run in a clean clone with an empty HOME took 137 s of wall ti
 `coldstart proof --models` fits the models to the gm/ID tables for each device, corner, length and finger width that cp_stage1 uses, and prints each fit's residual against its bound. The prediction is one continuous form, the EKV interpolation between the strong-inversion on resistance of equation (2) and the weak-inversion current of equation (3) of the reference paper, with the threshold of equation (1). The paper's two forms are fitted and printed beside it. For each switch and DSCC device the proof prints the VTH, the on resistance and the off current at its on-state and off-state bias (designs/cp_stage1_bias.toml). The on resistance has four figures: the continuous form, the paper's form that applies (named), the table's own VDS / ID at 10 mV, and a single-device ngspice bench. A ratio of the continuous form to ngspice beyond 1.5 either way, or a slowest or leakiest corner that the continuous form places elsewhere than ngspice, is a miss. Every miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses differ.
 
 `make tables` also builds the capacitor table of the MOS capacitors that the pump's flying capacitors use (design notes, section 10). `coldstart capacitor --check` then compares the charge that the table gives for a step from 0.26 V to 0.3 V with a transient of a single capacitor in ngspice, and fails the step beyond 10%.
+
+## 5. Pump sizing
+
+`coldstart size designs/startup.toml` sizes cp_dbb from the design file's targets and budgets and writes build/startup.sized.json through a temporary name. It reads the gm/ID and capacitor tables under build/gmid, the corners of signoff/startup.limits.toml, rules MIM.g and MIM.gR from the kit's DRC rule values, and cap_cmim per um2 from one ngspice AC run per corner. Every failure is one line and exit status 2, and the sized file is then left as it was.
+
+Each flying node is sized from the charge it moves per half period at 2 uA and the slowest clock, integrated over the capacitor table between its two phase voltages. The two stages share the swing that the target f C allows, and the tool takes the construction, length and split of least gate area whose gate current stays within its budget at the leakiest corner. The switches are sized at the slowest clock for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. The input switch and the VD0 reservoir are sized together from VD0's drop and ripple, and the output switch from its drop at the peak of a stage-2 delivery. The run of 2026-12-22 gave the figures below at ss_0c and 2 uA.
+
+| figure | value |
+|---|---|
+| stage 1 node | nmos, L = 10 um, 20,000 um2, 4 cmim units of 70.71 um |
+| stage 2 node | pmos, L = 1 um, 13,600 um2, 3 cmim units of 67.33 um |
+| reservoir | nmos, L = 10 um, 4,500 um2, 46 pF with its cmim unit |
+| switches, W | stage 1 NMOS 10 um, PMOS 5 um; stage 2 NMOS 10 um, PMOS 320 um; input 70 um, output 10 um |
+| VD0, VD1, VOUT | 0.298 V, 0.495 V, 0.686 V mean and 0.654 V at the end of a delivery |
+| knee over the clock | 2.12 (stage 1), 2.05 (stage 2) |
+| VOUT, main switches at a quarter width | 0.462 V mean |
+| MIM of the cell | 77,572 um2 of 174,800 um2 |
+
+The one test on the built tables also runs the sized flying capacitors in an ngspice pump with ideal switches, and the phase voltages agree with the sizing within 1.5 mV.
