@@ -182,3 +182,45 @@ def test_cp_stage1_is_one_stage():
     stage = cp_stage1.stage(cp_stage1.load_sizes("designs/cp_stage1.toml"))
     assert (stage.low, stage.high, stage.suffix) == ("VIN", "VD1", "")
     assert len(stage.devices()) == 8 + 2 + 32
+
+
+def test_dscc_pwell_one_stage_below():
+    cell = pump.cp_dbb(_sized(lambda s: s["stage2"].update(dscc_n_bulk="below")))
+    by_name = {device.name: device for device in cell.devices}
+    boxes = {box.name: box for box in cell.isolboxes}
+    assert by_name["MLX2"].nets == ("BX2", "X2", "VD1", "VD0")
+    assert (boxes["IMLX2"].pwell, boxes["IMLX2"].nwell) == ("VD0", "NWB")
+
+
+def test_aux_pwells_on_vd0():
+    boxes = {box.name: box for box in pump.cp_dbb(_sized()).isolboxes}
+    assert boxes["IMNX3"].pwell == boxes["IMNY3"].pwell == "VD0"
+
+
+@pytest.mark.parametrize("plate, net", [("VSS", "VSS"), ("low", "VD1")])
+def test_bulk_capacitor_plate_and_count(plate, net):
+    cell = pump.cp_dbb(_sized(lambda s: s["stage2"]["bulk_cap"].update(to=plate, count=2)))
+    units = [device for device in cell.devices if device.name.startswith("CBX2")]
+    assert len(units) == 2 and all(unit.nets == ("BX2", net) for unit in units)
+
+
+def test_bulk_capacitor_on_unknown_plate_fails():
+    with pytest.raises(xschem.GeneratorError):
+        pump.cp_dbb(_sized(lambda s: s["stage1"]["bulk_cap"].update(to="VOUT")))
+
+
+# ------------------------------------------------------------------------------
+#  Committed views against the sized file of this build
+# ------------------------------------------------------------------------------
+
+# make runs coldstart size before the tests, so the sized file is this build's
+def test_committed_pump_views_are_current(tmp_path):
+    from coldstart import cli
+    assert cli.main(["generate", "--out", str(tmp_path / "xschem"),
+                     "--isolbox-netlist", str(tmp_path / "iso.spice"),
+                     "--benches", str(tmp_path / "benches")]) == 0
+    for name in ("cp_dbb.sch", "cp_dbb.sym"):
+        assert (tmp_path / "xschem" / name).read_text() == open(f"xschem/{name}").read(), name
+    for name in ("pump_rl500", "pump_load2u", "pump_rl100"):
+        ours = (tmp_path / "benches" / f"{name}.spice").read_text()
+        assert ours == open(f"benches/{name}.spice").read(), name

@@ -17,7 +17,8 @@ from coldstart.sizing.design import Mim, SizingError
 
 PDK_ROOT = os.environ["PDK_ROOT"]
 KIT      = "ihp-sg13g2"
-DESIGN   = "designs/startup.toml"
+DESIGN   = "tests/cases/sizing/design.toml"
+PRODUCT  = "designs/startup.toml"
 CASES    = Path("tests/cases/sizing")
 LIMIT    = 174800.0
 UNIT     = 5625.0
@@ -392,10 +393,13 @@ def test_sizing_over_hand_tables_meets_its_targets():
     slow = result.points["ss_0c"]
     assert result.slow == "ss_0c"
 
-    # linear 8 + 1.5 fF/um2 nodes split the swing evenly, 133 pF each
+    # linear 8 + 1.5 fF/um2 nodes would split the swing evenly at 133 pF each;
+    # the stage-2 PMOS gate on each stage-2 node takes a few mV of it
+    assert sum(result.split.swing.values()) == pytest.approx(0.25, abs=1e-6)
     for stage in pump.STAGES:
-        assert result.split.swing[stage] == pytest.approx(0.125, abs=1e-3)
+        assert result.split.swing[stage] == pytest.approx(0.125, abs=5e-3)
         assert result.capacitors[stage].construction == "nmos"
+    assert result.split.swing["stage2"] > result.split.swing["stage1"]
     assert slow.vout_end >= 0.5 and slow.vout > slow.vout_end
     for stage, knee in pump.stage_knees(slow, result.resist["ss_0c"]).items():
         assert knee >= 2 * 60e3
@@ -559,7 +563,7 @@ def pump_bench(data, density, folder):
 
 def test_size_on_the_built_tables(tmp_path, capsys):
     out = tmp_path / "startup.sized.json"
-    status = cli.main(["size", DESIGN, "--out", str(out), "--runs", str(tmp_path / "mim")])
+    status = cli.main(["size", PRODUCT, "--out", str(out), "--runs", str(tmp_path / "mim")])
     assert status == 0, capsys.readouterr().err
     data = json.loads(out.read_text())
     figures = data["predicted"]
@@ -598,3 +602,63 @@ def test_size_on_the_built_tables(tmp_path, capsys):
                             ("high2", point.stages["stage2"].v_high)):
         assert measured[name] == pytest.approx(predicted, abs=0.005), name
     assert measured["vout_mean"] == pytest.approx(point.vout, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+#  Gate load on the flying nodes and the cold-start reservoir
+# ------------------------------------------------------------------------------
+
+def test_parasitic_moves_like_a_bulk_net():
+    # 130 pF linear nodes at 60 kHz and 2 uA move 16.67 pC; 1 pF of gates on a
+    # stage-2 node lifted by the stage gain adds the gain times 1 pF to its charge
+    nodes = {stage: charge.Node(linear(8e-15), 10.0, 10000.0, 50e-12) for stage in pump.STAGES}
+    none = {stage: 0.0 for stage in pump.STAGES}
+    bare = pump.solve(nodes, none, 0.3, 2e-6, 60e3, "ss_0c")
+    loaded = pump.solve(nodes, none, 0.3, 2e-6, 60e3, "ss_0c",
+                        parasitic={"stage1": 0.0, "stage2": 1e-12})
+    gain = loaded.vout - loaded.vd1
+    assert loaded.stages["stage2"].charge == pytest.approx(
+        bare.stages["stage2"].charge + 1e-12 * gain, rel=1e-6)
+    assert loaded.stages["stage1"].charge == pytest.approx(bare.stages["stage1"].charge,
+                                                           rel=1e-9)
+    assert loaded.vout < bare.vout
+
+
+def test_gate_capacitance_against_hand():
+    # hand tables hold 8 fF/um2 (nmos) and 6 fF/um2 (pmos) at every voltage
+    chosen = design.load(DESIGN, corners())
+    sizer = pump._Pump(chosen, Models(), DENSITY, RULES)
+    size = lambda model, w, l: pump.Switch(model, l, w, 1, "sized")
+    switches = {"stage1.switch_n": size("nmos", 10.0, 1.0),
+                "stage2.switch_n": size("nmos", 10.0, 1.0),
+                "stage2.switch_p": size("pmos", 100.0, 0.5)}
+    found = sizer.gate_capacitance(switches)["ss_0c"]
+    dscc = 8e-15 * 4.0 * 1.0 + 6e-15 * 4.0 * 0.5
+    assert found["stage1"] == pytest.approx(8e-15 * 10.0 + dscc, rel=1e-9)
+    assert found["stage2"] == pytest.approx(8e-15 * 10.0 + 6e-15 * 50.0 + dscc, rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.8])
+def test_reservoir_holds_its_share_of_a_stage1_node(ratio):
+    chosen = design.load(DESIGN, corners())
+    budgets = chosen.budgets.__class__(**{**chosen.budgets.__dict__, "reservoir": ratio})
+    chosen = chosen.__class__(**{**chosen.__dict__, "budgets": budgets})
+    result = pump.size(chosen, Models(), DENSITY, RULES)
+    stage1 = pump.plate_area(result.capacitors["stage1"])
+    held = pump.plate_area(result.reservoir)
+    assert held >= ratio * stage1
+
+    # one instance fewer would fall short of the share
+    fewer = result.reservoir.__class__(**{**result.reservoir.__dict__,
+                                          "count": result.reservoir.count - 1})
+    fewer = pump.covered(fewer, RULES)
+    assert pump.plate_area(fewer) < ratio * stage1
+
+
+@pytest.mark.parametrize("first, second, kept", [(20.0, 30.0, 30.0), (30.0, 20.0, 30.0),
+                                                  (10.0, 10.0, 10.0)])
+def test_widest_keeps_the_wider_in_both_orders(first, second, kept):
+    old = pump.Switch("pmos", 0.5, first, 1, "sized") if first <= 10 else \
+        pump.Switch("pmos", 0.5, 10.0, int(first / 10), "sized")
+    new = pump.Switch("pmos", 0.5, 5.0, int(second / 5), "sized")
+    assert pump.widest(old, new).w == pytest.approx(kept)

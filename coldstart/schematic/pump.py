@@ -116,7 +116,8 @@ class Stage:
     sizes:      dict
     suffix:     str = ""          # net and device suffix, "" in cp_stage1
     pmos_gate:  str = "clock"     # stage-1 PMOS on the clocks, later stages cross-coupled
-    dscc_bulk:  str = "VSS"       # DSCC nmos bulk: VSS, or its own rail in an isolbox
+    dscc_bulk:  str = "VSS"       # DSCC nmos bulk: VSS, its own rail, or the rail below
+    below:      str = ""          # the previous stage's low rail
     nwell:      str = "NWB"       # isolbox NWell and DSCC n-well
     cap_nwell:  str = "VIN"       # NWell of an nmos capacitor's isolbox
 
@@ -138,6 +139,8 @@ class Stage:
             low_bulk_x = low_bulk_y = "VSS"
         elif self.dscc_bulk == "source":
             low_bulk_x = low_bulk_y = self.low
+        elif self.dscc_bulk == "below" and self.below:
+            low_bulk_x = low_bulk_y = self.below
         else:
             raise GeneratorError(f"{where}: DSCC bulk {self.dscc_bulk}")
 
@@ -159,8 +162,11 @@ class Stage:
         if plate not in ("VSS", "low"):
             raise GeneratorError(f"{where}.bulk_cap.to is {plate}, not VSS or low")
         plate = self.low if plate == "low" else "VSS"
+        count = _count(f"{where}.bulk_cap.count", sizes["bulk_cap"].get("count", 1))
         for net in (bx, by):
-            result.append(mim(f"C{net}", (net, plate), sizes["bulk_cap"], f"{where}.bulk_cap"))
+            for unit in range(1, count + 1):
+                name = f"C{net}" if count == 1 else f"C{net}_{unit}"
+                result.append(mim(name, (net, plate), sizes["bulk_cap"], f"{where}.bulk_cap"))
 
         # flying capacitors: MOS capacitors, then cmim units with the node on top
         for node, clock in ((x, "CLK"), (y, "CLKB")):
@@ -204,9 +210,10 @@ class Stage:
         s, sizes = self.suffix, self.sizes
         result = [isolbox_around(f"IMNX{s}", self.net("BX"), self.nwell, sizes["switch_n"]),
                   isolbox_around(f"IMNY{s}", self.net("BY"), self.nwell, sizes["switch_n"])]
-        if self.dscc_bulk == "source":
-            result += [isolbox_around(f"IMLX{s}", self.low, self.nwell, sizes["dscc_n"]),
-                       isolbox_around(f"IMLY{s}", self.low, self.nwell, sizes["dscc_n"])]
+        if self.dscc_bulk in ("source", "below"):
+            pwell = self.low if self.dscc_bulk == "source" else self.below
+            result += [isolbox_around(f"IMLX{s}", pwell, self.nwell, sizes["dscc_n"]),
+                       isolbox_around(f"IMLY{s}", pwell, self.nwell, sizes["dscc_n"])]
         capacitor = sizes["capacitor"]
         if capacitor.get("construction") == "nmos":
             side = math.sqrt(capacitor["mos_area_um2"]) * 1.1 + 2 * ISOLBOX_MARGIN
@@ -240,7 +247,7 @@ def stages(sized):
     stage1 = Stage("VD0", "VD1", sized["stage1"], suffix="1", pmos_gate="clock",
                    dscc_bulk=sized["stage1"].get("dscc_n_bulk", "VSS"))
     stage2 = Stage("VD1", "VD2", sized["stage2"], suffix="2", pmos_gate="cross",
-                   dscc_bulk=sized["stage2"].get("dscc_n_bulk", "source"))
+                   dscc_bulk=sized["stage2"].get("dscc_n_bulk", "source"), below="VD0")
     return stage1, stage2
 
 
@@ -297,16 +304,17 @@ def cp_dbb(sized):
     # auxiliary stage from VD2 to VD3, static wells only
     aux = sized["aux"]
     cell.devices += [
-        mos("MNX3", MODELS[0], ("X3", "Y3", "VD2", "VD1"), aux["switch_n"], "aux.switch_n"),
-        mos("MNY3", MODELS[0], ("Y3", "X3", "VD2", "VD1"), aux["switch_n"], "aux.switch_n"),
+        mos("MNX3", MODELS[0], ("X3", "Y3", "VD2", "VD0"), aux["switch_n"], "aux.switch_n"),
+        mos("MNY3", MODELS[0], ("Y3", "X3", "VD2", "VD0"), aux["switch_n"], "aux.switch_n"),
         mos("MPX3", MODELS[1], ("X3", "Y3", "VD3", "VD3"), aux["switch_p"], "aux.switch_p"),
         mos("MPY3", MODELS[1], ("Y3", "X3", "VD3", "VD3"), aux["switch_p"], "aux.switch_p"),
         mim("CX3", ("X3", "CLK"), aux["capacitor"], "aux.capacitor"),
         mim("CY3", ("Y3", "CLKB"), aux["capacitor"], "aux.capacitor"),
     ]
-    # p-wells one stage down, so that the selector's drop never lifts them over NWB
-    cell.isolboxes += [isolbox_around("IMNX3", "VD1", "NWB", aux["switch_n"]),
-                       isolbox_around("IMNY3", "VD1", "NWB", aux["switch_n"])]
+    # p-wells on VD0, which never rises over VIN, because VD1 stands over NWB
+    # while stage 2 is still starting
+    cell.isolboxes += [isolbox_around("IMNX3", "VD0", "NWB", aux["switch_n"]),
+                       isolbox_around("IMNY3", "VD0", "NWB", aux["switch_n"])]
 
     # output switch, selector and steering
     cell.devices.append(mos("MOUT", MODELS[1], ("VOUT", "GSW", "VD2", "NWB"),

@@ -8,7 +8,7 @@ import tomllib
 
 KIT           = "ihp-sg13g2"
 CONSTRUCTIONS = ("nmos", "pmos")
-BULKS         = ("VSS", "source")
+BULKS = ("VSS", "source", "below")
 GRID          = 0.01        # um, width and length step
 STAGES        = ("stage1", "stage2")
 
@@ -25,12 +25,16 @@ class Size:
     reason: str
 
 
+PLATES = ("VSS", "low")
+
+
 @dataclass(frozen=True)
 class Mim:
     w:      float           # um
     l:      float           # um
     count:  int
     reason: str = ""
+    plate:  str = "VSS"     # lower plate: VSS, or a bulk net's stage low rail
 
     @property
     def area(self):
@@ -56,6 +60,7 @@ class Budgets:
     output_drop: float      # V
     knee_ratio:  float
     gate:        float      # A, four flying nodes, leakiest corner
+    reservoir:   float      # reservoir over stage-1 node area, cold start
     reasons:     dict
 
 
@@ -174,8 +179,11 @@ class _Reader:
 
     def mim(self, data, where):
         table = self.table(data, where)
+        plate = table.get("to", "VSS")
+        if plate not in PLATES:
+            self.fail(f"{where}.to is {plate!r}, not one of {' '.join(PLATES)}")
         mim = Mim(self.number(table, where, "w"), self.number(table, where, "l"),
-                  self.whole(table, where, "count"), self.text(table, where, "reason"))
+                  self.whole(table, where, "count"), self.text(table, where, "reason"), plate)
         self.on_grid(f"{where}.w", mim.w)
         self.on_grid(f"{where}.l", mim.l)
         return mim
@@ -224,7 +232,7 @@ def load(path, corners):
     table = read.table(data, "budgets")
     values = {key: read.number(table, "budgets", key)
               for key in ("input_drop", "input_off", "vd0_ripple", "output_drop", "knee_ratio",
-                          "gate")}
+                          "gate", "reservoir")}
     reasons = read.table(table, "budgets.reasons")
     budgets = Budgets(reasons={key: read.text(reasons, "budgets.reasons", key) for key in values},
                       **values)

@@ -31,6 +31,10 @@ QUARTER_MODEL = ("main-stage RON four times higher at the sized pump's biases; e
 # reservoir on VD0: nmos gate on VD0, source, drain and bulk on VSS
 RESERVOIR = "nmos"
 
+# gate capacitance of a switch is read from the capacitor table here, about Cox
+COX_VOLTS = 1.2
+PARASITIC_TOL = 0.05e-12  # F
+
 # a stage-1 bulk-net dump takes at most this share of the VD0 ripple budget
 DUMP_SHARE = 0.5
 
@@ -39,6 +43,11 @@ SWING_FINE  = 2e-5          # V
 MAX_ROUNDS  = 30
 SOLVE_LIMIT = 200
 SOLVE_TOL   = 1e-9          # V
+
+# the drives of flying-node-gated switches follow the stage gains, which
+# converges slowly, so the biased point settles to 1 uV in up to 200 rounds
+SETTLE_TOL    = 1e-6        # V
+SETTLE_ROUNDS = 200
 R_SPAN      = (1.0, 1e9)    # Ohm, input switch search
 NARROW      = 0.8           # finger search starts at this share of the width needed
 
@@ -200,7 +209,8 @@ class Point:
         return 0.5 / self.frequency
 
 
-def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0, cout=0.0):
+def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0, cout=0.0,
+          parasitic=None):
     """VD0 to VOUT at IOUT with the given nodes, bulk-net capacitors and switches.
 
     RESIST holds the switch resistances; without it the switches are ideal and
@@ -208,6 +218,9 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
     half period, and the nodes' phase voltages follow from the capacitor
     tables stage by stage. For the switch losses a node is taken as a linear
     capacitor of its greatest capacitance over the swing.
+
+    PARASITIC holds each node's switch gate capacitance, which the node lifts
+    by its stage's gain each half period like a bulk net, without the dump.
 
     A node's gate current, read at V_low, flows in both phases: the capacitor
     swings by the charge it delivers plus one half period of it, and draws
@@ -220,6 +233,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
     half = 0.5 / frequency
     charge = iout * half
     r = resist or {}
+    parasitic = parasitic or {stage: 0.0 for stage in STAGES}
     vd0 = Supply(vin, vin, vin, vin, vin)
     vd1, vout = 2 * vin, 3 * vin
     low1, c1 = vin, None
@@ -230,7 +244,8 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
     for _ in range(SOLVE_LIMIT):
         # stage 1, charged from VD0 behind the input switch and its reservoir
         dump = bulk["stage1"] * max(vd1 - vd0.mean, 0.0)
-        charge1 = charge + dump + (2 * gate2 + gate1) * half
+        charge1 = (charge + dump + parasitic["stage1"] * max(vd1 - vd0.mean, 0.0)
+                   + (2 * gate2 + gate1) * half)
         if c1 is not None and "input_switch" in r:
             vd0 = supply(vin, r["input_switch"], reservoir, r["stage1.switch_n"], c1,
                          charge1 + gate1 * half, dump, half)
@@ -245,7 +260,8 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
         vd1 = high1 + vin - drops["p1"]
 
         # stage 2, whose delivery runs through the output switch
-        charge2 = charge + bulk["stage2"] * max(vout - vd1, 0.0) + gate2 * half
+        charge2 = (charge + (bulk["stage2"] + parasitic["stage2"]) * max(vout - vd1, 0.0)
+                   + gate2 * half)
         low2 = vd1 - drops["n2"]
         high2 = nodes["stage2"].high_voltage(low2, charge2)
         c2 = nodes["stage2"].settle_capacitance(high2, low2)
@@ -306,19 +322,26 @@ def biases(point, vin, vneg):
 
     The DSCC puts a conducting device's bulk on the rail of the other side of
     its stage, VD(k-1) - VDk from its source at the 2 uA point, with VD2 at the
-    end of a delivery. Switches gated by a flying node (both NMOS and the
-    stage-2 PMOS) are read at VGS = VIN, which is the stage-2 PMOS's drive
-    halfway through its delivery and the NMOS's drive at the start of its
-    charge phase. The stage-1 PMOS has its gate on the clock at 0 V and its
-    source near VD1.
+    end of a delivery. A switch gated by a flying node (both NMOS and the
+    stage-2 PMOS) has VIN of drive at the start of its transfer and only the
+    stage's gain VDk - VD(k-1) at its end, so it is read at the mean of the
+    two. At VIN alone the pump sized this way did not start at ss_0c. The
+    stage-1 PMOS has its gate on the clock at 0 V and its source near VD1.
+
+    The NMOS switches are read with their bulk on their source. The DSCC's
+    high-side PMOS has only the stage gain of drive, and at ss_0c it left the
+    bulk nets near the low rail in the schematic runs, so the forward bias
+    that it should give the NMOS is not counted on.
     """
     vd0 = point.vd0.mean
     vd2 = point.vout_end + point.vd2 - point.vout
+    drive1 = 0.5 * (vin + point.vd1 - vd0)
+    drive2 = 0.5 * (vin + vd2 - point.vd1)
     return {
-        "stage1.switch_n": (vin, vd0 - point.vd1),
+        "stage1.switch_n": (drive1, 0.0),
         "stage1.switch_p": (point.vd1, vd0 - point.vd1),
-        "stage2.switch_n": (vin, point.vd1 - vd2),
-        "stage2.switch_p": (vin, point.vd1 - vd2),
+        "stage2.switch_n": (drive2, 0.0),
+        "stage2.switch_p": (drive2, point.vd1 - vd2),
         # gate on VNEG, n-well on the selector output, which the unloaded
         # auxiliary stage holds at VD3 = VD2 + VIN
         "output_switch":   (vd2 - vneg, vin),
@@ -410,6 +433,11 @@ def instances(construction, l, area, finger, ng_max):
 def covered(cap, mim_rules):
     """The capacitor with cmim units over all of its gate area that the units allow."""
     return replace(cap, mim=rules.units(cap.area, mim_rules.unit_max))
+
+
+def plate_area(cap):
+    """Gate and cmim area of a capacitor, um2."""
+    return cap.area + (cap.mim.area if cap.mim else 0.0)
 
 
 def node(model_set, cap, corner, density):
@@ -508,7 +536,7 @@ class Result:
 
 def widest(old, new):
     """NEW, but never narrower than OLD; rounds then cannot cycle at a finger step."""
-    if old is None or old.finger != new.finger or new.ng >= old.ng:
+    if old is None or new.w >= old.w:
         return new
     return old
 
@@ -532,6 +560,7 @@ class _Pump:
         self.bulk = {corner: {stage: density[corner].capacitance(design.stages[stage].bulk_cap)
                               for stage in STAGES}
                      for corner in self.corners}
+        self.parasitic = {corner: {stage: 0.0 for stage in STAGES} for corner in self.corners}
 
     def nodes(self, capacitors, corner):
         return {stage: node(self.models, capacitors[stage], corner, self.density[corner])
@@ -540,7 +569,31 @@ class _Pump:
     def solve(self, capacitors, corner, resist=None, reservoir=0.0):
         return solve(self.nodes(capacitors, corner), self.bulk[corner], self.targets.vin,
                      self.targets.iout, self.targets.clock[corner], corner, resist, reservoir,
-                     self.targets.cout)
+                     self.targets.cout, self.parasitic[corner])
+
+    def gate_capacitance(self, switches):
+        """{corner: {stage: F}} of the switch and DSCC gates on one flying node.
+
+        A node carries the gates of the opposite branch's NMOS, of the stage-2
+        PMOS (the stage-1 PMOS gates are the clocks) and of its DSCC pair, each
+        at the capacitor table's value at 1.2 V, about Cox. Junctions are not
+        counted.
+        """
+        found = {}
+        for corner in self.corners:
+            found[corner] = {}
+            for stage in STAGES:
+                fixed = self.design.stages[stage]
+                gates = [("nmos", switches[f"{stage}.switch_n"]), ("pmos", fixed.dscc_p),
+                         ("nmos", fixed.dscc_n)]
+                if stage == "stage2":
+                    gates.append(("pmos", switches["stage2.switch_p"]))
+                total = 0.0
+                for model, size in gates:
+                    table = self.models.capacitor(model, corner)
+                    total += table.lookup("c_a", COX_VOLTS, table.axes["l"][0]) * size.w * size.l
+                found[corner][stage] = total
+        return found
 
     def ron(self, name, switch, point):
         return resistances({name: switch}, point, self.targets.vin, self.targets.vneg,
@@ -581,8 +634,9 @@ class _Pump:
         """The pairing of least area whose gate current at its leakiest corner is in
         budget; the pairings passed over are kept for the summary."""
         passed = []
-        for split in splits(self.design, self.models, self.slow, self.density[self.slow],
-                            self.bulk[self.slow]):
+        lifted = {stage: self.bulk[self.slow][stage] + self.parasitic[self.slow][stage]
+                  for stage in STAGES}
+        for split in splits(self.design, self.models, self.slow, self.density[self.slow], lifted):
             capacitors = self.quantized(split)
             gate = self.gate_total(capacitors)
             worst = greatest(gate)
@@ -609,8 +663,16 @@ class _Pump:
                  / Node(table, l, 1.0, self.density[point.corner].area).charge(bottom, top)
                  for l in self.models.lengths(RESERVOIR, point.corner)}
         l = least(areas)
+
         cap = instances(RESERVOIR, l, areas[l], self.design.cap_finger, self.design.cap_ng_max)
-        return covered(cap, self.mim_rules)
+        cap = covered(cap, self.mim_rules)
+
+        # At cold start every plate is near 0 V, where MOS and cmim hold about
+        # the same per um2, so the first edges share VD0 with a stage-1 node by
+        # area. The reservoir keeps its budget's share of that node's area.
+        while plate_area(cap) < self.budgets.reservoir * self.stage1_area:
+            cap = covered(replace(cap, count=cap.count + 1), self.mim_rules)
+        return cap
 
     def reservoir_capacitance(self, cap, point):
         """Linear capacitance of the reservoir over VD0's window at POINT."""
@@ -709,14 +771,14 @@ class _Pump:
     def settle(self, capacitors, switches, reservoir, corner):
         """Operating point at CORNER whose switch biases are its own."""
         point = self.solve(capacitors, corner)
-        for _ in range(MAX_ROUNDS):
+        for _ in range(SETTLE_ROUNDS):
             resist = resistances(switches, point, self.targets.vin, self.targets.vneg,
                                  self.models)
             c_res = self.reservoir_capacitance(reservoir, point)
             again = self.solve(capacitors, corner, resist, c_res)
             moved = abs(again.vout - point.vout) + abs(again.vd1 - point.vd1)
             point = again
-            if moved < SOLVE_TOL:
+            if moved < SETTLE_TOL:
                 return point, resist, c_res
         raise SizingError(f"operating point at {corner} did not settle with its own biases")
 
@@ -727,7 +789,28 @@ class _Pump:
         rules.check_total(self.design.fixed_mim_area(), self.mim_rules,
                           f"{self.design.path}, bulk-net and auxiliary units alone,")
 
+        # the switch gates load the flying nodes, so the capacitors are chosen
+        # again until the switches that they need stop growing
+        for _ in range(MAX_ROUNDS):
+            split, capacitors, passed, switches, reservoir = self.round()
+            # the load only grows, so rounds that trade width for swing end
+            loaded = self.gate_capacitance(switches)
+            moved = max(loaded[corner][stage] - self.parasitic[corner][stage]
+                        for corner in self.corners for stage in STAGES)
+            self.parasitic = {corner: {stage: max(loaded[corner][stage],
+                                                  self.parasitic[corner][stage])
+                                       for stage in STAGES} for corner in self.corners}
+            if moved < PARASITIC_TOL:
+                break
+        else:
+            raise SizingError(f"flying nodes and switch gates did not settle in {MAX_ROUNDS} rounds")
+        split, capacitors, passed, switches, reservoir = self.round()
+        return self.finish(split, capacitors, passed, switches, reservoir)
+
+    def round(self):
+        """Capacitors at the present gate load, then switches and reservoir."""
         split, capacitors, passed = self.capacitors()
+        self.stage1_area = plate_area(capacitors["stage1"])
         point = self.solve(capacitors, self.slow)
         switches, reservoir, state = None, None, None
         for _ in range(MAX_ROUNDS):
@@ -739,9 +822,9 @@ class _Pump:
                 reservoir = self.grown(point, switches["stage1.switch_n"], reservoir)
             c_res = self.reservoir_capacitance(reservoir, point)
             switches["input_switch"] = self.input_switch(point, switches["stage1.switch_n"], c_res)
-            resist = resistances(switches, point, self.targets.vin, self.targets.vneg,
-                                 self.models)
-            point = self.solve(capacitors, self.slow, resist, c_res)
+            # the next round sizes at the point whose biases are its own, since
+            # the flying-node drives follow the stage gains
+            point, _, _ = self.settle(capacitors, switches, reservoir, self.slow)
             now = (tuple((name, switch.finger, switch.ng) for name, switch in switches.items()),
                    (reservoir.l, reservoir.ng, reservoir.count))
             if now == state:
@@ -749,7 +832,9 @@ class _Pump:
             state = now
         else:
             raise SizingError(f"switch widths did not settle in {MAX_ROUNDS} rounds")
+        return split, capacitors, passed, switches, reservoir
 
+    def finish(self, split, capacitors, passed, switches, reservoir):
         # every corner at the settled sizes
         points, resist, c_res = {}, {}, {}
         for corner in self.corners:

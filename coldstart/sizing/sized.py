@@ -109,7 +109,7 @@ def content(result, made_by):
             "dscc_n_bulk": fixed.dscc_n_bulk,
             "capacitor":   capacitor(result.capacitors[stage], point.v_low, point.v_high,
                                      point.charge),
-            "bulk_cap":    mim(fixed.bulk_cap),
+            "bulk_cap":    {**mim(fixed.bulk_cap), "to": fixed.bulk_cap.plate},
         }
     vd0 = result.points[slow].vd0
     return {
