@@ -13,7 +13,7 @@ The table below holds the findings of the review of the plan. A finding whose te
 =====  ===================================================================  ========  ===========================================================  ==================================
 id     failing case                                                         severity  fix                                                          covered by
 =====  ===================================================================  ========  ===========================================================  ==================================
-DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    rows stage_fwd, stage_nw_margin, stage_step_fwd and stage_step_nw_margin (cp_stage1); build:DR1
+DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    rows stage_fwd, stage_nw_margin, stage_step_fwd and stage_step_nw_margin (cp_stage1); pump_*_fwd and pump_*_nw_margin on cp_dbb; build:DR1
 DR2    one gated rail cannot hold standby at ff_70c and the clock at ss_0c   high      separate switches with dynamic n-well bias                   build:DR2
 DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   build:DR3
 DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            README, section 3 (make timing)
@@ -33,12 +33,12 @@ The cases below came from a second reading of the plan, which was changed for ea
 ====  ===================================================================  ========  ================================================================  ==================================================================
 case  failing case                                                         severity  fix                                                               covered by
 ====  ===================================================================  ========  ================================================================  ==================================================================
-R2.1  EN low leaves the pump PMOS switches on, which discharges VOUT       high      PMOS output switch between VD2 and VOUT, off while EN is low      build:cp_dbb, build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
+R2.1  EN low leaves the pump PMOS switches on, which discharges VOUT       high      PMOS output switch between VD2 and VOUT, off while EN is low      build:cp_dbb:en_low, build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
 R2.2  an isolbox NWell on the wrong net passes LVS and every bench         high      the well check traces each NWell to its drawn net                 build:wells_check, build:fault:isolbox_wrong_net
 R2.3  the driver supply switch cannot carry the clock edges                high      gate-boosted supply switches and pre-drivers on VNEG near -0.2 V  build:sizing, build:startup
 R2.4  the enstep standby figure subtracts load current fed by COUT         medium    iin_off_na is the VIN current alone, a negative value fails       build:bench:enstep
 R2.5  the pump selector omits VIN, so stage-1 wells forward-bias at start  high      selector on the highest of VIN, VD2, VOUT and VD3                 rows stage_step_nw_margin and stage_step_nwb_ready on cp_stage1
-                                                                                                                                                       (selector on VIN and VD1), build:R3.2:pump_selector
+                                                                                                                                                       (selector on VIN and VD1); pump_rl500_nw_margin on cp_dbb
 ====  ===================================================================  ========  ================================================================  ==================================================================
 
 3. Review of the change
@@ -52,7 +52,8 @@ case  failing case                                                    severity  
 R3.1  parking the stage-2 PMOS gates at VOUT pulls VD1 up to VOUT     high      no inner node parked above VIN, output switch with its n-well  build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
                                                                                 on the selector output
 R3.2  capacitance on the selector output cannot hold an overshooting  medium    overshoot mended at the bulk net, selector sized so that NWB   rows stage_step_nw_margin and stage_step_nwb_ready on cp_stage1,
-      bulk net and delays NWB at cold start                                     reaches VIN before the first clock edge at ss_0c               build:R3.2:pump_selector
+      bulk net and delays NWB at cold start                                     reaches VIN before the first clock edge at ss_0c               pump_rl500_nw_margin on cp_dbb with its selector, on the
+                                                                                                                                               schematic and, in make crosscheck, on the isolbox netlist
 ====  ==============================================================  ========  =============================================================  ================================================================
 
 The stage_step bench shows the R3.2 case on cp_stage1 (signoff run of signoff/startup.toml, 2026-12-22). NWB from a transistor selector on VIN and VD1 reaches 97% of VIN within 1.5 us of a 1 us VIN step at every corner. With the 2 pF bulk-net capacitors the bulk nets still pass NWB by up to 20 mV at ff_70c, and the first cut without them passed it by 62 mV at tt (design notes, sections 5 and 6).
@@ -65,13 +66,13 @@ The cases below came from the review of the change to MOS flying capacitors with
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix                                                            covered by
 ====  ==============================================================  ========  =============================================================  ================================================================
-R4.1  clocks parked at VIN hold VIN across the drivers' pull-down     high      clocks parked at 0 V, and a pump input switch that cuts the    build:R4.1:pump_standby, build:cp_dbb:input_switch,
+R4.1  clocks parked at VIN hold VIN across the drivers' pull-down     high      clocks parked at 0 V, and a pump input switch that cuts the    build:R4.1:pump_standby, build:cp_dbb:en_low,
       NMOS, which leaks 0.64 uA to 0.8 uA at ff_70c                             pump from VIN while EN is low                                  build:bench:standby
 R4.2  capacitors sized at their no-load voltage swing into            high      each capacitor sized from the charge that it moves between     capacitor table and its transient hand check (make tables);
-      depletion at 2 uA, and VOUT falls to 362 mV to 464 mV at ss_0c            its two phase voltages at 2 uA and ss_0c, integrated over the  build:R4.2:capacitor_sizing, build:R4.2:charge_per_cycle,
+      depletion at 2 uA, and VOUT falls to 362 mV to 464 mV at ss_0c            its two phase voltages at 2 uA and ss_0c, integrated over the  pump_load2u at ss_0c (row pump_vout), build:R4.2:charge_per_cycle,
                                                                                 capacitor table, VD1 and VD2 solved together                   build:bench:load2u
-R4.3  the stage-1 capacitors' isolboxes put about 15 pF from each     medium    those isolbox NWells on VIN, which the well check names as     build:R4.3:rl500_isolbox, build:wells_check:stage1_cap_nwell
-      clock onto the selector output, so NWB lags VIN at the first              their net
+R4.3  the stage-1 capacitors' isolboxes put about 15 pF from each     medium    those isolbox NWells on VIN, which the well check names as     pump_rl500 on the isolbox netlist in make crosscheck,
+      clock onto the selector output, so NWB lags VIN at the first              their net                                                      build:wells_check:stage1_cap_nwell
       edge by 156 mV
 ====  ==============================================================  ========  =============================================================  ================================================================
 
@@ -85,8 +86,8 @@ The cases below came from the review of the pump input switch, which answers R4.
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix                                                            covered by
 ====  ==============================================================  ========  =============================================================  ================================================================
-R5.1  VD0 swings with the DSCC dumps and refills, and with the        high      a reservoir capacitor of about 30 pF on VD0, the n-well        build:R5.1:input_switch_junction, build:cp_dbb:input_switch,
-      input switch's n-well 0.3 V below VIN its VD0-side junction               forward-biased only once VNEG is built and VD0 is back at      build:bench:enstep
+R5.1  VD0 swings with the DSCC dumps and refills, and with the        high      a reservoir capacitor of about 30 pF on VD0, the n-well        fwd_mv of the three pump benches (the running part),
+      input switch's n-well 0.3 V below VIN its VD0-side junction               forward-biased only once VNEG is built and VD0 is back at      build:R5.1:input_switch_junction, build:bench:enstep
       reaches 331 mV running and 355 mV to 369 mV at restart                    VIN, the switch sized from IOUT and its refill peaks
 R5.2  after EN falls the pump's charge flows back into VIN through    medium    while EN is low the input switch's gate and n-well are on the  build:R5.2:enstep_iin_off, build:bench:enstep
       the input switch, -17.6 nA at ff_70c over the last 100 us                 selector output, as the output switch's are

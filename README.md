@@ -1,6 +1,6 @@
 # coldstart
 
-coldstart sizes thermoelectric cold-start circuits on IHP SG13G2 and writes their schematics, layouts and benches. The first block is the start-up charge pump and oscillator with dynamic bulk biasing. Its first central cell, cp_stage1, is stage 1 of the bulk-biased pump with its DSCC.
+coldstart sizes thermoelectric cold-start circuits on IHP SG13G2 and writes their schematics, layouts and benches. The first block is the start-up charge pump and oscillator with dynamic bulk biasing. Its first central cell, cp_stage1, is stage 1 of the bulk-biased pump with its DSCC and is laid out and signed off. The whole pump, cp_dbb, is sized by the tool and signed off at schematic level with bench clocks.
 
 ## 1. Commands
 
@@ -8,7 +8,7 @@ The project is used through two commands.
 
 | command | what it does |
 |---|---|
-| `make run` | installs what is missing, builds the cp_stage1 netlist and runs the stage bench at tt |
+| `make run` | installs what is missing, builds the tables, sizes the pump, writes its schematic and benches and runs pump_rl500 at tt |
 | `make test` | installs what is missing, builds every netlist, layout, extracted netlist and table from source, runs the proof, the tests, `signoff run` on both blocks and the isolbox crosscheck, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test`.
@@ -77,17 +77,17 @@ A whole run of .ci/run in a clean clone with an empty HOME took 137 s of wall ti
 
 `coldstart size designs/startup.toml` sizes cp_dbb from the design file's targets and budgets and writes build/startup.sized.json through a temporary name. It reads the gm/ID and capacitor tables under build/gmid, the corners of signoff/startup.limits.toml, rules MIM.g and MIM.gR from the kit's DRC rule values, and cap_cmim per um2 from one ngspice AC run per corner. Every failure is one line and exit status 2, and the sized file is then left as it was.
 
-Each flying node is sized from the charge it moves per half period at 2 uA and the slowest clock, integrated over the capacitor table between its two phase voltages. The two stages share the swing that the target f C allows, and the tool takes the construction, length and split of least gate area whose gate current stays within its budget at the leakiest corner. The switches are sized at the slowest clock for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. The input switch and the VD0 reservoir are sized together from VD0's drop and ripple, and the output switch from its drop at the peak of a stage-2 delivery. The run of 2026-12-22 gave the figures below at ss_0c and 2 uA.
+Each flying node is sized from the charge it moves per half period at 2 uA and the slowest clock, integrated over the capacitor table between its two phase voltages, together with its bulk net's swing and the gate capacitance of the switches on it. The two stages share the swing that the target f C allows, and the tool takes the construction, length and split of least gate area whose gate current stays within its budget at the leakiest corner. The switches are sized at the slowest clock for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start and at the end of its transfer, and an NMOS switch with its bulk on its source. The input switch and the VD0 reservoir are sized together from VD0's drop and ripple and from a share of a stage-1 node's area for cold start, and the output switch from its drop at the peak of a stage-2 delivery. The DSCC, bulk-net capacitors, auxiliary stage, selector and EN steering are taken from the design file with their reasons. The run of 2026-12-22 gave the figures below at ss_0c and 2 uA (design notes, section 11).
 
 | figure | value |
 |---|---|
-| stage 1 node | nmos, L = 10 um, 20,000 um2, 4 cmim units of 70.71 um |
-| stage 2 node | pmos, L = 1 um, 13,600 um2, 3 cmim units of 67.33 um |
-| reservoir | nmos, L = 10 um, 4,500 um2, 46 pF with its cmim unit |
-| switches, W | stage 1 NMOS 10 um, PMOS 5 um; stage 2 NMOS 10 um, PMOS 320 um; input 70 um, output 10 um |
-| VD0, VD1, VOUT | 0.298 V, 0.495 V, 0.686 V mean and 0.654 V at the end of a delivery |
-| knee over the clock | 2.12 (stage 1), 2.05 (stage 2) |
-| VOUT, main switches at a quarter width | 0.462 V mean |
-| MIM of the cell | 77,572 um2 of 174,800 um2 |
+| stage 1 node | nmos, L = 10 um, 22,000 um2, 4 cmim units of 74.16 um |
+| stage 2 node | nmos, L = 10 um, 16,000 um2, 3 cmim units of 73.02 um |
+| reservoir | nmos, L = 10 um, 19,200 um2, 4 cmim units of 69.28 um |
+| switches, W | stage 1 NMOS 40 um, PMOS 5 um; stage 2 NMOS 50 um, PMOS 1840 um; input 20 um, output 20 um |
+| VD0, VD1, VOUT | 0.293 V, 0.499 V, 0.715 V mean and 0.692 V at the end of a delivery |
+| knee over the clock | 2.09 (stage 1), 2.15 (stage 2) |
+| VOUT, main switches at a quarter width | 0.525 V mean |
+| MIM of the cell | 113,061 um2 of 174,800 um2 |
 
 The one test on the built tables also runs the sized flying capacitors in an ngspice pump with ideal switches, and the phase voltages agree with the sizing within 1.5 mV.
