@@ -4,9 +4,9 @@
 
 from collections import defaultdict
 from pathlib import Path
-import os
 import re
-import tempfile
+
+from .files import write_text
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -179,9 +179,4 @@ def convert(source, ports, schematic=None):
 
 
 def write(text, target):
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=target.name + ".")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, target)
+    return write_text(target, text)

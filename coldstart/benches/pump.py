@@ -5,9 +5,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 import math
-import os
 import re
-import tempfile
+
+from ..files import write_text
 
 CELL      = "cp_dbb"
 PORTS     = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
@@ -357,12 +357,7 @@ def deck(name, frequencies, junctions, margins, periods=None, steps=STEPS,
 # ------------------------------------------------------------------------------
 
 def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)
+    return write_text(path, text)
 
 
 def write_all(folder, frequencies, junctions, margins, lengths=None, generator=GENERATOR):

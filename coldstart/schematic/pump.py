@@ -5,8 +5,8 @@
 from dataclasses import dataclass, field
 import json
 import math
-from pathlib import Path
 
+from ..files import write_text
 from .xschem import Device, GeneratorError
 
 PORTS    = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
@@ -382,8 +382,4 @@ def isolbox_netlist(cell, path, generator):
         lines.append(f"X{box.name} {box.pwell} {box.nwell} VSS isolbox "
                      f"w={_um(box.w)} l={_um(box.l)}")
     lines += [f".ends {cell.name}", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
+    write_text(path, "\n".join(lines))

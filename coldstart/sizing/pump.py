@@ -102,25 +102,21 @@ class Models:
                               f"not {self.corners[corner][1]:g} C")
         return table
 
-    def capacitor(self, construction, corner):
-        key = ("cap", construction, corner)
+    def _table(self, loader, name, corner):
+        key = (loader, name, corner)
         if key not in self._tables:
             try:
-                table = capacitor.load(construction, corner, self.folder)
+                table = loader(name, corner, self.folder)
             except GmidError as error:
                 raise SizingError(str(error))
-            self._tables[key] = self._checked(table, construction, corner)
+            self._tables[key] = self._checked(table, name, corner)
         return self._tables[key]
 
+    def capacitor(self, construction, corner):
+        return self._table(capacitor.load, construction, corner)
+
     def _device_table(self, model, corner):
-        key = ("mos", model, corner)
-        if key not in self._tables:
-            try:
-                table = gmid.load(model, corner, self.folder)
-            except GmidError as error:
-                raise SizingError(str(error))
-            self._tables[key] = self._checked(table, model, corner)
-        return self._tables[key]
+        return self._table(gmid.load, model, corner)
 
     def lengths(self, construction, corner):
         return [float(l) for l in self.capacitor(construction, corner).axes["l"]]

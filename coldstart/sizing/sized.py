@@ -5,6 +5,8 @@
 from pathlib import Path
 import json
 
+from ..files import write_text
+
 from .. import models
 from .pump import (MODELS, QUARTER_MODEL, RON_READING, STAGES, gate_current, knees,
                    reservoir_charge, stage_knees)
@@ -142,9 +144,7 @@ def write(path, data):
     """The sized file through a temporary name, so a failed run leaves the old one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    partial.replace(path)
+    write_text(path, json.dumps(data, indent=1) + "\n")
     return path
 
 
