@@ -256,3 +256,34 @@ def test_step_period_is_halfway_to_the_window(periods, step):
                         periods={key: periods for key in FREQUENCIES})
     assert "let clock[2] = floor((periods - 20) / 2) * period" in text
     assert (periods - 20) // 2 == step and step + 1 <= periods - 20
+
+
+# ------------------------------------------------------------------------------
+#  Cases just past the project rows' limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drift", [0.99, 1.01])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_either_side_of_one_percent(tmp_path, drift, sign):
+    # drift = 100 * slope * 50 us / 0.5 V, so slope = 10 V/s for each 0.01 %
+    slope = sign * drift * 0.5 / (100 * 50e-6)
+    values = run(tmp_path, "pump_load2u", "vout.spice", periods=40,
+                 cross="1u", level=0.5, slope=slope, centre="150u")
+    assert values["drift_pct"] == pytest.approx(drift, abs=2e-3)
+
+
+@pytest.mark.parametrize("level", [0.499, 0.501])
+def test_vout_either_side_of_500_mv(tmp_path, level):
+    values = run(tmp_path, "pump_load2u", "vout.spice", periods=30,
+                 cross="1u", level=level, slope=0, centre=0)
+    assert values["vout_mv"] == pytest.approx(1000 * level, abs=0.01)
+
+
+@pytest.mark.parametrize("pce", [4.95, 5.05])
+def test_pce_either_side_of_five_percent(tmp_path, pce):
+    # 0.9 uW out; the clocks deliver 2 x 0.09 (3/8 + 1/12) / 30 kOhm, and the
+    # VIN resistor the rest of the input power that gives PCE
+    clocks = 2 * 0.09 * (3 / 8 + 1 / 12) / 30e3
+    rvin = 0.09 / (0.9e-6 / (pce / 100) - clocks)
+    values = run(tmp_path, "pump_rl100", "power_load.spice", periods=40, steps=80, rvin=rvin)
+    assert values["pce_pct"] == pytest.approx(pce, abs=0.005)
