@@ -12,7 +12,10 @@
 *  Supplies and clocks
 * ------------------------------------------------------------------------------
 
+* the clock swing over VIN; a row may ask for less with at = {swing = 0.9}
+.param swing = 1
 .csparam vdd = {vdd}
+.csparam clock_swing = {swing}
 
 VVIN  VIN  0 PWL(0 0 1u {vdd})
 VEN   EN   0 PWL(0 0 1u {vdd})
@@ -66,7 +69,7 @@ end
 let period = 1 / fclk
 let clock = vector(7)
 let clock[0] = 0
-let clock[1] = vdd
+let clock[1] = vdd * clock_swing
 let clock[2] = period
 let clock[3] = period / 8
 let clock[4] = period / 8

@@ -9,7 +9,10 @@
 *  Supplies and clocks
 * ------------------------------------------------------------------------------
 
+* the clock swing over VIN; a row may ask for less with at = {swing = 0.9}
+.param swing = 1
 .csparam vdd = {vdd}
+.csparam clock_swing = {swing}
 
 VVIN  VIN  0 PWL(0 0 1u {vdd})
 VEN   EN   0 PWL(0 0 1u {vdd})
@@ -61,7 +64,7 @@ end
 let period = 1 / fclk
 let clock = vector(7)
 let clock[0] = 0
-let clock[1] = vdd
+let clock[1] = vdd * clock_swing
 let clock[2] = period
 let clock[3] = period / 8
 let clock[4] = period / 8
@@ -93,6 +96,14 @@ let fclk_khz = fclk / 1000
 meas tran vin_mean_area integ v(vin) from=window to=finish
 let vin_mean = vin_mean_area / (20 * period)
 let vce_pct = 100 * vout_mean / (3 * vin_mean)
+
+* first time after the VIN step that the selector output reaches 97% of
+* VIN, in clock periods; the first clock edge comes at one period, and a
+* selector output that never gets there reads far above it
+let nwb_gap = v(xdut.nwb) - 0.97 * v(vin)
+let nwb_late = (time ge 1u) * (nwb_gap ge 0)
+let nwb_ready = vecmin(time + (1 - nwb_late) * 1e3)
+let nwb_ready_periods = nwb_ready / period
 
 * first rise through the threshold; stays -1 when the meas fails
 let crossing = -1
@@ -180,6 +191,7 @@ else
   echo "Error: VOUT never rises through 500 mV"
 end
 echo "vce_pct = $&vce_pct"
+echo "nwb_ready_periods = $&nwb_ready_periods"
 echo "vout_mv = $&vout_mv"
 echo "drift_pct = $&drift_pct"
 echo "fwd_mv = $&fwd_mv"

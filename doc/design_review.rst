@@ -92,3 +92,33 @@ R5.1  VD0 swings with the DSCC dumps and refills, and with the        high      
 R5.2  after EN falls the pump's charge flows back into VIN through    medium    while EN is low the input switch's gate and n-well are on the  build:R5.2:enstep_iin_off, build:bench:enstep
       the input switch, -17.6 nA at ff_70c over the last 100 us                 selector output, as the output switch's are
 ====  ==============================================================  ========  =============================================================  ================================================================
+
+6. Review of the pump cp_dbb
+----------------------------
+
+The cases below came from the review of cp_dbb at schematic level (design notes, section 11), by one review with no part in the change, given the specification, the plan and the built pump. The review ran 27 ngspice decks on the schematic netlist at the three corners, with the pump benches and variants of them (clock swing and frequency, VNEG arrival, a 1 ms VIN ramp, EN falling after rl500 settled). The isolbox netlist was not run. R6.2, R6.3 and R6.6 were mended in the design, and the others stand as open rows.
+
+====  ==============================================================  ========  =============================================================  ================================================================
+case  failing case                                                    severity  fix or reason                                                  covered by
+====  ==============================================================  ========  =============================================================  ================================================================
+R6.1  EN falling: the steering NMOS on VNEG stay on with EN at 0 V,   high      shift EN to the VNEG level before the NWB level, make the      build:R6.1:en_steering, build:cp_dbb:en_low (pump_enstep)
+      so GSW stays low (iin_off -10.1 nA at tt), or with VNEG                   NWI switches break before make, and discharge VNEG while EN
+      returning to 0 V NWB is pulled from 1.02 V to 0.23 V, 408 mV              is low; the EN-low design is the next step of the work
+      forward and -400 mV margin at tt
+R6.2  the 2 uA row at ss_0c collapsed with 90% clock swing (98.6 mV)  high      the sizing takes the clock at 90% of VIN, the least the        row pump_vout_swing90 (pump_load2u with at = {swing = 0.9});
+      and fell to 453.7 mV at 50 kHz                                            osc_swing row allows; 623 mV at 90% swing and 651 mV at        50 kHz by hand deck only, build:R6.2:lowest_clock
+                                                                                50 kHz and ss_0c after the change (hand deck)
+R6.3  NWB reached 97% of VIN after the first clock edge at ss_0c      medium    a 20 um VIN pair in the selector, whose gate no longer floats  row pump_nwb_ready; with the isolbox junctions about three
+      (17.8 us), and VNEG at 1 us left the VD0 p-wells 114 mV over              up with VIN through its own overlap; GSW held at NWB until     periods (test:isolbox:pump_nwb_ready); build:R6.3:early_vneg
+      NWB                                                                       NWB is up is left to the EN-low steering
+R6.4  a selector cell holds its output only by leakage when its       medium    not mended: the selector tree is the plan's, and a cell with   build:R6.4:selector_dead_band
+      inputs are equal (VD2 and VOUT while running); with a 1 ms VIN            other inputs needs the review of the plan
+      ramp at ss_0c the margin was -19.8 mV
+R6.5  ideal bench clocks hide the pump's margins, and nw_margin_mv    medium    swing covered by R6.2's row; 5% overlap gave 650.1 mV at       build:R6.5:clock_overlap
+      reads the clock-top term at 0 mV                                          ss_0c (hand deck); overlap and the pump-only margin are not
+                                                                                printed yet
+R6.6  the reservoir's four cmim units were in the sized file and the  low       the generator writes them (CR_1 to CR_4 on VD0)                test_reservoir_carries_its_cmim_units
+      MIM total but not in the netlists
+====  ==============================================================  ========  =============================================================  ================================================================
+
+The review found sound: the baseline figures of section 11.4 reproduced to every printed digit at ss_0c; a cold start straight into a 2 uA sink with 20 mV compliance, which reached 588 mV; recovery from 200 us at 100 kOhm to 634 mV at 2 uA; VNEG at 1 us at ff_70c; and the junction and margin lists of the benches against the isolbox netlist (read).

@@ -287,3 +287,40 @@ def test_pce_either_side_of_five_percent(tmp_path, pce):
     rvin = 0.09 / (0.9e-6 / (pce / 100) - clocks)
     values = run(tmp_path, "pump_rl100", "power_load.spice", periods=40, steps=80, rvin=rvin)
     assert values["pce_pct"] == pytest.approx(pce, abs=0.005)
+
+
+# ------------------------------------------------------------------------------
+#  Selector output at cold start
+# ------------------------------------------------------------------------------
+
+# 27 C: a period of 5 us, the first clock edge at 5 us
+@pytest.mark.parametrize("ready_us, periods", [(4.9, 0.98), (5.1, 1.02)])
+def test_nwb_ready_either_side_of_the_first_edge(tmp_path, ready_us, periods):
+    values = run(tmp_path, "pump_rl500", "selector.spice", periods=22, steps=400,
+                 ready=f"{ready_us}u", top=1)
+    assert values["nwb_ready_periods"] == pytest.approx(periods, abs=0.005)
+
+
+def test_nwb_that_never_gets_there_reads_far_over_the_edge(tmp_path):
+    values = run(tmp_path, "pump_rl500", "selector.spice", periods=22,
+                 ready="4u", top=0.96)
+    assert values["nwb_ready_periods"] > 1e6
+
+
+# ------------------------------------------------------------------------------
+#  Clock swing
+# ------------------------------------------------------------------------------
+
+# signoff sets a row's at = {swing = 0.9} as a .param after the deck's own
+@pytest.mark.parametrize("swing", [1.0, 0.9])
+def test_clock_swing_parameter(tmp_path, swing):
+    text = benches.deck("pump_load2u", FREQUENCIES, PORTS_ONLY, PORTS_ONLY,
+                        periods={key: 22 for key in FREQUENCIES}, steps=40)
+    deck = tmp_path / "pump_load2u.spice"
+    deck.write_text(text.replace("\n.end\n", f"\n.param swing={swing}\n.end\n"))
+    header = "\n".join(["* stand-in at 27 C", ".temp 27", ".param vdd=0.3"])
+    full = simulate.deck_text(deck, header, CASES / "clock.spice")
+    values = spice.run(full, tmp_path / "run", PDK_ROOT)
+
+    # VOUT = 2 CLK, and CLK has a mean of half its swing
+    assert values["vout_mv"] == pytest.approx(300.0 * swing, abs=0.01)

@@ -224,3 +224,10 @@ def test_committed_pump_views_are_current(tmp_path):
     for name in ("pump_rl500", "pump_load2u", "pump_rl100"):
         ours = (tmp_path / "benches" / f"{name}.spice").read_text()
         assert ours == open(f"benches/{name}.spice").read(), name
+
+
+def test_reservoir_carries_its_cmim_units():
+    def edit(sized):
+        sized["reservoir"]["mim"] = {"w": 69.28, "l": 69.28, "count": 4}
+    units = [device for device in pump.cp_dbb(_sized(edit)).devices if device.name.startswith("CR_")]
+    assert len(units) == 4 and all(unit.nets == ("VD0", "VSS") for unit in units)

@@ -19,6 +19,8 @@ WINDOW    = 20       # clock periods of a settled figure
 STEPS     = 200      # largest time step is the clock period over this
 EDGE      = 8        # clock edges take the period over this
 CROSSING  = 0.5      # V, cold-start threshold on VOUT
+READY     = 0.97     # share of VIN that the selector output must reach
+SELECTOR  = "NWB"    # the cell's NWell selector output
 VNEG      = -0.2     # V, level of VNEG while running
 TOLERANCE = 0.01     # C, for matching the simulation temperature
 
@@ -52,7 +54,7 @@ RSTART = 500e3       # Ohm, load of a stepped bench before its step
 BENCHES = {bench.name: bench for bench in (
     Bench("pump_rl500", "cp_dbb from cold start into 500 kOhm and 168 pF",
           "RLOAD VOUT 0 500k", 500e3, False,
-          ("t_cross_us", "vce_pct") + SETTLED,
+          ("t_cross_us", "vce_pct", "nwb_ready_periods") + SETTLED,
           {0: 60, 27: 120, 70: 200}),
     Bench("pump_load2u", "cp_dbb into a 2 uA sink and 168 pF",
           f"BLOAD VOUT 0 I = (1 - v(step)) * v(vout) / {RSTART:g} + v(step) * 2u", 0.0, True,
@@ -164,7 +166,10 @@ def sources(bench):
     vneg = f"PWL(0 0 50u 0 51u {VNEG:g})"
     return [
         *ruled("Supplies and clocks"),
+        "* the clock swing over VIN; a row may ask for less with at = {swing = 0.9}",
+        ".param swing = 1",
         ".csparam vdd = {vdd}",
+        ".csparam clock_swing = {swing}",
         "",
         f"VVIN  VIN  0 {vin}",
         f"VEN   EN   0 {vin}",
@@ -210,7 +215,7 @@ def clock(bench, frequencies, counts, steps):
         "let period = 1 / fclk",
         "let clock = vector(7)",
         "let clock[0] = 0",
-        "let clock[1] = vdd",
+        "let clock[1] = vdd * clock_swing",
         "let clock[2] = period",
         f"let clock[3] = period / {EDGE}",
         f"let clock[4] = period / {EDGE}",
@@ -261,6 +266,15 @@ def settled(bench):
     if "vce_pct" in bench.figures:
         lines += [*mean("vin_mean", "v(vin)", window),
                   "let vce_pct = 100 * vout_mean / (3 * vin_mean)",
+                  ""]
+    if "nwb_ready_periods" in bench.figures:
+        lines += ["* first time after the VIN step that the selector output reaches 97% of",
+                  "* VIN, in clock periods; the first clock edge comes at one period, and a",
+                  "* selector output that never gets there reads far above it",
+                  f"let nwb_gap = {probe(SELECTOR)} - {READY:g} * v(vin)",
+                  "let nwb_late = (time ge 1u) * (nwb_gap ge 0)",
+                  "let nwb_ready = vecmin(time + (1 - nwb_late) * 1e3)",
+                  "let nwb_ready_periods = nwb_ready / period",
                   ""]
     if "t_cross_us" in bench.figures:
         lines += ["* first rise through the threshold; stays -1 when the meas fails",

@@ -295,6 +295,10 @@ def cp_dbb(sized):
     for unit in range(1, count + 1):
         cell.devices.append(mos(f"MCR_{unit}", MODELS[0], ("VSS", "VD0", "VSS", "VSS"), size,
                                 "reservoir"))
+    units = reservoir.get("mim")
+    if units is not None:
+        for unit in range(1, _count("reservoir.mim.count", units.get("count")) + 1):
+            cell.devices.append(mim(f"CR_{unit}", ("VD0", "VSS"), units, "reservoir.mim"))
 
     # two main stages
     for stage in (stage1, stage2):

@@ -50,6 +50,11 @@ class Targets:
     fc_target: float        # A/V
     vneg:      float        # V
     clock:     dict         # {corner: Hz}
+    swing:     float = 1.0  # clock swing over VIN that the sizing takes
+
+    @property
+    def clock_swing(self):
+        return self.swing * self.vin
 
 
 @dataclass(frozen=True)
@@ -95,6 +100,7 @@ class Design:
     aux_switch_p:    Size
     aux_capacitor:   Mim
     selector:        Size
+    selector_vin:    Size
     steering_nmos:   Size
     steering_pmos:   Size
 
@@ -115,6 +121,7 @@ class Design:
                       "aux.switch_p":     self.aux_switch_p.reason,
                       "aux.capacitor":    self.aux_capacitor.reason,
                       "selector":         self.selector.reason,
+                      "selector_vin":     self.selector_vin.reason,
                       "steering.nmos":    self.steering_nmos.reason,
                       "steering.pmos":    self.steering_pmos.reason,
                       "switches":         self.switch_reason,
@@ -212,7 +219,9 @@ def load(path, corners):
     # targets
     table = read.table(data, "targets")
     numbers = {key: read.number(table, "targets", key)
-               for key in ("vin", "iout", "vout", "cout", "fc_target")}
+               for key in ("vin", "iout", "vout", "cout", "fc_target", "swing")}
+    if numbers["swing"] > 1:
+        read.fail(f"targets.swing = {numbers['swing']:g} is above 1, a clock over VIN")
     vneg = read.number(table, "targets", "vneg", positive=False)
     if vneg >= 0:
         read.fail(f"targets.vneg = {vneg:g} V is not below 0 V")
@@ -281,6 +290,7 @@ def load(path, corners):
         aux_switch_p=read.size(aux, "aux.switch_p", finger_max),
         aux_capacitor=read.mim(aux, "aux.capacitor"),
         selector=read.size(data, "selector", finger_max),
+        selector_vin=read.size(data, "selector_vin", finger_max),
         steering_nmos=read.size(steering, "steering.nmos", finger_max),
         steering_pmos=read.size(steering, "steering.pmos", finger_max))
     if design.cap_finger > finger_max + 1e-9:

@@ -206,7 +206,7 @@ class Point:
 
 
 def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0, cout=0.0,
-          parasitic=None):
+          parasitic=None, swing=None):
     """VD0 to VOUT at IOUT with the given nodes, bulk-net capacitors and switches.
 
     RESIST holds the switch resistances; without it the switches are ideal and
@@ -228,6 +228,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
     """
     half = 0.5 / frequency
     charge = iout * half
+    swing = vin if swing is None else swing
     r = resist or {}
     parasitic = parasitic or {stage: 0.0 for stage in STAGES}
     vd0 = Supply(vin, vin, vin, vin, vin)
@@ -253,7 +254,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
         gate1 = nodes["stage1"].gate_current(low1)
         drops["n1"] = vd0.end - low1
         drops["p1"] = transfer_drop(charge1, r.get("stage1.switch_p", 0.0), c1, frequency)
-        vd1 = high1 + vin - drops["p1"]
+        vd1 = high1 + swing - drops["p1"]
 
         # stage 2, whose delivery runs through the output switch
         charge2 = (charge + (bulk["stage2"] + parasitic["stage2"]) * max(vout - vd1, 0.0)
@@ -265,7 +266,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
         path = r.get("stage2.switch_p", 0.0) + r.get("output_switch", 0.0)
         drops["n2"] = transfer_drop(charge2, r.get("stage2.switch_n", 0.0), c2, frequency)
         drops["p2"] = transfer_drop(charge2, path, c2, frequency)
-        vout = high2 + vin - drops["p2"]
+        vout = high2 + swing - drops["p2"]
 
         state = np.array([low1, vd0.mean, vd1, vout, gate1 * 1e3, gate2 * 1e3, *drops.values()])
         if previous is not None and np.max(np.abs(state - previous)) < SOLVE_TOL:
@@ -277,7 +278,7 @@ def solve(nodes, bulk, vin, iout, frequency, corner, resist=None, reservoir=0.0,
     # output ripple, the stage-2 node read over VOUT - VIN during its delivery
     ramp = Node(nodes["stage2"].table, nodes["stage2"].length, nodes["stage2"].area,
                 nodes["stage2"].mim + cout)
-    mean = ramp.mean_voltage(vout - vin, charge + gate2 * half) + vin
+    mean = ramp.mean_voltage(vout - swing, charge + gate2 * half) + swing
     vd2 = mean + iout * r.get("output_switch", 0.0)
 
     stages = {"stage1": StagePoint(low1, high1, charge1, c1, drops["n1"], drops["p1"], gate1),
@@ -313,7 +314,7 @@ def stage_knees(point, resist):
 #  Biases
 # ------------------------------------------------------------------------------
 
-def biases(point, vin, vneg):
+def biases(point, vin, vneg, swing=None):
     """(VGS, VSB) of every switch in its conducting phase, in the conducting sense.
 
     The DSCC puts a conducting device's bulk on the rail of the other side of
@@ -329,10 +330,11 @@ def biases(point, vin, vneg):
     bulk nets near the low rail in the schematic runs, so the forward bias
     that it should give the NMOS is not counted on.
     """
+    swing = vin if swing is None else swing
     vd0 = point.vd0.mean
     vd2 = point.vout_end + point.vd2 - point.vout
-    drive1 = 0.5 * (vin + point.vd1 - vd0)
-    drive2 = 0.5 * (vin + vd2 - point.vd1)
+    drive1 = 0.5 * (swing + point.vd1 - vd0)
+    drive2 = 0.5 * (swing + vd2 - point.vd1)
     return {
         "stage1.switch_n": (drive1, 0.0),
         "stage1.switch_p": (point.vd1, vd0 - point.vd1),
@@ -346,9 +348,9 @@ def biases(point, vin, vneg):
     }
 
 
-def resistances(switches, point, vin, vneg, model_set):
+def resistances(switches, point, vin, vneg, model_set, swing=None):
     """{switch: RON} at POINT's corner and biases."""
-    bias = biases(point, vin, vneg)
+    bias = biases(point, vin, vneg, swing)
     found = {}
     for name, switch in switches.items():
         device = model_set.device(switch.model, point.corner, switch.l, switch.finger)
@@ -377,7 +379,8 @@ def splits(design, model_set, corner, density, bulk):
     """
     targets = design.targets
     total = targets.iout / targets.fc_target
-    if total >= targets.vin:
+    clock = targets.clock_swing
+    if total >= clock:
         raise SizingError(f"a swing of {total:.3f} V per two stages leaves no headroom at "
                           f"VIN = {targets.vin:g} V")
     charge = targets.iout * 0.5 / targets.clock[corner]
@@ -389,8 +392,8 @@ def splits(design, model_set, corner, density, bulk):
     def areas(stage, candidate, first):
         construction, l = candidate
         swing = first if stage == "stage1" else total - first
-        v_low = targets.vin if stage == "stage1" else 2 * targets.vin - first
-        need = charge + bulk[stage] * (targets.vin - swing)
+        v_low = targets.vin if stage == "stage1" else targets.vin + clock - first
+        need = charge + bulk[stage] * (clock - swing)
         return np.array([area_for_swing(tables[construction], l, *values, density.area)
                          for values in np.broadcast(v_low, swing, need)])
 
@@ -565,7 +568,7 @@ class _Pump:
     def solve(self, capacitors, corner, resist=None, reservoir=0.0):
         return solve(self.nodes(capacitors, corner), self.bulk[corner], self.targets.vin,
                      self.targets.iout, self.targets.clock[corner], corner, resist, reservoir,
-                     self.targets.cout, self.parasitic[corner])
+                     self.targets.cout, self.parasitic[corner], self.targets.clock_swing)
 
     def gate_capacitance(self, switches):
         """{corner: {stage: F}} of the switch and DSCC gates on one flying node.
@@ -593,7 +596,7 @@ class _Pump:
 
     def ron(self, name, switch, point):
         return resistances({name: switch}, point, self.targets.vin, self.targets.vneg,
-                           self.models)[name]
+                           self.models, self.targets.clock_swing)[name]
 
     # flying capacitors
 
@@ -616,7 +619,8 @@ class _Pump:
         # the cmim units fall a little short of the gate area and the gate
         # current adds charge, so stage 2 takes fingers until the ideal VOUT is
         # back on target
-        target = 3 * self.targets.vin - self.targets.iout / self.targets.fc_target
+        target = (self.targets.vin + 2 * self.targets.clock_swing
+                  - self.targets.iout / self.targets.fc_target)
         for _ in range(1000):
             if self.solve(capacitors, self.slow).vout_end >= target - 1e-12:
                 return capacitors
@@ -681,7 +685,7 @@ class _Pump:
     def switches(self, point, previous, c_res):
         design, ratio = self.design, self.budgets.knee_ratio
         vin, vneg, corner = self.targets.vin, self.targets.vneg, point.corner
-        bias = biases(point, vin, vneg)
+        bias = biases(point, vin, vneg, self.targets.clock_swing)
         sized = {}
 
         # output switch at the peak of a stage-2 delivery; the first round takes
@@ -719,7 +723,8 @@ class _Pump:
         """Input switch that keeps VD0's ripple and drop in budget with the reservoir."""
         r_n1 = self.ron("stage1.switch_n", switch_n, point)
         r_max = input_limit(self.targets.vin, self.budgets, c_res, point, r_n1)
-        bias = biases(point, self.targets.vin, self.targets.vneg)["input_switch"]
+        bias = biases(point, self.targets.vin, self.targets.vneg,
+                      self.targets.clock_swing)["input_switch"]
         return width_for(self.models, "pmos", self.design.supply_l, self.design.finger_max,
                          [(point.corner, *bias, r_max)])
 
@@ -769,7 +774,7 @@ class _Pump:
         point = self.solve(capacitors, corner)
         for _ in range(SETTLE_ROUNDS):
             resist = resistances(switches, point, self.targets.vin, self.targets.vneg,
-                                 self.models)
+                                 self.models, self.targets.clock_swing)
             c_res = self.reservoir_capacitance(reservoir, point)
             again = self.solve(capacitors, corner, resist, c_res)
             moved = abs(again.vout - point.vout) + abs(again.vd1 - point.vd1)

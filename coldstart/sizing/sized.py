@@ -47,7 +47,9 @@ def predicted(result):
     figures = {}
     point = result.points[slow]
     figures[f"charge_{slow}_pc"] = point.charge * 1e12
-    figures["vout_target_v"] = 3 * design.targets.vin - design.targets.iout / design.targets.fc_target
+    figures["vout_target_v"] = (design.targets.vin + 2 * design.targets.clock_swing
+                                - design.targets.iout / design.targets.fc_target)
+    figures["clock_swing_v"] = design.targets.clock_swing
 
     # operating point at 2 uA at every corner
     for corner, point in result.points.items():
@@ -129,6 +131,7 @@ def content(result, made_by):
                                    reservoir_charge(result)),
         "output_switch": sized_device(result.switches["output_switch"]),
         "selector":      device(design.selector, "pmos", "design file"),
+        "selector_vin":  device(design.selector_vin, "pmos", "design file"),
         "steering":      {"nmos": device(design.steering_nmos, "nmos", "design file"),
                           "pmos": device(design.steering_pmos, "pmos", "design file")},
         "mim":           {"total_um2": round(result.mim_total, 2),

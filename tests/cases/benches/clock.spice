@@ -2,4 +2,5 @@
 .subckt cp_dbb VIN VOUT CLK CLKB EN VNEG VSS
 BOUT VOUT VSS V = 2 * V(CLK)
 BSUM SUM  VSS V = V(CLK) + V(CLKB)
+BNWB  NWB  VSS V = V(VIN)
 .ends

@@ -3,4 +3,5 @@
 VONE  ONE  VSS 1
 RFEED ONE  VOUT 100k
 RVIN  VIN  VSS 100k
+BNWB  NWB  VSS V = V(VIN)
 .ends

@@ -18,6 +18,7 @@ vout      = 0.5          # V, at IOUT
 cout      = 168e-12      # F
 fc_target = 8e-6         # A/V, at the slowest clock
 vneg      = -0.2         # V, boosted gate rail while EN is high
+swing     = 1.0          # clock swing over VIN that the sizing takes
 
 [targets.clock]          # Hz, oscillator target at each corner
 ss_0c  = 60e3
@@ -145,6 +146,12 @@ w      = 10.0
 l      = 0.5
 ng     = 1
 reason = "the plan's 10 um by 0.5 um selector branch (section 4.2); not sized from the NWB rise at cold start yet"
+
+[selector_vin]           # the pair of the last cell, VIN against the rest
+w      = 10.0
+l      = 0.5
+ng     = 1
+reason = "the plan's 10 um by 0.5 um selector branch (section 4.2)"
 
 [steering.nmos]
 w      = 1.0
