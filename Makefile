@@ -110,6 +110,7 @@ timing:
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/stage_step tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_rl500 tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_load2u tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_load2u tt_swing_0.9 ss_0c_swing_0.9 ff_70c_swing_0.9
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_rl100 tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/pump_rl500 tt ss_0c ff_70c
 

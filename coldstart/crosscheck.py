@@ -160,8 +160,10 @@ def judge(rows, corners, measured, reference, pending):
                      f"{worst_theirs:>11.4g} {where_theirs:>8s} "
                      f"{worst_ours:>11.4g} {where_ours:>8s}  {status}")
 
+    # a row of benches that this run does not cover is judged by its own run
+    names = {PENDING_PREFIX + row.name for row in rows}
     for key in sorted(pending):
-        if key.startswith(PENDING_PREFIX) and key not in listed:
+        if key in names and key not in listed:
             failures.append(f"nothing fails under the pending row {key}: remove the row")
     return lines, failures
 

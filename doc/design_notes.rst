@@ -291,7 +291,7 @@ The figures of this section were made by `make tables` on 2026-12-22 (`coldstart
 11. The bulk-biased pump cp_dbb
 -------------------------------
 
-cp_dbb is the two-stage pump of the plan (sections 4.2, 4.6 and 4.7) at schematic level. The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. The gates of both supply switches are GSW, which a level shifter between NWB and VNEG drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low.
+cp_dbb is the two-stage pump of the plan (sections 4.2, 4.6 and 4.7) at schematic level. The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. That last pair is 20 um wide against 100 um for the others (section 11.5). The gates of both supply switches are GSW, which a level shifter between NWB and VNEG drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low.
 
 The ports are VIN, VOUT, CLK, CLKB, EN, VNEG and VSS. The schematic labels every inner net, among them VD0 to VD3, NWB, GSW, NWI and the bulk nets BX1, BY1, BX2 and BY2.
 
@@ -304,24 +304,25 @@ The ports are VIN, VOUT, CLK, CLKB, EN, VNEG and VSS. The schematic labels every
 device                   model   nets (D G S B)        W / L (um), fingers                    from
 =======================  ======  ====================  =====================================  ===========
 MIN input switch         pmos    VD0 GSW VIN NWI       20 / 0.5, 2                            sized
-MCR reservoir            nmos    VSS VD0 VSS VSS       12 x 160 / 10, 16; 4 cmim of 69.3 um   sized
-MNX1, MNY1               nmos    X1 Y1 VD0 BX1         40 / 1, 4                              sized
-MPX1, MPY1               pmos    X1 CLKB VD1 BX1       5 / 0.5, 1                             sized
+MCR, CR reservoir        nmos    VSS VD0 VSS VSS       14 x 140 / 10, 14; 4 cmim of 70 um     sized
+MNX1, MNY1               nmos    X1 Y1 VD0 BX1         90 / 1, 9                              sized
+MPX1, MPY1               pmos    X1 CLKB VD1 BX1       10 / 0.5, 1                            sized
 MHX1, MHY1 (DSCC)        pmos    BX1 X1 VD1 NWB        20 / 0.5, 2                            design file
 MLX1, MLY1 (DSCC)        nmos    BX1 X1 VD0 VSS        4 / 1, 1                               design file
-MCX1, MCY1 flying        nmos    CLK X1 CLK CLK        11 x 200 / 10, 20; 4 cmim of 74.2 um   sized
+MCX1, MCY1 flying        nmos    CLK X1 CLK CLK        12 x 200 / 10, 20; 5 cmim of 69.3 um   sized
 CBX1, CBY1               cmim    BX1 to VD0            36.5 by 36.5 um                        design file
-MNX2, MNY2               nmos    X2 Y2 VD1 BX2         50 / 1, 5                              sized
-MPX2, MPY2               pmos    X2 Y2 VD2 BX2         1840 / 0.5, 184                        sized
+MNX2, MNY2               nmos    X2 Y2 VD1 BX2         140 / 1, 14                            sized
+MPX2, MPY2               pmos    X2 Y2 VD2 BX2         8200 / 0.5, 820                        sized
 MHX2, MHY2 (DSCC)        pmos    BX2 X2 VD2 NWB        40 / 0.5, 4                            design file
 MLX2, MLY2 (DSCC)        nmos    BX2 X2 VD1 VD0        4 / 1, 1                               design file
-MCX2, MCY2 flying        nmos    CLK X2 CLK CLK        8 x 200 / 10, 20; 3 cmim of 73.0 um    sized
+MCX2, MCY2 flying        nmos    CLK X2 CLK CLK        10 x 200 / 10, 20; 4 cmim of 70.7 um   sized
 CBX2, CBY2               cmim    BX2 to VD1            70 by 70 um                            design file
 MNX3, MNY3 (auxiliary)   nmos    X3 Y3 VD2 VD0         4 / 1, 1                               design file
 MPX3, MPY3 (auxiliary)   pmos    X3 Y3 VD3 VD3         10 / 0.5, 1                            design file
 CX3, CY3 (auxiliary)     cmim    X3 to CLK             52 by 52 um                            design file
 MOUT output switch       pmos    VOUT GSW VD2 NWB      20 / 0.5, 2                            sized
-MS selector (6)          pmos    cross-gated pairs     100 / 0.5, 10                          design file
+MSA, MSB selector (4)    pmos    cross-gated pairs     100 / 0.5, 10                          design file
+MSC selector (2)         pmos    VIN against NSB       20 / 0.5, 2                            design file
 steering (8)             both    EN to GSW, NWI        1 / 1 nmos, 0.5 / 2 pmos               design file
 =======================  ======  ====================  =====================================  ===========
 
@@ -330,54 +331,56 @@ Every NMOS whose bulk is not VSS has its own isolbox with its NWell on NWB, and 
 11.2 Sizing
 ~~~~~~~~~~~
 
-The tool works at ss_0c and 60 kHz for drive and at ff_70c for leakage. The 2 uA load moves 16.7 pC per half period. Each flying node moves that charge, its bulk net's swing and the gate capacitance of the switches on it, and the capacitor table gives the voltage that the node's MOS capacitor falls to over the half period (R4.2). VD1 and VD2 are solved together with the switch drops and the VD0 reservoir. The switches are sized for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start of its transfer (VIN) and at its end (the stage gain), and the NMOS switches are read with their bulk on their source. The sized file predicts the figures below at ss_0c and 2 uA.
+The tool works at ss_0c and 60 kHz for drive and at ff_70c for leakage, with clocks of 90% of VIN, the least swing that the osc_swing row allows (review R6.2). The 2 uA load moves 16.7 pC per half period. Each flying node moves that charge, its bulk net's swing and the gate capacitance of the switches on it, and the capacitor table gives the voltage that the node's MOS capacitor falls to over the half period (R4.2). VD1 and VD2 are solved together with the switch drops and the VD0 reservoir. The switches are sized for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start of its transfer (VIN) and at its end (the stage gain), and the NMOS switches are read with their bulk on their source. The sized file predicts the figures below at ss_0c and 2 uA.
 
 ========================================  ==========
 figure                                    value
 ========================================  ==========
-VD0, VD1, VD2                             0.293 V, 0.499 V, 0.716 V
-VOUT, mean and at the end of a delivery   0.715 V, 0.692 V
-VOUT with main switches at a quarter      0.525 V
-knee over the clock, stage 1 and 2        2.09, 2.15
-stage-1 capacitor, V from and to          0.296 V to 0.200 V, 17.5 pC
-stage-2 capacitor, V from and to          0.499 V to 0.393 V, 20.7 pC
+VD0, VD1, VD2                             0.293 V, 0.480 V, 0.659 V
+VOUT, mean and at the end of a delivery   0.658 V, 0.637 V
+VOUT with main switches at a quarter      0.506 V
+knee over the clock, stage 1 and 2        2.22, 2.05
+stage-1 capacitor, V from and to          0.296 V to 0.210 V, 17.6 pC
+stage-2 capacitor, V from and to          0.479 V to 0.369 V, 26.6 pC
 input switch off at ff_70c                2.6 nA
-flying gate current at ff_70c             1.62 uA (four nodes)
+flying gate current at ff_70c             1.68 uA (four nodes)
 ========================================  ==========
 
-The load2u bench gives 663.8 mV at ss_0c against the predicted 715 mV (0.93). The quarter-width prediction is not clearly below 500 mV, so the planted fault of that name may not fail the 2 uA row. That is the proof's item and stands as build:fault:quarter_switch_width.
+The prediction is made at 90% clock swing, and the load2u bench gives 623.3 mV at ss_0c with that swing against the predicted 658 mV (0.95), and 708.7 mV with the full swing. The quarter-width prediction (506 mV) is not clearly below 500 mV, so the planted fault of that name may not fail the 2 uA row. That is the proof's item and stands as build:fault:quarter_switch_width.
 
 11.3 Capacitors and area
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both stages take the nmos construction at L = 10 um with cmim units over all of their gate area. Between its phase voltages (0.2 V to 0.3 V) the stage-1 node holds 4.4 to 8.6 fF/um2 of MOS capacitance at ss_0c and the stage-2 node (0.39 V to 0.5 V) 10.2 to 11.0 fF/um2, while the pmos construction holds 6.3 to 9.8 fF/um2 over the stage-2 swing and less than 2.5 fF/um2 below 0.3 V. The pmos construction leaks a third as much at ff_70c, but with it stage 2 started behind stage 1 at cold start (section 11.5), so the design file leaves it out. The four flying nodes leak 1.62 uA of gate current at ff_70c, within the design file's 2 uA, where the pump holds 800 mV at 2 uA.
+Both stages take the nmos construction at L = 10 um with cmim units over all of their gate area. Between its phase voltages (0.2 V to 0.3 V) the stage-1 node holds 4.4 to 8.6 fF/um2 of MOS capacitance at ss_0c and the stage-2 node (0.39 V to 0.5 V) 10.2 to 11.0 fF/um2, while the pmos construction holds 6.3 to 9.8 fF/um2 over the stage-2 swing and less than 2.5 fF/um2 below 0.3 V. The pmos construction leaks a third as much at ff_70c, but with it stage 2 started behind stage 1 at cold start (section 11.5), so the design file leaves it out. The four flying nodes leak 1.68 uA of gate current at ff_70c, within the design file's 2 uA, where the pump holds 775 mV at 2 uA.
 
-The flying nodes take 76,000 um2 of gate area and the reservoir 19,200 um2, 0.095 mm2 together against the 0.15 mm2 of the area row (a stretch row for the whole block, which also holds the oscillator). The cell's cmim units take 113,061 um2 of the 174,800 um2 that rule MIM.gR allows for the chip.
+The flying nodes take 88,000 um2 of gate area and the reservoir 19,600 um2, 0.108 mm2 together against the 0.15 mm2 of the area row (a stretch row for the whole block, which also holds the oscillator). The cell's cmim units take 125,469 um2 of the 174,800 um2 that rule MIM.gR allows for the chip.
 
 11.4 Benches
 ~~~~~~~~~~~~
 
-The three benches share one description (coldstart/benches/pump.py). The clocks are bench sources of VIN swing at the corner's target frequency (60 kHz at ss_0c, 200 kHz at tt and 700 kHz at ff_70c), picked at run time from the simulation temperature, with edges of one eighth of the period and the first edge one period after t = 0. VIN and EN step from 0 V in 1 us with every node at 0 V. VNEG steps from 0 V to -0.2 V at 50 us, an allowance for its own pump, which the VNEG pump of the plan's section 4.5 must meet once it is built. pump_load2u and pump_rl100 start on 500 kOhm, like pump_rl500, and step to their own load halfway to the settled window, because a 2 uA sink from 0 V drove VOUT below VSS. Settled figures are means over the last 20 periods, and the drift is the difference of their two halves. PCE counts the power of the clock sources as input power, since the drivers draw it from VIN in the block. fwd_mv and nw_margin_mv are taken over every source, drain, well and isolbox junction of the cell from t = 0.
+The three benches share one description (coldstart/benches/pump.py). The clocks are bench sources of VIN swing at the corner's target frequency (60 kHz at ss_0c, 200 kHz at tt and 700 kHz at ff_70c), picked at run time from the simulation temperature, with edges of one eighth of the period and the first edge one period after t = 0. VIN and EN step from 0 V in 1 us with every node at 0 V. VNEG steps from 0 V to -0.2 V at 50 us, an allowance for its own pump, which the VNEG pump of the plan's section 4.5 must meet once it is built. pump_load2u and pump_rl100 start on 500 kOhm, like pump_rl500, and step to their own load halfway to the settled window, because a 2 uA sink from 0 V drove VOUT below VSS. Settled figures are means over the last 20 periods, and the drift is the difference of their two halves. PCE counts the power of the clock sources as input power, since the drivers draw it from VIN in the block. fwd_mv and nw_margin_mv are taken over every source, drain, well and isolbox junction of the cell from t = 0. pump_rl500 also prints nwb_ready_periods, the time after the VIN step at which NWB first reaches 97% of VIN, in clock periods, so that the first clock edge is at 1. The decks take a parameter swing, the clock swing over VIN, which the row pump_vout_swing90 sets to 0.9.
 
 The figures of `signoff run signoff/startup.toml` of 2026-12-22 on the schematic are listed below.
 
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
 bench     corner   t_cross_us   vce_pct    vout_mv     pce_pct       drift_pct     fwd_mv     nw_margin_mv
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
-rl500     tt       68.3         90.2       811.8                     0.0           319.5      0.0
-rl500     ss_0c    143.8        83.2       748.6                     0.0002        302.4      0.0
-rl500     ff_70c   36.8         89.3       803.3                     0.0           311.5      0.0
-load2u    tt                               805.3                     0.0           319.5      0.0
-load2u    ss_0c                            663.8                     0.40          302.4      0.0
-load2u    ff_70c                           800.4                     0.0           311.5      0.0
-rl100     tt                               687.0       78.1          0.0           319.5      0.0
-rl100     ss_0c                            216.9       26.4          0.0006        302.4      0.0
-rl100     ff_70c                           755.6       63.8          0.0           311.5      0.0
+rl500     tt       65.6         87.3       785.3                     0.0           313.6      0.0
+rl500     ss_0c    127.2        83.1       747.8                     0.0002        298.0      0.0
+rl500     ff_70c   40.4         86.4       777.3                     0.0           302.6      0.0
+load2u    tt                               780.0                     0.0           313.6      0.0
+load2u    ss_0c                            708.7                     0.006         298.0      0.0
+load2u    ff_70c                           775.1                     0.0           302.6      0.0
+rl100     tt                               702.5       79.7          0.0           313.6      0.0
+rl100     ss_0c                            253.3       32.6          0.002         298.0      0.0
+rl100     ff_70c                           746.3       53.9          0.0           302.6      0.0
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
 
-Every project row is met at every corner. The largest forward bias comes from the first clock edges after cold start, when VD0 has not yet come up behind the unboosted input switch, and is the same in all three benches. The NWell margin is 0 mV because the stage-1 capacitors' isolboxes have their p-well on the clock, whose top equals VIN. Into 100 kOhm at ss_0c the pump settles at 216.9 mV, since it cannot carry the 5 uA that 500 mV would need there, and no row asks it to.
+With 90% clock swing (pump_vout_swing90) load2u gives 737.2 mV, 623.3 mV and 731.4 mV at tt, ss_0c and ff_70c, and nwb_ready_periods is 0.27, 0.41 and 0.70.
 
-`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-22 the runs on signoff's netlist gave signoff's figures to every printed digit, and with the isolboxes the figures were t_cross_us 68.3, 143.8 and 36.8, vce_pct 90.2, 83.2 and 89.3, fwd_mv 318.8, 310.4 and 310.3 and nw_margin_mv 0 at tt, ss_0c and ff_70c.
+Every project row is met at every corner. The largest forward bias comes from the first clock edges after cold start, when VD0 has not yet come up behind the unboosted input switch, and is the same in all three benches. The NWell margin is 0 mV because the stage-1 capacitors' isolboxes have their p-well on the clock, whose top equals VIN. Into 100 kOhm at ss_0c the pump settles at 253.3 mV, since it cannot carry the 5 uA that 500 mV would need there, and no row asks it to.
+
+`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-22 the runs on signoff's netlist gave signoff's figures to every printed digit. With the isolboxes t_cross_us was 65.7, 127.2 and 40.4, vce_pct 87.3, 83.1 and 86.4, fwd_mv 312.0, 297.1 and 299.2 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.88, 3.01 and 0.80, so at ss_0c NWB reached 97% of VIN at about 50 us, three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
 
 11.5 Attempts
 ~~~~~~~~~~~~~
@@ -393,12 +396,14 @@ mean drive, switch gates counted, reservoir share 0.6      load2u 173 mV at ss_0
 NMOS read without forward bulk bias (hand deck)            load2u 518 mV at ss_0c, fwd 352 mV at tt
 f C target 10 uA/V, reservoir share 0.8 (hand deck)        load2u 675 mV, fwd 317 mV; margin -17 mV at ss_0c (VD1 over NWB)
 nmos construction in stage 2 (hand deck)                   margin -32 mV at ss_0c, VD1 over NWB while stage 2 starts
-DSCC and auxiliary p-wells on VD0                          every row met (section 11.4)
+DSCC and auxiliary p-wells on VD0                          every row met; load2u 664 mV at ss_0c, but 99 mV with 90% clock swing (review R6.2)
+sizing at 90% clock swing (hand deck, then signoff)        load2u 623 mV at 90% swing and ss_0c; NWB at 1.07 periods at ss_0c
+selector VIN pair of 20 um (100, 300 and 600 um tried)     NWB at 0.41 periods at ss_0c; every row met (section 11.4)
 =========================================================  ==========================================================
 
-The first step read each switch at its drive at the start of its transfer. At 2 uA and ss_0c a flying-node-gated switch ends its transfer with only the stage gain of drive (about 0.2 V), where its RON is 13 to 93 times higher, and at ss_0c the high-side DSCC PMOS, whose drive is the same gain, left the bulk nets near the low rail, so the NMOS had no forward bias. Reading both did not alone keep stage 2 from collapsing, since the wide stage-2 PMOS loads each stage-2 node with about 11 pF of gate. The f C target was raised from the plan's 8 uA/V to 10 uA/V, which the MIM budget allows. While stage 2 starts, VD1 stands up to 32 mV over NWB, whose selector does not take VD1, so the two kinds of p-well on VD1 (the stage-2 DSCC NMOS and the auxiliary NMOS) moved to VD0, which never rises over VIN.
+The first step read each switch at its drive at the start of its transfer. At 2 uA and ss_0c a flying-node-gated switch ends its transfer with only the stage gain of drive (about 0.2 V), where its RON is 13 to 93 times higher, and at ss_0c the high-side DSCC PMOS, whose drive is the same gain, left the bulk nets near the low rail, so the NMOS had no forward bias. Reading both did not alone keep stage 2 from collapsing, since the wide stage-2 PMOS loads each stage-2 node with about 11 pF of gate. The f C target was raised from the plan's 8 uA/V to 10 uA/V, which the MIM budget allows. While stage 2 starts, VD1 stands up to 32 mV over NWB, whose selector does not take VD1, so the two kinds of p-well on VD1 (the stage-2 DSCC NMOS and the auxiliary NMOS) moved to VD0, which never rises over VIN. The review of the pump (design review, section 6) then showed the 2 uA row collapsing with a clock of 90% of VIN, which the osc_swing row allows, so the sizing now takes that swing, and the stage-2 PMOS grew from 1,840 um to 8,200 um. The selector's VIN pair is gated by NSB, which its own overlap capacitance lifts with VIN, so a wider pair is slower: NWB reached 97% of VIN at ss_0c after 1.07 periods with 100 um, 1.63 with 300 um and 2.13 with 600 um, and after 0.75 with 40 um and 0.41 with 20 um (schematic).
 
 11.6 Cost
 ~~~~~~~~~
 
-A pump bench costs 0.95 ms to 1.13 ms a time point on the schematic netlist (215 devices, `coldstart timing` on the runs of `signoff run`, 2026-12-22), and 0.90 ms to 0.99 ms on the isolbox netlist. The runs are 60, 120 and 200 clock periods long at ss_0c, tt and ff_70c (100 periods for pump_rl100 at ss_0c, whose VOUT settles slowly), 13,000 to 46,000 time points, and take 13 s to 44 s each. The README gives CI's wall time.
+A pump bench costs 1.00 ms to 1.23 ms a time point on the schematic netlist (122 device instances, `coldstart timing` on the runs of `signoff run`, 2026-12-22), and 1.10 ms to 1.13 ms on the isolbox netlist. The runs are 60, 120 and 200 clock periods long at ss_0c, tt and ff_70c (100 periods for pump_rl100 at ss_0c, whose VOUT settles slowly), 13,000 to 46,000 time points, and take 13 s to 51 s each. The README gives CI's wall time.

@@ -77,6 +77,14 @@ def test_listed_row_that_passes_fails():
     assert len(failures) == 1 and "remove the row" in failures[0]
 
 
+def test_listed_row_of_another_run_is_left_to_it():
+    # the pump's row is judged by the run over its own bench, not by the stage run
+    pending = {"test:isolbox:pump_nwb_ready"}
+    _, failures = crosscheck.judge([FWD], CORNERS, values(FWD, 300, 340), values(FWD, 300, 345),
+                                   pending)
+    assert failures == []
+
+
 def test_missed_on_both_is_signoffs_item():
     lines, failures = crosscheck.judge([MARGIN], CORNERS, values(MARGIN, -5, 1), values(MARGIN, -7, 1), set())
     assert failures == []

@@ -29,7 +29,16 @@ The stage bench runs 40 clock periods (400 us) with one ngspice thread. signoff 
 | ss_0c | 20,493 | 4.79 | 0.234 |
 | ff_70c | 20,485 | 4.67 | 0.228 |
 
-The same bench on the extraction with capacitance only took 0.12 ms to 0.14 ms a point, so the wire resistance costs about 1.8 times. The plan's estimate for an extracted netlist was 3 ms to 10 ms a point. The whole pump holds several such stages, drivers and the oscillator, so its cost is to be measured again on cp_dbb.
+The same bench on the extraction with capacitance only took 0.12 ms to 0.14 ms a point, so the wire resistance costs about 1.8 times. The plan's estimate for an extracted netlist was 3 ms to 10 ms a point.
+
+The pump benches run on cp_dbb's schematic netlist (122 device instances) for 60, 120 and 200 clock periods at ss_0c, tt and ff_70c (100 at ss_0c for pump_rl100). Their cost is listed below (`coldstart timing` on the runs of `signoff run signoff/startup.toml` on eight cores, 2026-12-22). pump_rl500 also runs on the isolbox netlist in `make crosscheck`, at 1.10 ms to 1.13 ms a point.
+
+| bench | tt points, s | ss_0c points, s | ff_70c points, s | ms per point |
+|---|---|---|---|---|
+| pump_rl500 | 26,620, 27.7 | 13,437, 13.5 | 42,925, 44.7 | 1.00 to 1.04 |
+| pump_load2u | 26,620, 28.6 | 13,501, 13.8 | 42,925, 45.6 | 1.02 to 1.08 |
+| pump_load2u at 90% swing | 26,188, 27.7 | 13,332, 14.1 | 42,910, 45.3 | 1.06 |
+| pump_rl100 | 26,621, 29.9 | 22,189, 27.2 | 43,147, 46.1 | 1.07 to 1.23 |
 
 Inside `make test` the corners of a bench run at once, and `make timing` prints the cost of each run. The slowest corner of each bench, in a clean clone held to two cores with taskset (the run of the step table below), is listed below. The klayout-pex runs of `make crosscheck` are slower there because six runs share the two cores.
 
@@ -81,13 +90,14 @@ Each flying node is sized from the charge it moves per half period at 2 uA and t
 
 | figure | value |
 |---|---|
-| stage 1 node | nmos, L = 10 um, 22,000 um2, 4 cmim units of 74.16 um |
-| stage 2 node | nmos, L = 10 um, 16,000 um2, 3 cmim units of 73.02 um |
-| reservoir | nmos, L = 10 um, 19,200 um2, 4 cmim units of 69.28 um |
-| switches, W | stage 1 NMOS 40 um, PMOS 5 um; stage 2 NMOS 50 um, PMOS 1840 um; input 20 um, output 20 um |
-| VD0, VD1, VOUT | 0.293 V, 0.499 V, 0.715 V mean and 0.692 V at the end of a delivery |
-| knee over the clock | 2.09 (stage 1), 2.15 (stage 2) |
-| VOUT, main switches at a quarter width | 0.525 V mean |
-| MIM of the cell | 113,061 um2 of 174,800 um2 |
+| clock taken by the sizing | 60 kHz, 90% of VIN |
+| stage 1 node | nmos, L = 10 um, 24,000 um2, 5 cmim units of 69.28 um |
+| stage 2 node | nmos, L = 10 um, 20,000 um2, 4 cmim units of 70.71 um |
+| reservoir | nmos, L = 10 um, 19,600 um2, 4 cmim units of 70 um |
+| switches, W | stage 1 NMOS 90 um, PMOS 10 um; stage 2 NMOS 140 um, PMOS 8,200 um; input 20 um, output 20 um |
+| VD0, VD1, VOUT | 0.293 V, 0.480 V, 0.658 V mean and 0.637 V at the end of a delivery |
+| knee over the clock | 2.22 (stage 1), 2.05 (stage 2) |
+| VOUT, main switches at a quarter width | 0.506 V mean |
+| MIM of the cell | 125,469 um2 of 174,800 um2 |
 
 The one test on the built tables also runs the sized flying capacitors in an ngspice pump with ideal switches, and the phase voltages agree with the sizing within 1.5 mV.
