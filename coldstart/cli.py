@@ -21,6 +21,8 @@ def generate(arguments):
     devices = cp_stage1.devices(sizes)
     sized = pump.load_sized(arguments.sized)
     cell = pump.cp_dbb(sized)
+    kit, _ = gmid.corners()
+    pump.check_mim(cell, sizing.rules.mim_rules(os.environ.get("PDK_ROOT", ""), kit).total_max)
     frequencies = clock_table(sized)
     junctions, margins = pump.junctions(cell), pump.margins(cell)
 

@@ -96,6 +96,8 @@ R5.2  after EN falls the pump's charge flows back into VIN through    medium    
 6. Review of the pump cp_dbb
 ----------------------------
 
+With cp_dbb at schematic level the rows build:cp_dbb, build:cp_dbb:pump_capacitance, build:cp_dbb:input_switch, build:R3.2:pump_selector, build:R4.2:capacitor_sizing, build:R4.2:plan_capacitor_figures, build:R4.3:rl500_isolbox and build:sizing:ron_reading left signoff/pending. R4.2 is now covered by pump_load2u at ss_0c, R4.3 by pump_rl500 on the isolbox netlist in `make crosscheck`, and the running part of R5.1 by the fwd_mv of the three pump benches, which holds the input switch's VD0-side junction. The restart part of R5.1, R5.2 and the standby cases wait for the EN-low benches.
+
 The cases below came from the review of cp_dbb at schematic level (design notes, section 11), by one review with no part in the change, given the specification, the plan and the built pump. The review ran 27 ngspice decks on the schematic netlist at the three corners, with the pump benches and variants of them (clock swing and frequency, VNEG arrival, a 1 ms VIN ramp, EN falling after rl500 settled). The isolbox netlist was not run. R6.2, R6.3 and R6.6 were mended in the design, and the others stand as open rows.
 
 ====  ==============================================================  ========  =============================================================  ================================================================

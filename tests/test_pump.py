@@ -231,3 +231,44 @@ def test_reservoir_carries_its_cmim_units():
         sized["reservoir"]["mim"] = {"w": 69.28, "l": 69.28, "count": 4}
     units = [device for device in pump.cp_dbb(_sized(edit)).devices if device.name.startswith("CR_")]
     assert len(units) == 4 and all(unit.nets == ("VD0", "VSS") for unit in units)
+
+
+# ------------------------------------------------------------------------------
+#  MIM of the generated cell
+# ------------------------------------------------------------------------------
+
+def test_mim_area_against_hand():
+    # the hand-made case: 4 x 5 flying units of 70 um, two bulk units of 36.5 um,
+    # two of 70 um and two auxiliary units of 16.5 um
+    cell = pump.cp_dbb(_sized())
+    expected = 20 * 70.0 ** 2 + 2 * 36.5 ** 2 + 2 * 70.0 ** 2 + 2 * 16.5 ** 2
+    assert pump.mim_area(cell) == pytest.approx(expected, rel=1e-12)
+
+
+# 8 flying units a node of 71.10 um hold 174,775.7 um2 with the other 13,009 um2
+# of the case, and of 71.11 um 174,821.2 um2, just past rule MIM.gR
+@pytest.mark.parametrize("side, fails", [(71.10, False), (71.11, True)])
+def test_mim_just_either_side_of_the_rule(side, fails):
+    def edit(sized):
+        for stage in ("stage1", "stage2"):
+            sized[stage]["capacitor"]["mim"].update(w=side, l=side, count=8)
+    cell = pump.cp_dbb(_sized(edit))
+    if fails:
+        with pytest.raises(xschem.GeneratorError, match="MIM.gR"):
+            pump.check_mim(cell, 174800.0)
+    else:
+        assert pump.check_mim(cell, 174800.0) == pytest.approx(174775.72, abs=0.01)
+
+
+def test_generate_refuses_a_sized_file_over_mim_gr(tmp_path, capsys):
+    from coldstart import cli
+    def edit(sized):
+        sized["stage1"]["capacitor"]["mim"]["count"] = 30
+    path = _write(tmp_path, _sized(edit))
+    out = tmp_path / "xschem"
+    status = cli.main(["generate", "--sized", str(path), "--out", str(out),
+                       "--isolbox-netlist", str(tmp_path / "iso.spice"),
+                       "--benches", str(tmp_path / "benches")])
+    error = capsys.readouterr().err
+    assert status == 2 and len(error.splitlines()) == 1 and "MIM.gR" in error
+    assert not out.exists() and not (tmp_path / "benches").exists()

@@ -338,6 +338,24 @@ def cp_dbb(sized):
 #  Junctions and NWell margins, for the benches
 # ------------------------------------------------------------------------------
 
+def mim_area(cell):
+    """cmim area of the cell, um2."""
+    total = 0.0
+    for device in cell.devices:
+        if device.model == "cap_cmim":
+            total += float(device.params["w"].rstrip("u")) * float(device.params["l"].rstrip("u"))
+    return total
+
+
+def check_mim(cell, limit):
+    """The cell's cmim area against rule MIM.gR (LIMIT, um2, from the kit)."""
+    total = mim_area(cell)
+    if total > limit:
+        raise GeneratorError(f"{cell.name} holds {total:.1f} um2 of MIM, above rule MIM.gR "
+                             f"({limit:g} um2)")
+    return total
+
+
 def junctions(cell):
     """(p, n) of every source, drain and well junction; forward when p is higher."""
     pairs = []
