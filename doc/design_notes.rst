@@ -298,7 +298,7 @@ The ports are VIN, VOUT, CLK, CLKB, EN, VNEG and VSS. The schematic labels every
 11.1 Devices
 ~~~~~~~~~~~~
 
-`coldstart size designs/startup.toml` writes build/startup.sized.json and `coldstart generate` writes xschem/cp_dbb.sch, its symbol and the three pump decks from it. The devices of the run of 2026-12-22 are listed below. Sizes marked "design file" are taken as given with their reasons, and the tool sizes the rest.
+`coldstart size designs/startup.toml` writes build/startup.sized.json and `coldstart generate` writes xschem/cp_dbb.sch, its symbol and the three pump decks from it. The devices of the run of 2026-12-23 are listed below. Sizes marked "design file" are taken as given with their reasons, and the tool sizes the rest.
 
 =======================  ======  ====================  =====================================  ===========
 device                   model   nets (D G S B)        W / L (um), fingers                    from
@@ -360,7 +360,7 @@ The flying nodes take 88,000 um2 of gate area and the reservoir 19,600 um2, 0.10
 
 The three benches share one description (coldstart/benches/pump.py). The clocks are bench sources of VIN swing at the corner's target frequency (60 kHz at ss_0c, 200 kHz at tt and 700 kHz at ff_70c), picked at run time from the simulation temperature, with edges of one eighth of the period and the first edge one period after t = 0. VIN and EN step from 0 V in 1 us with every node at 0 V. VNEG steps from 0 V to -0.2 V at 50 us, an allowance for its own pump, which the VNEG pump of the plan's section 4.5 must meet once it is built. pump_load2u and pump_rl100 start on 500 kOhm, like pump_rl500, and step to their own load halfway to the settled window, because a 2 uA sink from 0 V drove VOUT below VSS. Settled figures are means over the last 20 periods, and the drift is the difference of their two halves. PCE counts the power of the clock sources as input power, since the drivers draw it from VIN in the block. fwd_mv and nw_margin_mv are taken over every source, drain, well and isolbox junction of the cell from t = 0. pump_rl500 also prints nwb_ready_periods, the time after the VIN step at which NWB first reaches 97% of VIN, in clock periods, so that the first clock edge is at 1. The decks take a parameter swing, the clock swing over VIN, which the row pump_vout_swing90 sets to 0.9.
 
-The figures of `signoff run signoff/startup.toml` of 2026-12-22 on the schematic are listed below.
+The figures of `signoff run signoff/startup.toml` of 2026-12-23 on the schematic are listed below.
 
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
 bench     corner   t_cross_us   vce_pct    vout_mv     pce_pct       drift_pct     fwd_mv     nw_margin_mv
@@ -380,12 +380,12 @@ With 90% clock swing (pump_vout_swing90) load2u gives 737.2 mV, 623.3 mV and 731
 
 Every project row is met at every corner. The largest forward bias comes from the first clock edges after cold start, when VD0 has not yet come up behind the unboosted input switch, and is the same in all three benches. The NWell margin is 0 mV because the stage-1 capacitors' isolboxes have their p-well on the clock, whose top equals VIN. Into 100 kOhm at ss_0c the pump settles at 253.3 mV, since it cannot carry the 5 uA that 500 mV would need there, and no row asks it to.
 
-`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-22 the runs on signoff's netlist gave signoff's figures to every printed digit. With the isolboxes t_cross_us was 65.7, 127.2 and 40.4, vce_pct 87.3, 83.1 and 86.4, fwd_mv 312.0, 297.1 and 299.2 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.88, 3.01 and 0.80, so at ss_0c NWB reached 97% of VIN at about 50 us, three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
+`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-23 the runs on signoff's netlist gave signoff's figures to every printed digit. With the isolboxes t_cross_us was 65.7, 127.2 and 40.4, vce_pct 87.3, 83.1 and 86.4, fwd_mv 312.0, 297.1 and 299.2 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.88, 3.01 and 0.80, so at ss_0c NWB reached 97% of VIN at about 50 us, three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
 
 11.5 Attempts
 ~~~~~~~~~~~~~
 
-The sizing reached the sizes of section 11.1 in the steps below (2026-12-22). The first three were run through the three benches with `signoff sim --schematic` at every corner, and the next three through rl500 and load2u with a hand deck of the same conditions at ss_0c, tt and ff_70c. Hand-made prototypes run the same way before them set the design file's fixed sizes. There, 10 um selector PMOS left NWB 0.2 V under VD3 for 240 us at ss_0c on the isolbox netlist, 0.4 pF auxiliary capacitors gave VD3 about 7 nA to charge the NWB wells, and a 1600 um stage-2 PMOS coupled its bulk net up over NWB until that net had 7.4 pF to VD1.
+The sizing reached the sizes of section 11.1 in the steps below (2026-12-22, the last two 2026-12-23). The first three were run through the three benches with `signoff sim --schematic` at every corner, and the next three through rl500 and load2u with a hand deck of the same conditions at ss_0c, tt and ff_70c. Hand-made prototypes run the same way before them set the design file's fixed sizes. There, 10 um selector PMOS left NWB 0.2 V under VD3 for 240 us at ss_0c on the isolbox netlist, 0.4 pF auxiliary capacitors gave VD3 about 7 nA to charge the NWB wells, and a 1600 um stage-2 PMOS coupled its bulk net up over NWB until that net had 7.4 pF to VD1.
 
 =========================================================  ==========================================================
 step                                                       result at the worst corner
@@ -406,4 +406,4 @@ The first step read each switch at its drive at the start of its transfer. At 2 
 11.6 Cost
 ~~~~~~~~~
 
-A pump bench costs 1.00 ms to 1.23 ms a time point on the schematic netlist (122 device instances, `coldstart timing` on the runs of `signoff run`, 2026-12-22), and 1.10 ms to 1.13 ms on the isolbox netlist. The runs are 60, 120 and 200 clock periods long at ss_0c, tt and ff_70c (100 periods for pump_rl100 at ss_0c, whose VOUT settles slowly), 13,000 to 46,000 time points, and take 13 s to 51 s each. The README gives CI's wall time.
+A pump bench costs 1.00 ms to 1.23 ms a time point on the schematic netlist (122 device instances, `coldstart timing` on the runs of `signoff run`, 2026-12-23), and 1.10 ms to 1.13 ms on the isolbox netlist. The runs are 60, 120 and 200 clock periods long at ss_0c, tt and ff_70c (100 periods for pump_rl100 at ss_0c, whose VOUT settles slowly), 13,000 to 46,000 time points, and take 13 s to 51 s each. The README gives CI's wall time.

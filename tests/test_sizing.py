@@ -508,6 +508,18 @@ def test_size_verb_writes_through_a_temporary_name(tmp_path, capsys, stand_ins):
     data = json.loads(out.read_text())
     assert data["made_by"] == f"coldstart size {DESIGN}"
     assert not list(tmp_path.glob("*.partial"))
+    assert not list(tmp_path.glob("startup.sized.json.*"))
+
+
+def test_size_verb_names_the_sizes_it_takes_as_given(tmp_path, capsys, stand_ins):
+    status = cli.main(["size", DESIGN, "--out", str(tmp_path / "sized.json")])
+    printed = capsys.readouterr().out.splitlines()
+    assert status == 0
+    line = [text for text in printed if text.startswith("taken from the design file")]
+    assert len(line) == 1
+    for name in ("stage1.dscc_p", "stage2.bulk_cap", "selector", "selector_vin", "aux.capacitor"):
+        assert name in line[0]
+    assert "stage1.switch_n" not in line[0]
 
 
 # ------------------------------------------------------------------------------

@@ -197,4 +197,7 @@ def summary(result, data):
               f"input switch off at {leaky}: {result.off[leaky] * 1e9:.3f} nA; "
               f"MIM {result.mim_total:.0f} um2 of {result.mim_rules.total_max:.0f} um2 (MIM.gR)",
               f"RON reading: {RON_READING}"]
+    taken = [name for name in data["from_design_file"]
+             if not name.startswith(("budgets.", "switches", "supply_switches", "capacitors"))]
+    lines.append(f"taken from the design file, not sized: {', '.join(taken)}")
     return "\n".join(lines)

@@ -31,7 +31,7 @@ The stage bench runs 40 clock periods (400 us) with one ngspice thread. signoff 
 
 The same bench on the extraction with capacitance only took 0.12 ms to 0.14 ms a point, so the wire resistance costs about 1.8 times. The plan's estimate for an extracted netlist was 3 ms to 10 ms a point.
 
-The pump benches run on cp_dbb's schematic netlist (122 device instances) for 60, 120 and 200 clock periods at ss_0c, tt and ff_70c (100 at ss_0c for pump_rl100). Their cost is listed below (`coldstart timing` on the runs of `signoff run signoff/startup.toml` on eight cores, 2026-12-22). pump_rl500 also runs on the isolbox netlist in `make crosscheck`, at 1.10 ms to 1.13 ms a point.
+The pump benches run on cp_dbb's schematic netlist (122 device instances) for 60, 120 and 200 clock periods at ss_0c, tt and ff_70c (100 at ss_0c for pump_rl100). Their cost is listed below (`coldstart timing` on the runs of `signoff run signoff/startup.toml` on eight cores, 2026-12-23). pump_rl500 also runs on the isolbox netlist in `make crosscheck`, at 1.10 ms to 1.13 ms a point.
 
 | bench | tt points, s | ss_0c points, s | ff_70c points, s | ms per point |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ A whole run of .ci/run in a clean clone with an empty HOME took 137 s of wall ti
 
 `coldstart size designs/startup.toml` sizes cp_dbb from the design file's targets and budgets and writes build/startup.sized.json through a temporary name. It reads the gm/ID and capacitor tables under build/gmid, the corners of signoff/startup.limits.toml, rules MIM.g and MIM.gR from the kit's DRC rule values, and cap_cmim per um2 from one ngspice AC run per corner. Every failure is one line and exit status 2, and the sized file is then left as it was.
 
-Each flying node is sized from the charge it moves per half period at 2 uA and the slowest clock, integrated over the capacitor table between its two phase voltages, together with its bulk net's swing and the gate capacitance of the switches on it. The two stages share the swing that the target f C allows, and the tool takes the construction, length and split of least gate area whose gate current stays within its budget at the leakiest corner. The switches are sized at the slowest clock for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start and at the end of its transfer, and an NMOS switch with its bulk on its source. The input switch and the VD0 reservoir are sized together from VD0's drop and ripple and from a share of a stage-1 node's area for cold start, and the output switch from its drop at the peak of a stage-2 delivery. The DSCC, bulk-net capacitors, auxiliary stage, selector and EN steering are taken from the design file with their reasons. The run of 2026-12-22 gave the figures below at ss_0c and 2 uA (design notes, section 11).
+Each flying node is sized from the charge it moves per half period at 2 uA and the slowest clock, integrated over the capacitor table between its two phase voltages, together with its bulk net's swing and the gate capacitance of the switches on it. The two stages share the swing that the target f C allows, and the tool takes the construction, length and split of least gate area whose gate current stays within its budget at the leakiest corner. The switches are sized at the slowest clock for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start and at the end of its transfer, and an NMOS switch with its bulk on its source. The input switch and the VD0 reservoir are sized together from VD0's drop and ripple and from a share of a stage-1 node's area for cold start, and the output switch from its drop at the peak of a stage-2 delivery. The DSCC, bulk-net capacitors, auxiliary stage, selector and EN steering are taken from the design file with their reasons. The run of 2026-12-23 gave the figures below at ss_0c and 2 uA (design notes, section 11).
 
 | figure | value |
 |---|---|
