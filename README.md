@@ -58,7 +58,7 @@ The gm/ID tables are swept by `make tables` in 54 ngspice runs (one a device, co
 | capacitor hand check | 2 | 0.3 s | 0.4 s |
 | cap_cmim read | 3 | 0.03 s | 0.04 s |
 
-Each step of `make test` was timed on its own in a clean clone with an empty HOME, held to two cores with taskset (2026-12-22). The table below gives the wall time of each. The tables and the tests together take 2 min 16 s of the 5 minutes that the plan gives them.
+Each step of `make test` was timed on its own in a clean clone with an empty HOME, held to two cores with taskset (2026-12-22), before the pump was added. The table below gives the wall time of each. The tables and the tests together take 2 min 16 s of the 5 minutes that the plan gives them.
 
 | step | wall time | contents |
 |---|---|---|
@@ -75,6 +75,8 @@ Each step of `make test` was timed on its own in a clean clone with an empty HOM
 | timing | 1.3 s | run costs |
 
 A whole run of .ci/run in a clean clone with an empty HOME took 137 s of wall time on eight cores (2026-12-22), with the gm/ID sweep at 39.9 s and the 263 pytest cases at 27.3 s.
+
+With the pump, its sizing, its benches and its crosscheck, a whole run of .ci/run in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, took 10 min 16 s of wall time (2026-12-23), against the plan's 60 minutes. Its 419 pytest cases took 79 s, and signoff's spec check of startup (five benches at three corners, and pump_load2u again at 90% clock swing) took 217 s. The pump benches were not shortened.
 
 ## 4. Models and proof
 
