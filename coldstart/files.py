@@ -5,6 +5,18 @@
 from pathlib import Path
 import os
 import tempfile
+import tomllib
+
+
+def read_toml(path, error, what=""):
+    """The table of a TOML file; a missing or garbled file raises ERROR."""
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as failure:
+        raise error(f"cannot read {what}{path}: {failure.strerror}")
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: {failure}")
 
 
 def write_text(path, text):

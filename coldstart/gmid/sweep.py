@@ -7,11 +7,11 @@ from pathlib import Path
 import os
 import re
 import time
-import tomllib
 
 import numpy as np
 
 from .. import spice
+from ..files import read_toml
 from . import grid_file
 from .table import AXES, DEVICES, MODELS, QUANTITIES, GmidError, Table, path_of, save
 
@@ -74,13 +74,7 @@ SLICE_CORNERS = ("tt",)
 
 def corners(limits=LIMITS):
     """Kit name and {corner: (process, temp)} from the project's limits file."""
-    try:
-        with open(limits, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise GmidError(f"cannot read {limits}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise GmidError(f"{limits}: {error}")
+    data = read_toml(limits, GmidError)
     if "kit" not in data:
         raise GmidError(f"{limits}: no kit")
     found = {}

@@ -4,11 +4,12 @@
 
 from dataclasses import dataclass
 import math
-import tomllib
+
+from ..files import read_toml
 
 KIT           = "ihp-sg13g2"
 CONSTRUCTIONS = ("nmos", "pmos")
-BULKS = ("VSS", "source", "below")
+BULKS         = ("VSS", "source", "below")
 GRID          = 0.01        # um, width and length step
 STAGES        = ("stage1", "stage2")
 
@@ -202,13 +203,7 @@ class _Reader:
 
 def load(path, corners):
     """The design of PATH; CORNERS is {name: (process, temp)} of the limits file."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise SizingError(f"cannot read design file {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}")
+    data = read_toml(path, SizingError, "design file ")
     read = _Reader(path)
 
     kit = data.get("kit")
