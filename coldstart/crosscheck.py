@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 import csv
 import os
-import tomllib
 
 from . import simulate
+from .files import read_toml
 
 PENDING_PREFIX = "test:isolbox:"
 
@@ -54,22 +54,14 @@ class Row:
 #  Inputs
 # ------------------------------------------------------------------------------
 
-def _toml(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrosscheckError(f"cannot read {path}: {error}")
-
-
 def load_config(path):
     """Corners, rows and decks of a signoff configuration and its includes."""
-    config = _toml(path)
+    config = read_toml(path, CrosscheckError)
     corners, specs = [], list(config.get("spec", []))
     decks = {bench["name"]: bench["deck"] for bench in config.get("bench", []) if "deck" in bench}
     includes = config.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
-        part = _toml(included)
+        part = read_toml(included, CrosscheckError)
         corners += part.get("corner", [])
         specs += part.get("spec", [])
     corners += config.get("corner", [])

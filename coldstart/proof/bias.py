@@ -3,7 +3,8 @@
 # ==============================================================================
 
 from dataclasses import dataclass
-import tomllib
+
+from ..files import read_toml
 
 NODES  = ("gate", "source", "drain", "bulk")
 STATES = ("on", "off")
@@ -56,16 +57,6 @@ class Switch:
 #  Files
 # ------------------------------------------------------------------------------
 
-def _toml(path, what):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except OSError as error:
-        raise ProofError(f"cannot read {what} {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise ProofError(f"{path}: {error}")
-
-
 def _number(path, where, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ProofError(f"{path}: {where} is not a number")
@@ -105,11 +96,11 @@ def _size(path, group, sizes):
 
 def load(path, sizes_path=None):
     """Switches of a bias file, sized from the sizes file that it names."""
-    data = _toml(path, "bias file")
+    data = read_toml(path, ProofError, "bias file ")
     sizes_path = sizes_path or data.get("sizes")
     if not isinstance(sizes_path, str):
         raise ProofError(f"{path}: no sizes file named")
-    sizes = _toml(sizes_path, "sizes file")
+    sizes = read_toml(sizes_path, ProofError, "sizes file ")
 
     switches = []
     for name, entry in data.items():
