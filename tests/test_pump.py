@@ -272,3 +272,9 @@ def test_generate_refuses_a_sized_file_over_mim_gr(tmp_path, capsys):
     error = capsys.readouterr().err
     assert status == 2 and len(error.splitlines()) == 1 and "MIM.gR" in error
     assert not out.exists() and not (tmp_path / "benches").exists()
+
+
+@pytest.mark.parametrize("key, value", [("finger_w", "10"), ("ng", 2.5), ("count", 0)])
+def test_garbled_reservoir_fails(key, value):
+    with pytest.raises(xschem.GeneratorError, match="reservoir"):
+        pump.cp_dbb(_sized(lambda s: s["reservoir"].update({key: value})))

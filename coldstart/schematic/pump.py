@@ -85,6 +85,13 @@ def _um(value):
     return f"{round(float(value), 4)!r}u"
 
 
+def capacitor_size(where, capacitor):
+    """w, l, ng of one MOS capacitor instance from finger_w, ng and l."""
+    finger = _number(f"{where}.finger_w", capacitor.get("finger_w"))
+    ng = _count(f"{where}.ng", capacitor.get("ng"))
+    return {"w": finger * ng, "l": capacitor.get("l"), "ng": ng}
+
+
 def mos(name, model, nets, size, where):
     w, l, ng = mos_size(where, size)
     return Device(name, model, nets, {"w": _um(w), "l": _um(l), "ng": ng, "m": 1})
@@ -181,10 +188,7 @@ class Stage:
         construction = capacitor.get("construction")
         if construction is not None:
             count = _count(f"{where}.capacitor.count", capacitor.get("count"))
-            size = {"w": capacitor.get("finger_w", 0) * capacitor.get("ng", 0)
-                    if isinstance(capacitor.get("finger_w"), (int, float))
-                    and isinstance(capacitor.get("ng"), int) else None,
-                    "l": capacitor.get("l"), "ng": capacitor.get("ng")}
+            size = capacitor_size(f"{where}.capacitor", capacitor)
             if construction in ("nmos", "nmos_bulk"):
                 bulk = clock if construction == "nmos" else "VSS"
                 nets, model = (clock, node, clock, bulk), MODELS[0]
@@ -288,10 +292,9 @@ def cp_dbb(sized):
     # input switch and VD0 reservoir
     cell.devices.append(mos("MIN", MODELS[1], ("VD0", "GSW", "VIN", "NWI"),
                             sized["input_switch"], "input_switch"))
-    reservoir = dict(sized["reservoir"])
+    reservoir = sized["reservoir"]
     count = _count("reservoir.count", reservoir.get("count"))
-    size = {"w": reservoir.get("finger_w", 0) * reservoir.get("ng", 0), "l": reservoir.get("l"),
-            "ng": reservoir.get("ng")}
+    size = capacitor_size("reservoir", reservoir)
     for unit in range(1, count + 1):
         cell.devices.append(mos(f"MCR_{unit}", MODELS[0], ("VSS", "VD0", "VSS", "VSS"), size,
                                 "reservoir"))

@@ -560,6 +560,7 @@ class _Pump:
                               for stage in STAGES}
                      for corner in self.corners}
         self.parasitic = {corner: {stage: 0.0 for stage in STAGES} for corner in self.corners}
+        self.stage1_area = 0.0
 
     def nodes(self, capacitors, corner):
         return {stage: node(self.models, capacitors[stage], corner, self.density[corner])
