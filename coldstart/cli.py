@@ -21,22 +21,21 @@ def generate(arguments):
     devices = cp_stage1.devices(sizes)
     sized = pump.load_sized(arguments.sized)
     cell = pump.cp_dbb(sized)
-    kit, _ = gmid.corners()
+    kit, corners = gmid.corners()
     pump.check_mim(cell, sizing.rules.mim_rules(os.environ.get("PDK_ROOT", ""), kit).total_max)
-    frequencies = clock_table(sized)
-    junctions, margins = pump.junctions(cell), pump.margins(cell)
+    frequencies = clock_table(sized, corners)
+    texts = benches.decks(frequencies, pump.junctions(cell), pump.margins(cell))
 
     xschem.schematic(f"{arguments.out}/cp_stage1.sch", cp_stage1.PORTS, devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_stage1.sym", cp_stage1.PORTS, GENERATOR)
     xschem.schematic(f"{arguments.out}/cp_dbb.sch", cell.ports, cell.devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_dbb.sym", cell.ports, GENERATOR)
     pump.isolbox_netlist(cell, arguments.isolbox_netlist, GENERATOR)
-    benches.write_all(arguments.benches, frequencies, junctions, margins)
+    benches.write_decks(arguments.benches, texts)
 
 
-def clock_table(sized):
-    """Clock frequency by corner temperature, from the sized file."""
-    _, corners = gmid.corners()
+def clock_table(sized, corners):
+    """Clock frequency by corner temperature, from the sized file and CORNERS."""
     clocks = sized.get("clock_hz")
     if not isinstance(clocks, dict):
         raise xschem.GeneratorError("sized file: no clock_hz table")

@@ -374,8 +374,8 @@ def write(path, text):
     return write_text(path, text)
 
 
-def write_all(folder, frequencies, junctions, margins, lengths=None, generator=GENERATOR):
-    """Every pump bench as FOLDER/NAME.spice; all are made before any is written.
+def decks(frequencies, junctions, margins, lengths=None, generator=GENERATOR):
+    """{name: deck text} of every pump bench.
 
     LENGTHS may give a bench's clock periods by temperature in place of its own.
     """
@@ -384,12 +384,16 @@ def write_all(folder, frequencies, junctions, margins, lengths=None, generator=G
         raise BenchError("bench lengths must be a table by bench name")
     for name in lengths:
         bench_of(name)
-    texts = {name: deck(name, frequencies, junctions, margins, periods=lengths.get(name),
-                        generator=generator)
-             for name in BENCHES}
-    paths = []
-    for name, text in texts.items():
-        path = Path(folder) / f"{name}.spice"
-        write(path, text)
-        paths.append(path)
-    return paths
+    return {name: deck(name, frequencies, junctions, margins, periods=lengths.get(name),
+                       generator=generator)
+            for name in BENCHES}
+
+
+def write_decks(folder, texts):
+    """Each deck of TEXTS as FOLDER/NAME.spice."""
+    return [write(Path(folder) / f"{name}.spice", text) for name, text in texts.items()]
+
+
+def write_all(folder, frequencies, junctions, margins, lengths=None, generator=GENERATOR):
+    """Every pump bench as FOLDER/NAME.spice; all are made before any is written."""
+    return write_decks(folder, decks(frequencies, junctions, margins, lengths, generator))
