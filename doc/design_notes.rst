@@ -331,7 +331,7 @@ Every NMOS whose bulk is not VSS has its own isolbox with its NWell on NWB, and 
 11.2 Sizing
 ~~~~~~~~~~~
 
-The tool works at ss_0c and 60 kHz for drive and at ff_70c for leakage, with clocks of 90% of VIN, the least swing that the osc_swing row allows (review R6.2). The 2 uA load moves 16.7 pC per half period. Each flying node moves that charge, its bulk net's swing and the gate capacitance of the switches on it, and the capacitor table gives the voltage that the node's MOS capacitor falls to over the half period (R4.2). VD1 and VD2 are solved together with the switch drops and the VD0 reservoir. The switches are sized for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start of its transfer (VIN) and at its end (the stage gain), and the NMOS switches are read with their bulk on their source. The sized file predicts the figures below at ss_0c and 2 uA.
+The tool works at ss_0c and 60 kHz for drive and at ff_70c for leakage, with clocks of 90% of VIN, the least swing that the osc_swing row allows (review R6.2). The 2 uA load moves 16.7 pC per half period. Each flying node moves that charge, its bulk net's swing and the gate capacitance of the switches on it, and the capacitor table gives the voltage that the node's MOS capacitor falls to over the half period (R4.2). VD1 and VD2 are solved together with the switch drops and the VD0 reservoir. The switches are sized for a knee frequency of twice the clock, with RON read from the continuous form as VDS / ID at 10 mV. A switch gated by a flying node is read at the mean of its drive at the start of its transfer (VIN) and at its end (the stage gain), and the NMOS switches are read with their bulk on their source. The sized file of the run of 2026-12-23 predicts the figures below at ss_0c and 2 uA.
 
 ========================================  ==========
 figure                                    value
@@ -351,9 +351,9 @@ The prediction is made at 90% clock swing, and the load2u bench gives 623.3 mV a
 11.3 Capacitors and area
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both stages take the nmos construction at L = 10 um with cmim units over all of their gate area. Between its phase voltages (0.2 V to 0.3 V) the stage-1 node holds 4.4 to 8.6 fF/um2 of MOS capacitance at ss_0c and the stage-2 node (0.39 V to 0.5 V) 10.2 to 11.0 fF/um2, while the pmos construction holds 6.3 to 9.8 fF/um2 over the stage-2 swing and less than 2.5 fF/um2 below 0.3 V. The pmos construction leaks a third as much at ff_70c, but with it stage 2 started behind stage 1 at cold start (section 11.5), so the design file leaves it out. The four flying nodes leak 1.68 uA of gate current at ff_70c, within the design file's 2 uA, where the pump holds 775 mV at 2 uA.
+Both stages take the nmos construction at L = 10 um with cmim units over all of their gate area. Between its phase voltages (0.2 V to 0.3 V, capacitor table of `make tables`, 2026-12-22) the stage-1 node holds 4.4 to 8.6 fF/um2 of MOS capacitance at ss_0c and the stage-2 node (0.39 V to 0.5 V) 10.2 to 11.0 fF/um2, while the pmos construction holds 6.3 to 9.8 fF/um2 over the stage-2 swing and less than 2.5 fF/um2 below 0.3 V. The pmos construction leaks a third as much at ff_70c, but with it stage 2 started behind stage 1 at cold start (section 11.5), so the design file leaves it out. The four flying nodes leak 1.68 uA of gate current at ff_70c, within the design file's 2 uA, where the pump holds 775 mV at 2 uA.
 
-The flying nodes take 88,000 um2 of gate area and the reservoir 19,600 um2, 0.108 mm2 together against the 0.15 mm2 of the area row (a stretch row for the whole block, which also holds the oscillator). The cell's cmim units take 125,469 um2 of the 174,800 um2 that rule MIM.gR allows for the chip.
+The flying nodes take 88,000 um2 of gate area and the reservoir 19,600 um2, 0.108 mm2 together against the 0.15 mm2 of the area row (a stretch row for the whole block, which also holds the oscillator). The cell's cmim units take 125,469 um2 (sized file of 2026-12-23) of the 174,800 um2 that rule MIM.gR allows for the chip.
 
 11.4 Benches
 ~~~~~~~~~~~~

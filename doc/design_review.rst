@@ -98,7 +98,7 @@ R5.2  after EN falls the pump's charge flows back into VIN through    medium    
 
 With cp_dbb at schematic level the rows build:cp_dbb, build:cp_dbb:pump_capacitance, build:cp_dbb:input_switch, build:R3.2:pump_selector, build:R4.2:capacitor_sizing, build:R4.2:plan_capacitor_figures, build:R4.3:rl500_isolbox and build:sizing:ron_reading left signoff/pending. R4.2 is now covered by pump_load2u at ss_0c, R4.3 by pump_rl500 on the isolbox netlist in `make crosscheck`, and the running part of R5.1 by the fwd_mv of the three pump benches, which holds the input switch's VD0-side junction. The restart part of R5.1, R5.2 and the standby cases wait for the EN-low benches.
 
-The cases below came from the review of cp_dbb at schematic level (design notes, section 11), by one review with no part in the change, given the specification, the plan and the built pump. The review ran 27 ngspice decks on the schematic netlist at the three corners, with the pump benches and variants of them (clock swing and frequency, VNEG arrival, a 1 ms VIN ramp, EN falling after rl500 settled). The isolbox netlist was not run. R6.2, R6.3 and R6.6 were mended in the design, and the others stand as open rows.
+The cases below came from the review of cp_dbb at schematic level (design notes, section 11), by one review with no part in the change, given the specification, the plan and the built pump. The review ran 27 ngspice decks on the schematic netlist at the three corners on 2026-12-22, with the pump benches and variants of them (clock swing and frequency, VNEG arrival, a 1 ms VIN ramp, EN falling after rl500 settled). The isolbox netlist was not run. R6.2, R6.3 and R6.6 were mended in the design, and the others stand as open rows.
 
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix or reason                                                  covered by
@@ -109,7 +109,7 @@ R6.1  EN falling: the steering NMOS on VNEG stay on with EN at 0 V,   high      
       forward and -400 mV margin at tt
 R6.2  the 2 uA row at ss_0c collapsed with 90% clock swing (98.6 mV)  high      the sizing takes the clock at 90% of VIN, the least the        row pump_vout_swing90 (pump_load2u with at = {swing = 0.9});
       and fell to 453.7 mV at 50 kHz                                            osc_swing row allows; 623 mV at 90% swing and 651 mV at        50 kHz by hand deck only, build:R6.2:lowest_clock
-                                                                                50 kHz and ss_0c after the change (hand deck)
+                                                                                50 kHz and ss_0c after the change (hand deck, 2026-12-22)
 R6.3  NWB reached 97% of VIN after the first clock edge at ss_0c      medium    a 20 um VIN pair in the selector, whose gate no longer floats  row pump_nwb_ready; with the isolbox junctions about three
       (17.8 us), and VNEG at 1 us left the VD0 p-wells 114 mV over              up with VIN through its own overlap; GSW held at NWB until     periods (test:isolbox:pump_nwb_ready); build:R6.3:early_vneg
       NWB                                                                       NWB is up is left to the EN-low steering
