@@ -98,7 +98,7 @@ crosscheck:
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
-	  --benches pump_rl500 --netlist build/netlist/cp_dbb_isolbox.spice \
+	  --benches pump_rl500 pump_standby pump_enstep --netlist build/netlist/cp_dbb_isolbox.spice \
 	  --signoff-netlist build/signoff/startup/netlists/cp_dbb.schematic.spice \
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck

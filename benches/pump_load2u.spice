@@ -158,11 +158,11 @@ let forward = max(forward, v(vin) - v(xdut.nwb))
 let forward = max(forward, v(xdut.nsb) - v(xdut.nwb))
 let forward = max(forward, v(xdut.enb) - v(vin))
 let forward = max(forward, v(vss) - v(vin))
-let forward = max(forward, v(vneg) - v(xdut.enb))
-let forward = max(forward, v(vneg) - v(xdut.gsw))
-let forward = max(forward, v(vss) - v(xdut.gswb))
+let forward = max(forward, v(vss) - v(xdut.enb))
+let forward = max(forward, v(xdut.enh) - v(xdut.nwb))
+let forward = max(forward, v(vss) - v(xdut.enh))
 let forward = max(forward, v(xdut.gsw) - v(xdut.nwb))
-let forward = max(forward, v(xdut.gswb) - v(xdut.nwb))
+let forward = max(forward, v(vneg) - v(xdut.gsw))
 let forward = max(forward, v(xdut.nwi) - v(xdut.nwb))
 let forward = max(forward, v(clk) - v(vin))
 let forward = max(forward, v(clkb) - v(vin))

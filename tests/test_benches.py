@@ -195,7 +195,8 @@ def test_garbled_input_fails(name, frequencies, junctions, margins, periods):
 def test_decks_written_with_title(tmp_path):
     paths = benches.write_all(tmp_path / "benches", FREQUENCIES, [("BX1", "X1")], [("NWB", "BX1")])
     assert sorted(path.name for path in paths) == [
-        "pump_load2u.spice", "pump_rl100.spice", "pump_rl500.spice"]
+        "pump_enstep.spice", "pump_load2u.spice", "pump_rl100.spice", "pump_rl500.spice",
+        "pump_standby.spice"]
     for path in paths:
         first = path.read_text().splitlines()[0]
         assert first == f"* {path.stem} -- made by: coldstart generate"

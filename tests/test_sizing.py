@@ -376,7 +376,10 @@ def test_design_file_reads():
     ("vin       = 0.3", "vin       = 0", "vin"),
     ('dscc_n_bulk        = "VSS"', 'dscc_n_bulk        = "VDD"', "dscc_n_bulk"),
     ("w      = 4.0\nl      = 0.5", "w      = 4.005\nl      = 0.5", "10 nm"),
-    ('reason = "placeholder until the EN logic is designed"', 'reason = ""', "reason"),
+    ('reason = "off while EN is low with VIN across it, 1.2 nA at ff_70c; it meets no contention"',
+     'reason = ""', "logic_n.reason"),
+    ("input_forward = 0.3 ", "input_forward = 0.36", "0.35 V"),
+    ("input_forward = 0.3 ", "forward_nwell = 0.3 ", "input_forward"),
 ])
 def test_bad_design_entries_fail(tmp_path, old, new, message):
     with pytest.raises(SizingError, match=message):
@@ -404,6 +407,31 @@ def test_sizing_over_hand_tables_meets_its_targets():
     for stage, knee in pump.stage_knees(slow, result.resist["ss_0c"]).items():
         assert knee >= 2 * 60e3
     assert result.quarter.vout_end < slow.vout_end
+
+
+class BodyDevice(Device):
+    """Device whose channel current grows by half for each 0.1 V of forward VSB."""
+
+    def continuous_current(self, vgs, vds, vsb, width):
+        return super().continuous_current(vgs, vds, vsb, width) * (1 - 5 * min(vsb, 0.0))
+
+
+def test_forward_nwell_narrows_the_input_switch():
+    # 0.3 V of forward bias gives 2.5 times the current, so 2.5 times less width
+    # to a whole 10 um finger, and no forward bias takes the width the sizing gives
+    chosen = design.load(DESIGN, corners())
+    body = Models()
+    body.device_ = BodyDevice()
+    result = pump.size(chosen, body, DENSITY, RULES)
+    width = result.switches["input_switch"].w
+    assert width == 30.0
+    assert width / 2.5 - 10.0 < result.forward.w <= math.ceil(width / 2.5 / 10.0) * 10.0
+    assert result.forward.w < width
+    sizer = pump._Pump(chosen, body, DENSITY, RULES)
+    point = result.points[result.slow]
+    same = sizer.input_switch(point, result.switches["stage1.switch_n"],
+                              result.reservoir_c[result.slow], 0.0)
+    assert same.w == result.switches["input_switch"].w
 
 
 @pytest.mark.parametrize("c_nmos, c_pmos, expected", [(8e-15, 6e-15, "nmos"),
@@ -435,6 +463,7 @@ def test_sized_content_holds_the_generator_keys():
     data = sized.content(pump.size(chosen, Models(), DENSITY, RULES), "coldstart size test")
     assert set(data) >= {"made_by", "kit", "cell", "clock_hz", "stage1", "stage2", "aux",
                          "input_switch", "reservoir", "output_switch", "selector", "steering",
+                         "input_switch_forward",
                          "mim", "predicted", "from_design_file"}
     for stage in ("stage1", "stage2"):
         assert set(data[stage]) == {"switch_n", "switch_p", "dscc_p", "dscc_n", "dscc_n_bulk",
@@ -446,7 +475,8 @@ def test_sized_content_holds_the_generator_keys():
         assert data[stage]["capacitor"]["finger_w"] <= 10.0
     assert set(data["mim"]) == {"total_um2", "limit_um2"}
     assert set(data["aux"]) == {"switch_n", "switch_p", "capacitor"}
-    assert set(data["steering"]) == {"nmos", "pmos"}
+    assert set(data["steering"]) == {"logic_p", "logic_n", "level_p", "level_n", "gate_p",
+                                     "gate_n", "well_p"}
     assert data["selector"]["source"] == "design file"
 
 
@@ -614,6 +644,29 @@ def test_size_on_the_built_tables(tmp_path, capsys):
                             ("high2", point.stages["stage2"].v_high)):
         assert measured[name] == pytest.approx(predicted, abs=0.005), name
     assert measured["vout_mean"] == pytest.approx(point.vout, abs=0.01)
+
+    # both input switch widths against a single-device ngspice point: gate on
+    # VNEG, 10 mV across, n-well on VIN and 0.3 V under it
+    forward = data["input_switch_forward"]
+    assert forward["w"] < data["input_switch"]["w"]
+    measured = input_switch_ron(data, tmp_path / "ron")
+    assert 1 / 1.5 < figures["ron_input_switch_ss_0c_ohm"] / measured["ron"] < 1.5
+    assert 1 / 1.5 < figures["ron_input_switch_forward_ss_0c_ohm"] / measured["ron_forward"] < 1.5
+
+
+def input_switch_ron(data, folder):
+    models = f"{PDK_ROOT}/{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib"
+    devices = []
+    for name, switch, well in (("ron", data["input_switch"], "vin"),
+                               ("ron_forward", data["input_switch_forward"], "wf")):
+        size = f"w={switch['w']:g}u l={switch['l']:g}u ng={switch['ng']}"
+        devices += [f"VD{name} d{name} 0 0.29", f"X{name} d{name} vneg vin {well} sg13_lv_pmos {size}"]
+    lines = ["* input switch RON at ss_0c, with its n-well on VIN and 0.3 V under it",
+             f".lib {models} mos_ss", ".temp 0", "VIN vin 0 0.3", "VNEG vneg 0 -0.2",
+             "VWF wf 0 0", *devices, ".control", "op",
+             "let ron = 0.01 / i(vdron)", "let ron_forward = 0.01 / i(vdron_forward)",
+             'echo "ron = $&ron"', 'echo "ron_forward = $&ron_forward"', ".endc", ".end", ""]
+    return spice.run("\n".join(lines), folder, PDK_ROOT)
 
 
 # ------------------------------------------------------------------------------

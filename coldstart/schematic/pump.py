@@ -7,6 +7,7 @@ import json
 import math
 
 from ..files import write_text
+from ..sizing.design import STEERING
 from .xschem import Device, GeneratorError
 
 PORTS    = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
@@ -267,20 +268,32 @@ def _selector(size, vin_size):
 
 
 def _steering(sizes):
-    """EN steering of the switch gates (GSW) and the input switch n-well (NWI)."""
-    n, p = sizes["nmos"], sizes["pmos"]
+    """EN steering of the switch gates (GSW) and the input switch n-well (NWI).
+
+    EN is inverted on VIN, and ENH is ENB inverted at the NWB level. GSW is
+    pulled to VNEG by EN itself and to NWB by ENH, so it needs no latch.
+    """
+    for role in STEERING:
+        if role not in sizes:
+            raise GeneratorError(f"steering: no {role} size")
+
+    def part(name, role, nets):
+        model = MODELS[0] if STEERING[role] == "nmos" else MODELS[1]
+        return mos(name, model, nets, sizes[role], f"steering.{role}")
+
     return [
-        # EN inverted between VIN and VNEG
-        mos("MEP",  MODELS[1], ("ENB", "EN", "VIN", "VIN"), p, "steering.pmos"),
-        mos("MEN",  MODELS[0], ("ENB", "EN", "VNEG", "VNEG"), n, "steering.nmos"),
-        # level shifter between NWB and VNEG
-        mos("MGN1", MODELS[0], ("GSW", "EN", "VNEG", "VNEG"), n, "steering.nmos"),
-        mos("MGN2", MODELS[0], ("GSWB", "ENB", "VSS", "VSS"), n, "steering.nmos"),
-        mos("MGP1", MODELS[1], ("GSW", "GSWB", "NWB", "NWB"), p, "steering.pmos"),
-        mos("MGP2", MODELS[1], ("GSWB", "GSW", "NWB", "NWB"), p, "steering.pmos"),
+        # EN inverted on VIN
+        part("MEP", "logic_p", ("ENB", "EN", "VIN", "VIN")),
+        part("MEN", "logic_n", ("ENB", "EN", "VSS", "VSS")),
+        # ENH: NWB while EN is high, VSS while it is low
+        part("MKP", "level_p", ("ENH", "ENB", "NWB", "NWB")),
+        part("MKN", "level_n", ("ENH", "ENB", "VSS", "VSS")),
+        # switch gates: VNEG while EN is high, NWB while it is low
+        part("MGP", "gate_p", ("GSW", "ENH", "NWB", "NWB")),
+        part("MGN", "gate_n", ("GSW", "EN", "VNEG", "VNEG")),
         # input switch n-well: VIN while EN is high, NWB while it is low
-        mos("MW1",  MODELS[1], ("NWI", "GSW", "VIN", "NWB"), p, "steering.pmos"),
-        mos("MW2",  MODELS[1], ("NWI", "GSWB", "NWB", "NWB"), p, "steering.pmos"),
+        part("MW1", "well_p", ("NWI", "GSW", "VIN", "NWB")),
+        part("MW2", "well_p", ("NWI", "ENH", "NWB", "NWB")),
     ]
 
 
@@ -328,8 +341,8 @@ def cp_dbb(sized):
                             sized["output_switch"], "output_switch"))
     cell.devices += _selector(sized["selector"], sized.get("selector_vin", sized["selector"]))
     cell.devices += _steering(sized["steering"])
-    cell.isolboxes += [isolbox_around("IMEN", "VNEG", "NWB", sized["steering"]["nmos"]),
-                       isolbox_around("IMGN1", "VNEG", "NWB", sized["steering"]["nmos"])]
+    # the only NMOS on VNEG, in an isolbox whose p-well is VNEG
+    cell.isolboxes.append(isolbox_around("IMGN", "VNEG", "NWB", sized["steering"]["gate_n"]))
 
     names = [device.name for device in cell.devices] + [box.name for box in cell.isolboxes]
     if len(names) != len(set(names)):

@@ -10,8 +10,11 @@ from ..files import read_toml
 KIT           = "ihp-sg13g2"
 CONSTRUCTIONS = ("nmos", "pmos")
 BULKS         = ("VSS", "source", "below")
+FORWARD_MAX   = 0.35     # V, junction forward bias the kit models
 GRID          = 0.01        # um, width and length step
 STAGES        = ("stage1", "stage2")
+STEERING      = {"logic_p": "pmos", "logic_n": "nmos", "level_p": "pmos", "level_n": "nmos",
+                 "gate_p": "pmos", "gate_n": "nmos", "well_p": "pmos"}
 
 
 class SizingError(Exception):
@@ -91,6 +94,7 @@ class Design:
     finger_max:      float
     switch_reason:   str
     supply_l:        float  # um, input and output switch
+    input_forward:   float  # V, n-well under VIN of the input switch's alternative
     supply_reason:   str
     cap_finger:      float  # um
     cap_ng_max:      int
@@ -102,8 +106,7 @@ class Design:
     aux_capacitor:   Mim
     selector:        Size
     selector_vin:    Size
-    steering_nmos:   Size
-    steering_pmos:   Size
+    steering:        dict   # {role: Size} of the EN steering
 
     def fixed_mim_area(self):
         """MIM of the bulk nets (two per stage) and the two auxiliary nodes, um2."""
@@ -123,11 +126,10 @@ class Design:
                       "aux.capacitor":    self.aux_capacitor.reason,
                       "selector":         self.selector.reason,
                       "selector_vin":     self.selector_vin.reason,
-                      "steering.nmos":    self.steering_nmos.reason,
-                      "steering.pmos":    self.steering_pmos.reason,
                       "switches":         self.switch_reason,
                       "supply_switches":  self.supply_reason,
                       "capacitors":       self.cap_reason})
+        found.update({f"steering.{role}": size.reason for role, size in self.steering.items()})
         found.update({f"budgets.{name}": reason for name, reason in self.budgets.reasons.items()})
         return found
 
@@ -275,6 +277,7 @@ def load(path, corners):
         switch_reason=read.text(switches, "switches", "reason"),
         supply_l=read.on_grid("supply_switches.l", read.number(supply, "supply_switches", "l")),
         supply_reason=read.text(supply, "supply_switches", "reason"),
+        input_forward=read.number(supply, "supply_switches", "input_forward"),
         cap_finger=read.on_grid("capacitors.finger_w",
                                 read.number(capacitors, "capacitors", "finger_w")),
         cap_ng_max=read.whole(capacitors, "capacitors", "ng_max"),
@@ -286,8 +289,11 @@ def load(path, corners):
         aux_capacitor=read.mim(aux, "aux.capacitor"),
         selector=read.size(data, "selector", finger_max),
         selector_vin=read.size(data, "selector_vin", finger_max),
-        steering_nmos=read.size(steering, "steering.nmos", finger_max),
-        steering_pmos=read.size(steering, "steering.pmos", finger_max))
+        steering={role: read.size(steering, f"steering.{role}", finger_max)
+                  for role in STEERING})
+    if design.input_forward > FORWARD_MAX + 1e-9:
+        read.fail(f"supply_switches.input_forward = {design.input_forward:g} V is above the "
+                  f"{FORWARD_MAX:g} V of forward bias that the kit models")
     if design.cap_finger > finger_max + 1e-9:
         read.fail("capacitors.finger_w is above switches.finger_max")
     return design

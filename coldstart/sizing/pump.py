@@ -531,6 +531,8 @@ class Result:
     quarter:     Point
     off:         dict       # {corner: A} of the input switch
     passed:      list       # (split, corner, A) of smaller pairings over the gate budget
+    forward:     Switch     # input switch with its n-well under VIN while running
+    forward_ron: float      # Ohm, its RON at the slowest corner
 
 
 def widest(old, new):
@@ -720,14 +722,17 @@ class _Pump:
         sized["input_switch"] = self.input_switch(point, sized["stage1.switch_n"], c_res)
         return sized
 
-    def input_switch(self, point, switch_n, c_res):
-        """Input switch that keeps VD0's ripple and drop in budget with the reservoir."""
+    def input_switch(self, point, switch_n, c_res, forward=0.0):
+        """Input switch that keeps VD0's ripple and drop in budget with the reservoir.
+
+        FORWARD puts its n-well that far under VIN while running, in place of on VIN.
+        """
         r_n1 = self.ron("stage1.switch_n", switch_n, point)
         r_max = input_limit(self.targets.vin, self.budgets, c_res, point, r_n1)
-        bias = biases(point, self.targets.vin, self.targets.vneg,
-                      self.targets.clock_swing)["input_switch"]
+        vgs, vsb = biases(point, self.targets.vin, self.targets.vneg,
+                          self.targets.clock_swing)["input_switch"]
         return width_for(self.models, "pmos", self.design.supply_l, self.design.finger_max,
-                         [(point.corner, *bias, r_max)])
+                         [(point.corner, vgs, vsb - forward, r_max)])
 
     def leaks(self, switch):
         off = self.input_off(switch)
@@ -856,9 +861,17 @@ class _Pump:
                          if capacitors[stage].mim)
                      + (reservoir.mim.area if reservoir.mim else 0.0)
                      + self.design.fixed_mim_area())
+        # the same drop and ripple with a forward-biased n-well, for its attempt
+        forward = self.input_switch(points[self.slow], switches["stage1.switch_n"],
+                                    c_res[self.slow], self.design.input_forward)
+        vgs, vsb = biases(points[self.slow], self.targets.vin, self.targets.vneg,
+                          self.targets.clock_swing)["input_switch"]
+        device = self.models.device(forward.model, self.slow, forward.l, forward.finger)
+        forward_ron = on_resistance(device, vgs, vsb - self.design.input_forward, forward.w)
         result = Result(self.design, self.models, self.slow, split, capacitors, reservoir,
                         switches, points, resist, c_res, self.density, self.mim_rules,
-                        mim_total, quarter, self.input_off(switches["input_switch"]), passed)
+                        mim_total, quarter, self.input_off(switches["input_switch"]), passed,
+                        forward, forward_ron)
         check(result)
         return result
 

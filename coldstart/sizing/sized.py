@@ -8,6 +8,7 @@ import json
 from ..files import write_text
 
 from .. import models
+from .design import STEERING
 from .pump import (MODELS, QUARTER_MODEL, RON_READING, STAGES, gate_current, knees,
                    reservoir_charge, stage_knees)
 
@@ -77,6 +78,7 @@ def predicted(result):
     for name, resistance in result.resist[slow].items():
         figures[f"ron_{name.replace('.', '_')}_{slow}_ohm"] = resistance
     point = result.points[slow]
+    figures[f"ron_input_switch_forward_{slow}_ohm"] = result.forward_ron
     figures[f"output_drop_mean_{slow}_v"] = point.vd2 - point.vout
     leaky = models.leakiest(result.off)
     figures[f"input_switch_off_{leaky}_a"] = result.off[leaky]
@@ -130,10 +132,12 @@ def content(result, made_by):
         "reservoir":     capacitor(result.reservoir, vd0.high, vd0.low,
                                    reservoir_charge(result)),
         "output_switch": sized_device(result.switches["output_switch"]),
+        "input_switch_forward": {**sized_device(result.forward),
+                                 "nwell_under_vin_v": design.input_forward},
         "selector":      device(design.selector, "pmos", "design file"),
         "selector_vin":  device(design.selector_vin, "pmos", "design file"),
-        "steering":      {"nmos": device(design.steering_nmos, "nmos", "design file"),
-                          "pmos": device(design.steering_pmos, "pmos", "design file")},
+        "steering":      {role: device(size, STEERING[role], "design file")
+                          for role, size in design.steering.items()},
         "mim":           {"total_um2": round(result.mim_total, 2),
                           "limit_um2": float(result.mim_rules.total_max)},
         "ron_reading":   RON_READING,
@@ -196,6 +200,8 @@ def summary(result, data):
               f"mean, {figures[f'vout_end_quarter_{slow}_v']:.4f} V at the end of a delivery",
               f"input switch off at {leaky}: {result.off[leaky] * 1e9:.3f} nA; "
               f"MIM {result.mim_total:.0f} um2 of {result.mim_rules.total_max:.0f} um2 (MIM.gR)",
+              f"input switch with its n-well {result.design.input_forward:g} V under VIN while "
+              f"running: {result.forward.w:g} um against {result.switches['input_switch'].w:g} um",
               f"RON reading: {RON_READING}"]
     taken = [name for name in data["from_design_file"]
              if not name.startswith(("budgets.", "switches", "supply_switches", "capacitors"))]

@@ -58,8 +58,9 @@ finger_max = 10.0        # um
 reason     = "long NMOS for the low threshold of long channels (the plan, section 2, fact 1) and the PMOS length of cp_stage1; fingers up to 10 um, the top of the model's width range"
 
 [supply_switches]        # input and output switch; widths are sized
-l      = 0.5             # um
-reason = "the length of the boosted supply switch figures (the plan, section 4.5)"
+l             = 0.5      # um
+input_forward = 0.3      # V, n-well under VIN of the input switch's forward-bias attempt
+reason        = "the length of the boosted supply switch figures (the plan, section 4.5); the input switch is also sized with its n-well 0.3 V under VIN, the forward bias of section 4.6 of the plan, and that width is printed beside its own (design notes, section 12)"
 
 [capacitors]             # flying and reservoir MOS capacitors; areas are sized
 finger_w      = 10.0     # um
@@ -153,14 +154,48 @@ l      = 0.5
 ng     = 1
 reason = "the plan's 10 um by 0.5 um selector branch (section 4.2)"
 
-[steering.nmos]
+# EN steering: EN inverted on VIN (ENB), ENH at the NWB level, GSW between
+# NWB and VNEG, and the input switch n-well NWI between VIN and NWB. Every
+# device that conducts against another is ratioed below (design notes, section 12).
+
+[steering.logic_p]       # MEP, ENB to VIN
+w      = 2.0
+l      = 0.5
+ng     = 1
+reason = "ENB must rise within a few microseconds of EN falling at ss_0c, where a PMOS with 0.3 V of drive passes a few nA/um; it is on while EN is low, so its width costs no standby current"
+
+[steering.logic_n]       # MEN, ENB to VSS
+w      = 0.5
+l      = 5.0
+ng     = 1
+reason = "off while EN is low with VIN across it, 1.2 nA at ff_70c; it meets no contention"
+
+[steering.level_p]       # MKP, ENH to NWB, gate ENB
+w      = 0.15
+l      = 15.0
+ng     = 1
+reason = "weak, so that MKN pulls ENH down against it when EN falls with NWB at 1.05 V (65 nA against 196 nA at ss_0c); its gate is ENB, so it pulls ENH up at full NWB drive while EN is high"
+
+[steering.level_n]       # MKN, ENH to VSS, gate ENB
 w      = 1.0
 l      = 1.0
 ng     = 1
-reason = "placeholder until the EN logic is designed"
+reason = "wins against MKP with 0.3 V of drive at every corner; on while EN is low, and while running its 6.5 nA of leakage at ff_70c is drawn from NWB"
 
-[steering.pmos]
-w      = 0.5
-l      = 2.0
+[steering.gate_p]        # MGP, GSW to NWB, gate ENH
+w      = 0.15
+l      = 5.0
 ng     = 1
-reason = "placeholder until the EN logic is designed"
+reason = "lifts GSW from VNEG to NWB within a microsecond when EN falls (0.7 uA at 1.05 V), and loses to MGN when EN rises with NWB near VIN (15 nA against 56 nA at ss_0c with NWB at 0.5 V)"
+
+[steering.gate_n]        # MGN, GSW to VNEG, gate EN
+w      = 0.5
+l      = 20.0
+ng     = 1
+reason = "its off current is the selector output's only load while EN is low; at L = 2 um its 2 nA at ff_70c held NWB 20 mV under its highest input through the selector's dead band (design notes, section 12), 0.48 nA at L = 20 um"
+
+[steering.well_p]        # MW1 and MW2, NWI to VIN and to NWB
+w      = 0.15
+l      = 15.0
+ng     = 1
+reason = "the n-well of the input switch draws junction current only, and MW1 and MW2 conduct together for a moment at each EN edge, so both are weak: 0.2 uA at most from NWB to VIN"
