@@ -89,8 +89,9 @@ signoff:
 	signoff run signoff/chopper.toml
 
 # signoff cannot simulate the isolbox junctions, so its stage rows are run
-# again on the klayout-pex netlist that keeps them, and the pump's cold start
-# on the generator's netlist with every isolbox as the kit's device
+# again on the klayout-pex netlist that keeps them, and the pump's cold start,
+# standby and EN step on the generator's netlist with every isolbox as the
+# kit's device
 crosscheck:
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches stage stage_step --netlist build/kpex/cp_stage1.spice \
@@ -112,7 +113,9 @@ timing:
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_load2u tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_load2u tt_swing_0.9 ss_0c_swing_0.9 ff_70c_swing_0.9
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_rl100 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_enstep tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/pump_rl500 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/pump_enstep tt ss_0c ff_70c
 
 pending:
 	@echo "open items (signoff/pending):"

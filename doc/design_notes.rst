@@ -291,7 +291,7 @@ The figures of this section were made by `make tables` on 2026-12-22 (`coldstart
 11. The bulk-biased pump cp_dbb
 -------------------------------
 
-cp_dbb is the two-stage pump of the plan (sections 4.2, 4.6 and 4.7) at schematic level. The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. That last pair is 20 um wide against 100 um for the others (section 11.5). The gates of both supply switches are GSW, which a level shifter between NWB and VNEG drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low.
+cp_dbb is the two-stage pump of the plan (sections 4.2, 4.6 and 4.7) at schematic level. The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. That last pair is 20 um wide against 100 um for the others (section 11.5). The gates of both supply switches are GSW, which the EN steering drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low (section 12.1).
 
 The ports are VIN, VOUT, CLK, CLKB, EN, VNEG and VSS. The schematic labels every inner net, among them VD0 to VD3, NWB, GSW, NWI and the bulk nets BX1, BY1, BX2 and BY2.
 
@@ -323,7 +323,7 @@ CX3, CY3 (auxiliary)     cmim    X3 to CLK             52 by 52 um              
 MOUT output switch       pmos    VOUT GSW VD2 NWB      20 / 0.5, 2                            sized
 MSA, MSB selector (4)    pmos    cross-gated pairs     100 / 0.5, 10                          design file
 MSC selector (2)         pmos    VIN against NSB       20 / 0.5, 2                            design file
-steering (8)             both    EN to GSW, NWI        1 / 1 nmos, 0.5 / 2 pmos               design file
+steering (8)             both    EN to GSW, NWI        section 12.1                           design file
 =======================  ======  ====================  =====================================  ===========
 
 Every NMOS whose bulk is not VSS has its own isolbox with its NWell on NWB, and the flying capacitors of both stages have isolboxes whose p-well is their clock and whose NWell is VIN. The schematic leaves the isolboxes out, and `coldstart generate` also writes build/netlist/cp_dbb_isolbox.spice, which holds them as the kit's three-terminal device with outlines estimated from the device fingers.
@@ -360,27 +360,27 @@ The flying nodes take 88,000 um2 of gate area and the reservoir 19,600 um2, 0.10
 
 The three benches share one description (coldstart/benches/pump.py). The clocks are bench sources of VIN swing at the corner's target frequency (60 kHz at ss_0c, 200 kHz at tt and 700 kHz at ff_70c), picked at run time from the simulation temperature, with edges of one eighth of the period and the first edge one period after t = 0. VIN and EN step from 0 V in 1 us with every node at 0 V. VNEG steps from 0 V to -0.2 V at 50 us, an allowance for its own pump, which the VNEG pump of the plan's section 4.5 must meet once it is built. pump_load2u and pump_rl100 start on 500 kOhm, like pump_rl500, and step to their own load halfway to the settled window, because a 2 uA sink from 0 V drove VOUT below VSS. Settled figures are means over the last 20 periods, and the drift is the difference of their two halves. PCE counts the power of the clock sources as input power, since the drivers draw it from VIN in the block. fwd_mv and nw_margin_mv are taken over every source, drain, well and isolbox junction of the cell from t = 0. pump_rl500 also prints nwb_ready_periods, the time after the VIN step at which NWB first reaches 97% of VIN, in clock periods, so that the first clock edge is at 1. The decks take a parameter swing, the clock swing over VIN, which the row pump_vout_swing90 sets to 0.9.
 
-The figures of `signoff run signoff/startup.toml` of 2026-12-23 on the schematic are listed below.
+The figures of `signoff run signoff/startup.toml` of 2026-12-23 on the schematic, with the EN steering of section 12.1, are listed below.
 
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
 bench     corner   t_cross_us   vce_pct    vout_mv     pce_pct       drift_pct     fwd_mv     nw_margin_mv
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
-rl500     tt       65.6         87.3       785.3                     0.0           313.6      0.0
-rl500     ss_0c    127.2        83.1       747.8                     0.0002        298.0      0.0
-rl500     ff_70c   40.4         86.4       777.3                     0.0           302.6      0.0
-load2u    tt                               780.0                     0.0           313.6      0.0
-load2u    ss_0c                            708.7                     0.006         298.0      0.0
-load2u    ff_70c                           775.1                     0.0           302.6      0.0
-rl100     tt                               702.5       79.7          0.0           313.6      0.0
-rl100     ss_0c                            253.3       32.6          0.002         298.0      0.0
-rl100     ff_70c                           746.3       53.9          0.0           302.6      0.0
+rl500     tt       63.2         87.3       785.3                     0.0           326.4      0.0
+rl500     ss_0c    127.0        83.1       747.8                     0.0001        309.4      0.0
+rl500     ff_70c   39.9         86.4       777.2                     0.0           309.4      0.0
+load2u    tt                               780.0                     0.0           326.4      0.0
+load2u    ss_0c                            708.6                     0.006         309.4      0.0
+load2u    ff_70c                           775.0                     0.0           309.4      0.0
+rl100     tt                               702.5       79.7          0.0           326.4      0.0
+rl100     ss_0c                            253.7       32.7          0.0007        309.4      0.0
+rl100     ff_70c                           746.1       53.8          0.0           309.4      0.0
 ========  =======  ===========  =========  ==========  ============  ============  =========  ============
 
-With 90% clock swing (pump_vout_swing90) load2u gives 737.2 mV, 623.3 mV and 731.4 mV at tt, ss_0c and ff_70c, and nwb_ready_periods is 0.27, 0.41 and 0.70.
+With 90% clock swing (pump_vout_swing90) load2u gives 737.2 mV, 623.1 mV and 731.3 mV at tt, ss_0c and ff_70c, and nwb_ready_periods is 0.28, 0.41 and 0.70. With the latch of the first steering the forward bias was 313.6 mV, 298.0 mV and 302.6 mV and the cold start at tt took 65.6 us.
 
-Every project row is met at every corner. The largest forward bias comes from the first clock edges after cold start, when VD0 has not yet come up behind the unboosted input switch, and is the same in all three benches. The NWell margin is 0 mV because the stage-1 capacitors' isolboxes have their p-well on the clock, whose top equals VIN. Into 100 kOhm at ss_0c the pump settles at 253.3 mV, since it cannot carry the 5 uA that 500 mV would need there, and no row asks it to.
+Every project row is met at every corner. The largest forward bias comes from the first clock edges after cold start, when VD0 has not yet come up behind the unboosted input switch, and is the same in all three benches. The NWell margin is 0 mV because the stage-1 capacitors' isolboxes have their p-well on the clock, whose top equals VIN. Into 100 kOhm at ss_0c the pump settles at 253.7 mV, since it cannot carry the 5 uA that 500 mV would need there, and no row asks it to.
 
-`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-23 the runs on signoff's netlist gave signoff's figures to every printed digit. With the isolboxes t_cross_us was 65.7, 127.2 and 40.4, vce_pct 87.3, 83.1 and 86.4, fwd_mv 312.0, 297.1 and 299.2 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.88, 3.01 and 0.80, so at ss_0c NWB reached 97% of VIN at about 50 us, three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
+`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-23 the runs on signoff's netlist gave signoff's figures to every printed digit. With the isolboxes t_cross_us was 65.5, 127.0 and 40.4, vce_pct 87.2, 83.1 and 86.4, fwd_mv 322.3, 306.8 and 305.9 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.83, 2.82 and 0.80, so at ss_0c NWB reached 97% of VIN at about 47 us, almost three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
 
 11.5 Attempts
 ~~~~~~~~~~~~~
@@ -407,3 +407,124 @@ The first step read each switch at its drive at the start of its transfer. At 2 
 ~~~~~~~~~
 
 A pump bench costs 1.00 ms to 1.23 ms a time point on the schematic netlist (122 device instances, `coldstart timing` on the runs of `signoff run`, 2026-12-23), and 1.10 ms to 1.13 ms on the isolbox netlist. The runs are 60, 120 and 200 clock periods long at ss_0c, tt and ff_70c (100 periods for pump_rl100 at ss_0c, whose VOUT settles slowly), 13,000 to 46,000 time points, and take 13 s to 51 s each. The README gives CI's wall time.
+
+12. The pump with EN low
+------------------------
+
+While EN is low the pump is cut from VIN by the input switch and from VOUT by the output switch, both with their gates on NWB, and the input switch's n-well NWI is on NWB too. The clocks are parked at 0 V, VNEG is back at 0 V, and the pump's nodes share their charge and then decay towards the parked clocks. When EN rises the switch gates return to VNEG, NWI returns to VIN and the clocks resume. The EN steering that does this, the two benches that hold it and the attempt at a forward-biased n-well are described below.
+
+12.1 EN steering
+~~~~~~~~~~~~~~~~
+
+The steering of section 11 was a cross-coupled latch on NWB. Its PMOS had up to 1 V of drive against NMOS with the 0.3 V of EN, so when EN fell the latch pulled NWB down through itself to 0.235 V at tt within 2 us, under the stage-2 bulk nets and VD2 (design review R6.1). The present steering has no latch. Each device that conducts against another is ratioed at the corner where it must win, and the table below lists them (designs/startup.toml, section steering).
+
+========  ======  ==========================  ===========  =========================================
+device    model   nets (D G S B)              W / L (um)   role
+========  ======  ==========================  ===========  =========================================
+MEP       pmos    ENB EN VIN VIN              2 / 0.5      ENB to VIN while EN is low
+MEN       nmos    ENB EN VSS VSS              0.5 / 5      ENB to VSS while EN is high
+MKP       pmos    ENH ENB NWB NWB             0.15 / 15    ENH to NWB while EN is high
+MKN       nmos    ENH ENB VSS VSS             1 / 1        ENH to VSS while EN is low
+MGP       pmos    GSW ENH NWB NWB             0.15 / 5     switch gates to NWB while EN is low
+MGN       nmos    GSW EN VNEG VNEG            0.5 / 20     switch gates to VNEG while EN is high
+MW1       pmos    NWI GSW VIN NWB             0.15 / 15    input switch n-well to VIN
+MW2       pmos    NWI ENH NWB NWB             0.15 / 15    input switch n-well to NWB
+========  ======  ==========================  ===========  =========================================
+
+MGN is the only NMOS on VNEG and sits in an isolbox whose p-well is VNEG. GSW is pulled down by EN itself, so at cold start MGN holds GSW at VNEG as soon as EN rises, although ENH at ss_0c follows NWB only through the leakage of MKP. When EN falls, MKN pulls ENH down against MKP (196 nA against 65 nA at ss_0c with NWB at 1.05 V, single-device points of 2026-12-23), and MGP then lifts GSW from VNEG to NWB within about a microsecond. When EN rises with NWB near 0.5 V, MGN wins against MGP (56 nA against 15 nA at ss_0c) and MKP, now at full NWB drive, turns MGP off. MW1 and MW2 are both weak, because they conduct together for a moment at each EN edge.
+
+MGN at L = 2 um leaked 2 nA at ff_70c from NWB into VNEG while EN was low. That was the selector output's only load of note (1.23 nA of 1.25 nA in an operating point with the pump nodes at 0.32 V), and through the selector's dead band it held NWB up to 20 mV under its highest input. At L = 20 um it leaks 0.48 nA.
+
+Two orders are assumed by the benches and are requirements on the cells that are not built yet:
+
+1. The drivers park the clocks one clock period after EN falls, once GSW is at NWB. With the clocks parked as EN fell, the output switch was still on when the stage-2 PMOS switches opened, VOUT shared its charge with the stage-2 flying nodes, and pump_enstep gave vout_hold_pct of 83.8 %, 90.4 % and 85.3 % at tt, ss_0c and ff_70c (hand runs of the bench, 2026-12-23). This stands as build:clk_drv:park_order.
+2. VNEG returns to 0 V within 20 us of EN falling. With VNEG held at -0.2 V for 50 us, MGN with 0.2 V of drive won against MGP once NWB had decayed to about 0.4 V, GSW fell back to VNEG for about 20 us and VOUT and VIN took charge from each other: vout_hold_pct 94.8 % and nw_margin_mv -44 mV at tt, 88.9 % at ff_70c, while ss_0c held. With 10 us and 20 us every figure stayed as in section 12.3 (hand runs, 2026-12-23). This stands as build:vneg_pump:discharge_time.
+
+12.2 Standby operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pump_standby takes the DC operating points of cp_dbb with EN, both clocks and VNEG at 0 V and no resistive load, first with VOUT free on 168 pF (and 1 TOhm to 0 V, which defines the point at ss_0c and carries under 0.1 pA), then with VOUT held at 0.75 V. An operating point from scratch did not converge at ss_0c with the default solver, and on the isolbox netlist not with the KLU solver either, so each point is the end of a ramp in 10 mV steps of a DC sweep (VIN from 0 V, then VOUT from 0 V), with the KLU solver. ngspice's transient fallback is switched off, because it returns the state after a fixed 10 us, which is no operating point (one such state at ss_0c gave negative currents from both VIN and the hold source). The ramp gave the same figures as a direct operating point wherever both converged (6.789 nA against 6.791 nA at ff_70c).
+
+The table below gives the figures of `signoff run signoff/startup.toml` of 2026-12-23 on the schematic. iin_na is the VIN current with VOUT free, iin_hold_na the VIN current with VOUT held and irev_na the current into VOUT at that point.
+
+=======  ========  ===========  ========  ========  ============
+corner   iin_na    iin_hold_na  irev_na   fwd_mv    nw_margin_mv
+=======  ========  ===========  ========  ========  ============
+tt       0.227     -0.033       9.53      8.1       248.2
+ss_0c    0.011     -0.005       2.05      7.9       248.6
+ff_70c   6.79      -1.34        55.3      7.3       241.1
+=======  ========  ===========  ========  ========  ============
+
+At ff_70c with VOUT free, the input switch draws 2.53 nA, the selector's VIN cell 3.02 nA and the EN inverter 1.22 nA (device currents of the same point, 2026-12-23). The sizing gives the input switch's off current at ff_70c as 2.61 nA, against 2.53 nA here. The VIN cell feeds NWB and, through its cross-gated device, the lower selector nets, whose inputs sit near 60 mV. With VOUT held at 0.75 V the selector passes VOUT to NWB, and 1.34 nA of the current into VOUT returns to VIN through the VIN cell, which no row holds.
+
+12.3 EN step
+~~~~~~~~~~~~
+
+pump_enstep runs the cold start of pump_rl500 for its own length, then EN falls a quarter period later, with CLK high and CLKB low, and stays low for 200 us, a whole number of clock periods at every corner. VNEG returns to 0 V with EN and steps back to -0.2 V 50 us after EN rises, as in the cold-start benches. The clocks park at 0 V one period after EN falls (section 12.1) and resume as EN rises, so that both the park and the restart are clock edges of their own sense. vout_hold_pct is VOUT at the end of the window over its decay through 500 kOhm and 168 pF alone from the same start (84 us). iin_off_na is the mean VIN current over the last 100 us of the window, and restart_periods counts the clock periods after EN rises until VOUT stands 10 mV over its value then. fwd_mv and nw_margin_mv are taken from the EN fall to the end of the run. The table below gives the figures of `signoff run signoff/startup.toml` of 2026-12-23 on the schematic.
+
+=======  ==============  ==============  ==========  ===============  ========  ============
+corner   VOUT at EN off  VOUT at EN on   hold (%)    iin_off_na       restart   fwd_mv, margin
+=======  ==============  ==============  ==========  ===============  ========  ============
+tt       791.8 mV        74.1 mV         101.3       0.021            0.34      323.9, 0
+ss_0c    756.9 mV        71.8 mV         102.6       0.010            0.17      323.8, 0
+ff_70c   783.9 mV        78.1 mV         107.8       0.72             0.75      312.5, -34.5
+=======  ==============  ==============  ==========  ===============  ========  ============
+
+VOUT holds more than its load-only decay because VD2 stays above VOUT through the window and the off output switch leaks into VOUT. The VIN current stays positive at every corner, so no charge returns to VIN while the pump's nodes share their charge at 0.29 V to 0.35 V. The pump restarts within a period because VOUT has decayed to about 75 mV, which the first edges pass at once, before VNEG has built up again.
+
+The NWell margin misses at ff_70c. While EN is low the pump's nodes share their charge at one level, 0.32 V after 100 us and 0.29 V at the end, and NWB, the selector's output, stands up to 17 mV under that level, because a selector cell whose inputs are equal drives its output only by leakage (design review R6.4). One microsecond after EN rises, the first clock edges lift VD2 and the stage-2 bulk net BX2 to about 0.6 V from that shared level, and NWB, which the selector drives only with the small difference of two inputs rising together, follows 35 mV under BX2. At tt and ss_0c the shared level decays more slowly relative to the clock and the margin holds at 0 mV. The miss stands in signoff/pending with the attempts below.
+
+12.4 Attempts
+~~~~~~~~~~~~~
+
+The steering reached section 12.1 in the steps below, each run through pump_enstep as a hand deck at the three corners (2026-12-23). The last row changed the selector and was not kept.
+
+==============================================================  ==============================================================
+step                                                            result at the worst corner
+==============================================================  ==============================================================
+latch of section 11, clocks parked as EN falls                  NWB pulled to 0.235 V at tt; fwd 416 mV at ss_0c, margin -354 mV
+                                                                at tt, hold 87.5 % at ff_70c
+no latch, MEP 0.5 / 2, MGP 0.15 / 5, MGN 0.5 / 2, parked at EN  hold 78.7 % at tt (ENB took 3 us to rise), margin -87 mV at tt
+MEP 2 / 0.5, clocks parked one period after EN falls            hold 101 % to 109 %, fwd 323 mV; margin -51 mV at ff_70c, and
+                                                                -9 mV during the window, where GSW under NWB let VD0 follow VIN
+MGP 0.5 / 2 and MGN 0.5 / 5                                     margin -73 mV at ff_70c; parked at EN, hold 83.8 % at tt
+MGN 0.5 / 20 (kept)                                             margin -34.5 mV at ff_70c, -17 mV during the window
+the VIN cell's NSB-to-NWB PMOS 100 um wide, not kept            margin -58 mV at ff_70c; NWB ready after 1.05 periods at ss_0c,
+                                                                over the pump_nwb_ready row
+VD0 to VSS while EN is low (4 / 1 NMOS on ENB), not kept        margin 0 mV at ff_70c on both netlists, but the stage-1 nodes
+                                                                kept their charge behind the cross-coupled NMOS, and at the
+                                                                restart X1 stood 500 mV over its bulk net at tt
+VD0, VD1 and VD2 to VSS (1 / 1 um each), not kept               fwd 332 mV, margin 0 mV on both netlists, every restart a cold
+                                                                start; hold 90.6 % at ff_70c, because selector cell A then
+                                                                passes VOUT into the discharged VD2
+==============================================================  ==============================================================
+
+The last two rows show a way past the margin miss: a pump parked at 0 V restarts as it starts cold, with NWB at VIN ahead of every node. It needs a selector cell that does not leak VOUT into VD2 while VD2 is held low, and that part is left to the work on the selector (design review R6.4).
+
+12.5 Forward-biased n-well of the input switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan (section 4.6) allows the input switch's n-well 0.3 V under VIN while EN is high, once VNEG has built up and VD0 is back at VIN. `coldstart size` sizes the switch both ways from the same drop and ripple at ss_0c: 20 um with its n-well on VIN and 10 um with it 0.3 V under VIN (sized file of 2026-12-23, input_switch_forward). The sizing reads RON at 3.49 kOhm and 3.81 kOhm, against 3.77 kOhm and 4.09 kOhm in a single-device ngspice point at the same bias (gate at -0.2 V, 10 mV across, ss_0c), which the test on the built tables repeats. The forward bias would halve the switch's off current at ff_70c, about 1.3 nA of the standby current.
+
+The attempt replaced MW1 with an NMOS from NWI to VSS gated by ENH, so that NWI went to 0 V whenever EN was high, with the 10 um switch. The cold start held (fwd_mv 324 mV, 307 mV and 313 mV at tt, ss_0c and ff_70c), but 1.7 us after EN rose in pump_enstep the stage-1 DSCC dumps lifted VD0 to 354 mV at tt, 4 mV over the row, as design review R5.1 foresaw for a restart (hand runs, 2026-12-23). The order that the plan asks for needs a VNEG-level detector and a comparator of VD0 against VIN in the 0.3 V domain, larger than the 10 um that it saves. The n-well stays on VIN while EN is high, and the sized file keeps the 10 um figure for comparison.
+
+12.6 Isolbox netlist
+~~~~~~~~~~~~~~~~~~~~
+
+`make crosscheck` runs pump_standby and pump_enstep again on build/netlist/cp_dbb_isolbox.spice, with every isolbox as the kit's device. In the run of 2026-12-23 the runs on signoff's netlist gave signoff's figures to every printed digit. The table below gives the figures with the isolbox junctions.
+
+=======  ========  ========  ============  =========  ===========  =======  ========  ============
+corner   iin_na    irev_na   standby       hold (%)   iin_off_na   restart  fwd_mv    nw_margin_mv
+                             margin (mV)                                    (enstep)  (enstep)
+=======  ========  ========  ============  =========  ===========  =======  ========  ============
+tt       0.264     9.59      246.2         101.3      0.040        0.33     320.9     0
+ss_0c    0.046     2.10      221.2         102.4      0.023        0.17     321.9     0
+ff_70c   7.06      55.4      241.0         108.1      1.01         0.56     310.4     -202.2
+=======  ========  ========  ============  =========  ===========  =======  ========  ============
+
+Every figure stays within its row but the NWell margin of the EN step at ff_70c, which the junctions take from -34.5 mV to -202.2 mV. The NWells of the switch isolboxes put several picofarads on NWB, so at the restart NWB stood at 0.37 V to 0.43 V for about 1 us while VD2 and BX2 rose to 0.6 V. The standby margin at ss_0c falls from 248.6 mV to 221.2 mV, because NWB carries the junctions' leakage.
+
+12.7 Cost
+~~~~~~~~~
+
+COST_PLACEHOLDER

@@ -15,9 +15,9 @@ id     failing case                                                         seve
 =====  ===================================================================  ========  ===========================================================  ==================================
 DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    rows stage_fwd, stage_nw_margin, stage_step_fwd and stage_step_nw_margin (cp_stage1); pump_*_fwd and pump_*_nw_margin on cp_dbb; build:DR1
 DR2    one gated rail cannot hold standby at ff_70c and the clock at ss_0c   high      separate switches with dynamic n-well bias                   build:DR2
-DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   build:DR3
+DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   pump_enstep rows on cp_dbb; build:bench:enstep for the block
 DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            README, section 3 (make timing)
-DR5    standby transient from 0 V reads capacitor charging                  medium    standby at the DC operating point                            build:DR5
+DR5    standby transient from 0 V reads capacitor charging                  medium    standby at the DC operating point                            pump_standby rows on cp_dbb; build:bench:standby for the block
 DR6    three planted faults could not fail as first entered                 medium    faults re-aimed and tried with --only faults                 build:DR6
 DR7    kick bench passes on stored charge or overruns                       medium    bisection, each run from 0 V                                 build:DR7
 DR8    RC limiter had no capacitance budget at ss_0c                        medium    scaled ring stages, resistor capacitance counted             build:DR8
@@ -33,10 +33,10 @@ The cases below came from a second reading of the plan, which was changed for ea
 ====  ===================================================================  ========  ================================================================  ==================================================================
 case  failing case                                                         severity  fix                                                               covered by
 ====  ===================================================================  ========  ================================================================  ==================================================================
-R2.1  EN low leaves the pump PMOS switches on, which discharges VOUT       high      PMOS output switch between VD2 and VOUT, off while EN is low      build:cp_dbb:en_low, build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
+R2.1  EN low leaves the pump PMOS switches on, which discharges VOUT       high      PMOS output switch between VD2 and VOUT, off while EN is low      rows pump_standby_irev and pump_enstep_vout_hold on cp_dbb
 R2.2  an isolbox NWell on the wrong net passes LVS and every bench         high      the well check traces each NWell to its drawn net                 build:wells_check, build:fault:isolbox_wrong_net
 R2.3  the driver supply switch cannot carry the clock edges                high      gate-boosted supply switches and pre-drivers on VNEG near -0.2 V  build:sizing, build:startup
-R2.4  the enstep standby figure subtracts load current fed by COUT         medium    iin_off_na is the VIN current alone, a negative value fails       build:bench:enstep
+R2.4  the enstep standby figure subtracts load current fed by COUT         medium    iin_off_na is the VIN current alone, a negative value fails       row pump_enstep_iin_off (at least 0) on cp_dbb; build:bench:enstep
 R2.5  the pump selector omits VIN, so stage-1 wells forward-bias at start  high      selector on the highest of VIN, VD2, VOUT and VD3                 rows stage_step_nw_margin and stage_step_nwb_ready on cp_stage1
                                                                                                                                                        (selector on VIN and VD1); pump_rl500_nw_margin on cp_dbb
 ====  ===================================================================  ========  ================================================================  ==================================================================
@@ -49,8 +49,8 @@ The cases below came from the review of the changed plan. Both were shown by han
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix                                                            covered by
 ====  ==============================================================  ========  =============================================================  ================================================================
-R3.1  parking the stage-2 PMOS gates at VOUT pulls VD1 up to VOUT     high      no inner node parked above VIN, output switch with its n-well  build:R3.1:standby_vout, build:R3.1:enstep_vout_hold
-                                                                                on the selector output
+R3.1  parking the stage-2 PMOS gates at VOUT pulls VD1 up to VOUT     high      no inner node parked above VIN, output switch with its n-well  pump_standby at VOUT held at 0.75 V (irev_na, fwd_mv,
+                                                                                on the selector output                                         nw_margin_mv), row pump_enstep_vout_hold
 R3.2  capacitance on the selector output cannot hold an overshooting  medium    overshoot mended at the bulk net, selector sized so that NWB   rows stage_step_nw_margin and stage_step_nwb_ready on cp_stage1,
       bulk net and delays NWB at cold start                                     reaches VIN before the first clock edge at ss_0c               pump_rl500_nw_margin on cp_dbb with its selector, on the
                                                                                                                                                schematic and, in make crosscheck, on the isolbox netlist
@@ -66,7 +66,7 @@ The cases below came from the review of the change to MOS flying capacitors with
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix                                                            covered by
 ====  ==============================================================  ========  =============================================================  ================================================================
-R4.1  clocks parked at VIN hold VIN across the drivers' pull-down     high      clocks parked at 0 V, and a pump input switch that cuts the    build:R4.1:pump_standby, build:cp_dbb:en_low,
+R4.1  clocks parked at VIN hold VIN across the drivers' pull-down     high      clocks parked at 0 V, and a pump input switch that cuts the    row pump_standby_iin at ff_70c (6.79 nA on cp_dbb),
       NMOS, which leaks 0.64 uA to 0.8 uA at ff_70c                             pump from VIN while EN is low                                  build:bench:standby
 R4.2  capacitors sized at their no-load voltage swing into            high      each capacitor sized from the charge that it moves between     capacitor table and its transient hand check (make tables);
       depletion at 2 uA, and VOUT falls to 362 mV to 464 mV at ss_0c            its two phase voltages at 2 uA and ss_0c, integrated over the  pump_load2u at ss_0c (row pump_vout), build:R4.2:charge_per_cycle,
@@ -86,10 +86,10 @@ The cases below came from the review of the pump input switch, which answers R4.
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix                                                            covered by
 ====  ==============================================================  ========  =============================================================  ================================================================
-R5.1  VD0 swings with the DSCC dumps and refills, and with the        high      a reservoir capacitor of about 30 pF on VD0, the n-well        fwd_mv of the three pump benches (the running part),
-      input switch's n-well 0.3 V below VIN its VD0-side junction               forward-biased only once VNEG is built and VD0 is back at      build:R5.1:input_switch_junction, build:bench:enstep
-      reaches 331 mV running and 355 mV to 369 mV at restart                    VIN, the switch sized from IOUT and its refill peaks
-R5.2  after EN falls the pump's charge flows back into VIN through    medium    while EN is low the input switch's gate and n-well are on the  build:R5.2:enstep_iin_off, build:bench:enstep
+R5.1  VD0 swings with the DSCC dumps and refills, and with the        high      a reservoir capacitor of about 30 pF on VD0, the n-well        fwd_mv of the pump benches, pump_enstep_fwd at the restart;
+      input switch's n-well 0.3 V below VIN its VD0-side junction               forward-biased only once VNEG is built and VD0 is back at      the forward-biased n-well was tried and not kept (design
+      reaches 331 mV running and 355 mV to 369 mV at restart                    VIN, the switch sized from IOUT and its refill peaks           notes, section 12.5)
+R5.2  after EN falls the pump's charge flows back into VIN through    medium    while EN is low the input switch's gate and n-well are on the  row pump_enstep_iin_off (at least 0) on cp_dbb
       the input switch, -17.6 nA at ff_70c over the last 100 us                 selector output, as the output switch's are
 ====  ==============================================================  ========  =============================================================  ================================================================
 
@@ -103,9 +103,9 @@ The cases below came from the review of cp_dbb at schematic level (design notes,
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix or reason                                                  covered by
 ====  ==============================================================  ========  =============================================================  ================================================================
-R6.1  EN falling: the steering NMOS on VNEG stay on with EN at 0 V,   high      shift EN to the VNEG level before the NWB level, make the      build:R6.1:en_steering, build:cp_dbb:en_low (pump_enstep)
-      so GSW stays low (iin_off -10.1 nA at tt), or with VNEG                   NWI switches break before make, and discharge VNEG while EN
-      returning to 0 V NWB is pulled from 1.02 V to 0.23 V, 408 mV              is low; the EN-low design is the next step of the work
+R6.1  EN falling: the steering NMOS on VNEG stay on with EN at 0 V,   high      mended: a steering without a latch, each contention ratioed    pump_enstep rows; with VNEG held at -0.2 V for 50 us after
+      so GSW stays low (iin_off -10.1 nA at tt), or with VNEG                   at the corner where it must win (design notes, section 12.1)   EN falls the hold fell to 94.8 % at tt, so the VNEG pump
+      returning to 0 V NWB is pulled from 1.02 V to 0.23 V, 408 mV                                                                             must discharge it within 20 us (build:vneg_pump:discharge_time)
       forward and -400 mV margin at tt
 R6.2  the 2 uA row at ss_0c collapsed with 90% clock swing (98.6 mV)  high      the sizing takes the clock at 90% of VIN, the least the        row pump_vout_swing90 (pump_load2u with at = {swing = 0.9});
       and fell to 453.7 mV at 50 kHz                                            osc_swing row allows; 623 mV at 90% swing and 651 mV at        50 kHz by hand deck only, build:R6.2:lowest_clock
