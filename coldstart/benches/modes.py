@@ -2,10 +2,8 @@
 #  modes.py -- EN-low benches of cp_dbb: standby and EN step
 # ==============================================================================
 
-from .pump import (CELL, COUT, EDGE, GENERATOR, PORTS, STEPS, VNEG, WINDOW, BenchError,
-                   banner, check_frequencies, check_pairs, clock, limits, periods_at, probe,
-                   ruled)
-from .pump import Bench
+from .pump import (CELL, COUT, EDGE, GENERATOR, PORTS, STEPS, VNEG, Bench, banner,
+                   check_pairs, checked, clock, limits, ruled, transient)
 
 HOLD_V     = 0.75     # V, VOUT held by the converter in the second standby point
 FREE_OHMS  = "1e12"   # Ohm, from VOUT to 0 V in the first standby point
@@ -234,37 +232,22 @@ def enstep_deck(frequencies, junctions, margins, periods=None, steps=STEPS,
                 generator=GENERATOR):
     """Transient deck of the EN step from the settled rl500 state."""
     bench = ENSTEP
-    frequencies = check_frequencies(frequencies)
-    junctions = check_pairs(junctions, "junction")
-    margins = check_pairs(margins, "margin")
-    counts = periods_at(bench, frequencies, periods)
-    if not isinstance(steps, int) or isinstance(steps, bool) or steps < 10:
-        raise BenchError(f"{steps!r} time steps a period, at least 10 needed")
+    frequencies, junctions, margins, counts = checked(bench, frequencies, junctions, margins,
+                                                      periods, steps)
 
     run = clock(bench, frequencies, counts, steps)
     cut = run.index("let step = period / " + str(steps))
-    return "\n".join([
-        *banner(bench, generator),
-        "* VIN steps from 0 V with every node at 0 V (uic), as in pump_rl500.",
-        "",
-        *enstep_sources(),
-        *ruled("Load and device under test"),
-        bench.load,
-        f"CLOAD VOUT 0 {COUT}",
-        f"XDUT  {' '.join(PORTS)} {CELL}",
-        "",
-        *ruled("Run and figures"),
-        ".options method=gear",
-        "",
-        ".control",
-        *run[:cut],
-        *windows(),
-        *run[cut:],
-        *enstep_figures(junctions, margins),
-        *enstep_report(bench),
-        ".endc",
-        ".end",
-        ""])
+    return transient(bench, generator,
+                     ["* VIN steps from 0 V with every node at 0 V (uic), as in pump_rl500.",
+                      "",
+                      *enstep_sources(),
+                      *ruled("Load and device under test"),
+                      bench.load,
+                      f"CLOAD VOUT 0 {COUT}",
+                      f"XDUT  {' '.join(PORTS)} {CELL}",
+                      ""],
+                     [*run[:cut], *windows(), *run[cut:],
+                      *enstep_figures(junctions, margins), *enstep_report(bench)])
 
 
 def decks(frequencies, junctions, margins, lengths=None, generator=GENERATOR):

@@ -129,6 +129,17 @@ def periods_at(bench, frequencies, periods):
     return counts
 
 
+def checked(bench, frequencies, junctions, margins, periods, steps):
+    """Checked clock table, junction and margin pairs and run lengths of a transient bench."""
+    frequencies = check_frequencies(frequencies)
+    junctions = check_pairs(junctions, "junction")
+    margins = check_pairs(margins, "margin")
+    counts = periods_at(bench, frequencies, periods)
+    if not isinstance(steps, int) or isinstance(steps, bool) or steps < 10:
+        raise BenchError(f"{steps!r} time steps a period, at least 10 needed")
+    return frequencies, junctions, margins, counts
+
+
 # ------------------------------------------------------------------------------
 #  Deck parts
 # ------------------------------------------------------------------------------
@@ -340,30 +351,26 @@ def deck(name, frequencies, junctions, margins, periods=None, steps=STEPS,
          generator=GENERATOR):
     """The ngspice deck of bench NAME for cp_dbb."""
     bench = bench_of(name)
-    frequencies = check_frequencies(frequencies)
-    junctions = check_pairs(junctions, "junction")
-    margins = check_pairs(margins, "margin")
-    counts = periods_at(bench, frequencies, periods)
-    if not isinstance(steps, int) or isinstance(steps, bool) or steps < 10:
-        raise BenchError(f"{steps!r} time steps a period, at least 10 needed")
+    frequencies, junctions, margins, counts = checked(bench, frequencies, junctions, margins,
+                                                      periods, steps)
+    return transient(bench, generator,
+                     [*start_note(bench), "", *sources(bench), *load(bench)],
+                     [*clock(bench, frequencies, counts, steps), *settled(bench),
+                      *limits(junctions, margins), *report(bench)])
 
-    lines = [*banner(bench, generator),
-             *start_note(bench),
-             "",
-             *sources(bench),
-             *load(bench),
-             *ruled("Run and figures"),
-             ".options method=gear",
-             "",
-             ".control",
-             *clock(bench, frequencies, counts, steps),
-             *settled(bench),
-             *limits(junctions, margins),
-             *report(bench),
-             ".endc",
-             ".end",
-             ""]
-    return "\n".join(lines)
+
+def transient(bench, generator, circuit, control):
+    """Deck text of a transient bench from its circuit and control lines."""
+    return "\n".join([*banner(bench, generator),
+                      *circuit,
+                      *ruled("Run and figures"),
+                      ".options method=gear",
+                      "",
+                      ".control",
+                      *control,
+                      ".endc",
+                      ".end",
+                      ""])
 
 
 # ------------------------------------------------------------------------------
