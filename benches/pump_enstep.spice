@@ -120,6 +120,12 @@ let iin_from = t_on - 100e-6
 meas tran iin_area integ iin from=iin_from to=t_on
 let iin_off_na = 1e9 * iin_area / 100e-6
 
+* charge returned into VIN over the window, from two periods after EN falls
+let back = (iin lt 0) * (0 - iin)
+let back_from = t_off + 2 * period
+meas tran back_area integ back from=back_from to=t_on
+let qin_return_pc = 1e12 * back_area
+
 * first time after EN rises that VOUT stands 10 mV over its value then;
 * a VOUT that never gets there voids the run
 let restart_gap = v(vout) - vout_on - 0.01
@@ -214,6 +220,7 @@ echo "fwd_mv = $&fwd_mv"
 echo "nw_margin_mv = $&nw_margin_mv"
 echo "vout_off_mv = $&vout_off_mv"
 echo "vout_on_mv = $&vout_on_mv"
+echo "qin_return_pc = $&qin_return_pc"
 
 * run cost, read by coldstart timing
 rusage trantime accept

@@ -437,7 +437,7 @@ MGN at L = 2 um leaked 2 nA at ff_70c from NWB into VNEG while EN was low. That 
 
 Two orders are assumed by the benches and are requirements on the cells that are not built yet:
 
-1. The drivers park the clocks one clock period after EN falls, once GSW is at NWB. With the clocks parked as EN fell, the output switch was still on when the stage-2 PMOS switches opened, VOUT shared its charge with the stage-2 flying nodes, and pump_enstep gave vout_hold_pct of 83.8 %, 90.4 % and 85.3 % at tt, ss_0c and ff_70c (hand runs of the bench, 2026-12-23). This stands as build:clk_drv:park_order.
+1. The drivers park the clocks only once GSW stands at NWB, which the bench models by parking them one clock period after EN falls. With the clocks parked as EN fell, the output switch was still on when the stage-2 PMOS switches opened, VOUT shared its charge with the stage-2 flying nodes, and pump_enstep gave vout_hold_pct of 83.8 %, 90.4 % and 85.3 % at tt, ss_0c and ff_70c (hand runs of the bench, 2026-12-23). A fixed delay is not enough: with EN falling in 3 us at ff_70c GSW reached NWB after the clocks had parked, and hold fell to 86.5 % (design review R8.1), so the drivers must take the order from the pump. This stands as build:clk_drv:park_order.
 2. VNEG returns to 0 V within 20 us of EN falling. With VNEG held at -0.2 V for 50 us, MGN with 0.2 V of drive won against MGP once NWB had decayed to about 0.4 V, GSW fell back to VNEG for about 20 us and VOUT and VIN took charge from each other: vout_hold_pct 94.8 % and nw_margin_mv -44 mV at tt, 88.9 % at ff_70c, while ss_0c held. With 10 us and 20 us every figure stayed as in section 12.3 (hand runs, 2026-12-23). This stands as build:vneg_pump:discharge_time.
 
 12.2 Standby operating points
@@ -470,7 +470,7 @@ ss_0c    756.9 mV        71.8 mV         102.6       0.010            0.17      
 ff_70c   783.9 mV        78.1 mV         107.8       0.72             0.75      312.5, -34.5
 =======  ==============  ==============  ==========  ===============  ========  ============
 
-VOUT holds more than its load-only decay because VD2 stays above VOUT through the window and the off output switch leaks into VOUT. The VIN current stays positive at every corner, so no charge returns to VIN while the pump's nodes share their charge at 0.29 V to 0.35 V. The pump restarts within a period because VOUT has decayed to about 75 mV, which the first edges pass at once, before VNEG has built up again.
+VOUT holds more than its load-only decay because VD2 stays above VOUT through the window and the off output switch leaks into VOUT. The VIN current over the last 100 us is positive at every corner, but earlier in the window, while the pump's shared level stands over VIN, the input switch returns charge into VIN, because GSW stands a few millivolts under NWB and NWB a few millivolts under that level. The bench prints that charge as qin_return_pc: 0.0018 pC, 0.0044 pC and 0.127 pC at tt, ss_0c and ff_70c (`signoff sim` of 2026-12-23). No row holds it, and it stands as build:R8.2:vin_charge_return. The pump restarts within a period because VOUT has decayed to about 75 mV, which the first edges pass at once, before VNEG has built up again.
 
 The NWell margin misses at ff_70c. While EN is low the pump's nodes share their charge at one level, 0.32 V after 100 us and 0.29 V at the end, and NWB, the selector's output, stands up to 17 mV under that level, because a selector cell whose inputs are equal drives its output only by leakage (design review R6.4). One microsecond after EN rises, the first clock edges lift VD2 and the stage-2 bulk net BX2 to about 0.6 V from that shared level, and NWB, which the selector drives only with the small difference of two inputs rising together, follows 35 mV under BX2. At tt and ss_0c the shared level decays more slowly relative to the clock and the margin holds at 0 mV. The miss stands in signoff/pending with the attempts below.
 
@@ -527,4 +527,4 @@ Every figure stays within its row but the NWell margin of the EN step at ff_70c,
 12.7 Cost
 ~~~~~~~~~
 
-COST_PLACEHOLDER
+pump_enstep runs 92, 180 and 360 clock periods at ss_0c, tt and ff_70c: the cold start of pump_rl500, the 200 us window and 20 periods after EN rises, 20,520 to 77,247 time points. In the run of .ci/run of 2026-12-23 on eight cores, which the review's runs shared, it cost 1.23 ms to 1.31 ms a point on the schematic netlist (26 s to 95 s a run), and 1.83 ms to 2.37 ms a point on the isolbox netlist in `make crosscheck`, where nine runs shared the cores (51 s to 148 s a run). pump_standby takes two ramps of 31 and 76 DC points and ran in 0.9 s at ff_70c.

@@ -124,3 +124,35 @@ R6.6  the reservoir's four cmim units were in the sized file and the  low       
 ====  ==============================================================  ========  =============================================================  ================================================================
 
 The review found sound: the baseline figures of section 11.4 reproduced to every printed digit at ss_0c; a cold start straight into a 2 uA sink with 20 mV compliance, which reached 588 mV; recovery from 200 us at 100 kOhm to 634 mV at 2 uA; VNEG at 1 us at ff_70c; and the junction and margin lists of the benches against the isolbox netlist (read).
+
+7. Review of the pump with EN low
+---------------------------------
+
+With pump_standby and pump_enstep on cp_dbb the rows build:cp_dbb:en_low, build:R6.1:en_steering, build:DR3, build:DR5, build:R3.1:standby_vout, build:R3.1:enstep_vout_hold, build:R4.1:pump_standby, build:R5.1:input_switch_junction and build:R5.2:enstep_iin_off left signoff/pending. The block-level standby and EN-step rows stay until the block exists.
+
+The cases below came from the review of the EN steering and the two benches (design notes, section 12), by one review with no part in the change, given the specification, the plan and the built pump. The review ran about 40 transient decks of the EN step, the standby points on both netlists and about 50 DC decks of the steering alone, on 2026-12-23. It ran no mismatch, no sf or fs corner in transient, no clock overlap and no real oscillator, driver or VNEG pump. Its runs reproduced the bench's figures at the three corners to the printed digit.
+
+====  ==============================================================  ========  =============================================================  ================================================================
+case  failing case                                                    severity  fix or reason                                                  covered by
+====  ==============================================================  ========  =============================================================  ================================================================
+R8.1  EN falling in 3 us at ff_70c: GSW reaches NWB after the clocks  high      not mended in the pump: the drivers must park the clocks on    build:clk_drv:park_order; pump_enstep steps EN in 1 us, where
+      park one period after EN began to fall, so VOUT shares charge             the pump's own signal that GSW stands at NWB, not after a      GSW stands at NWB 1.03 us after EN begins to fall at ff_70c
+      with stage 2: hold 86.5 %, iin_off -0.47 nA, margin -40.4 mV              fixed delay; the plan's EN, which stops the clock at once,
+      (-207 mV on the isolbox netlist)                                          needs that order
+R8.2  the VIN current is negative from 8 us to 133 us after EN falls  medium    not mended: the shared pump level stands a few mV over NWB     figure qin_return_pc of pump_enstep (0.13 pC at ff_70c);
+      at ff_70c (to -2.2 nA), so iin_off_na holds only because of               and GSW a few mV under it, so the input switch returns charge  build:R8.2:vin_charge_return
+      its window; with 150 us of EN low it read -0.98 nA                        until that level decays past VIN; MIN's gate needs a level
+                                                                                above VD0 while EN is low
+R8.3  with the clocks parked as EN falls, MOUT closes at the restart  medium    the park order of R8.1 keeps the stage-2 bulk nets at the      build:clk_drv:park_order; pump_enstep, margin 0 mV at tt
+      onto VOUT at 60 mV, pulls VD2, VD3 and NWB to 0.385 V and                 shared level, and the bench's restart holds at tt and ss_0c
+      leaves BY2 at 0.44 V: margin -126 mV at tt
+R8.4  at VIN of 0.24 V to 0.26 V, ss_0c, GSW takes 9 us to 21 us to   low       below the 0.26 V stretch row; a level shifter not ratioed      build:R8.4:steering_low_vin
+      reach NWB, and in DC at 0.26 V ENH loses against MKP once NWB             against VIN would remove the dependence
+      passes 1.035 V, 50 mV over the 0.98 V that the pump gives
+R8.5  VNEG left at -0.2 V with EN low: 353 nA from VIN at ff_70c,     low       confirms the VNEG pump's discharge row; MGN's gate swings      build:vneg_pump:discharge_time
+      7.8 uA into a held VOUT at tt, 423 mV forward at ss_0c                    only to 0 V, and EN at the VNEG level would remove the need
+R8.6  with a 100 MOhm load VOUT decays only 9 mV in the window, so    low       a limit of the bench, whose load is 500 kOhm                   none
+      it cannot rise 10 mV more and restart_periods never reads
+====  ==============================================================  ========  =============================================================  ================================================================
+
+The review found sound: the standby points on the isolbox netlist (7.06 nA at ff_70c), EN low from power-up with EN rising at 300 us, a 1 ms VIN ramp with EN low, EN low for one period and for 2 us to 400 us, VNEG back 1 us after EN rises, VOUT held at 0.75 V through the EN step, EN falls of 5 us at tt and 10 us at ss_0c, and VNEG held for 10 us at tt and 20 us at ff_70c. The steering did not stick in any of these.

@@ -129,6 +129,13 @@ def test_iin_off_either_side_of_its_limits(tmp_path, iin_na):
     assert values["iin_off_na"] == pytest.approx(iin_na, abs=0.01)
 
 
+# 40 periods of EN low less the two after EN falls, 190 us
+@pytest.mark.parametrize("iin_na, returned_pc", [(-0.1, 0.019), (0.1, 0.0)])
+def test_charge_returned_into_vin(tmp_path, iin_na, returned_pc):
+    values = enstep(tmp_path, iin=iin_na * 1e-9)
+    assert values["qin_return_pc"] == pytest.approx(returned_pc, abs=2e-5)
+
+
 def test_iin_off_row_fails_a_negative_current():
     text = Path("signoff/startup.toml").read_text()
     row = text[text.index('name   = "pump_enstep_iin_off"'):].split("[[spec]]")[0]

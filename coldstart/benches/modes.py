@@ -25,7 +25,7 @@ STANDBY = Bench("pump_standby", "cp_dbb with EN low at its DC operating points",
 ENSTEP = Bench("pump_enstep", "cp_dbb settled into 500 kOhm, EN low for 200 us and high again",
                f"RLOAD VOUT 0 {RLOAD:g}", RLOAD, False,
                ("vout_hold_pct", "iin_off_na", "restart_periods", "fwd_mv", "nw_margin_mv",
-                "vout_off_mv", "vout_on_mv"),
+                "vout_off_mv", "vout_on_mv", "qin_return_pc"),
                {0: 60, 27: 120, 70: 200})
 
 MODES = {bench.name: bench for bench in (STANDBY, ENSTEP)}
@@ -195,6 +195,12 @@ def enstep_figures(junctions, margins):
         f"let iin_from = t_on - {IIN_US}e-6",
         "meas tran iin_area integ iin from=iin_from to=t_on",
         f"let iin_off_na = 1e9 * iin_area / {IIN_US}e-6",
+        "",
+        "* charge returned into VIN over the window, from two periods after EN falls",
+        "let back = (iin lt 0) * (0 - iin)",
+        "let back_from = t_off + 2 * period",
+        "meas tran back_area integ back from=back_from to=t_on",
+        "let qin_return_pc = 1e12 * back_area",
         "",
         "* first time after EN rises that VOUT stands 10 mV over its value then;",
         "* a VOUT that never gets there voids the run",
