@@ -504,9 +504,9 @@ The last two rows show a way past the margin miss: a pump parked at 0 V restarts
 12.5 Forward-biased n-well of the input switch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan (section 4.6) allows the input switch's n-well 0.3 V under VIN while EN is high, once VNEG has built up and VD0 is back at VIN. `coldstart size` sizes the switch both ways from the same drop and ripple at ss_0c: 20 um with its n-well on VIN and 10 um with it 0.3 V under VIN (sized file of 2026-12-23, input_switch_forward). The sizing reads RON at 3.49 kOhm and 3.81 kOhm, against 3.77 kOhm and 4.09 kOhm in a single-device ngspice point at the same bias (gate at -0.2 V, 10 mV across, ss_0c), which the test on the built tables repeats. The forward bias would halve the switch's off current at ff_70c, about 1.3 nA of the standby current.
+The input switch's n-well may stand 0.3 V under VIN while EN is high, once VNEG has built up and VD0 is back at VIN, which lowers the switch's threshold. `coldstart size` sizes the switch both ways from the same drop and ripple at ss_0c: 20 um with its n-well on VIN and 10 um with it 0.3 V under VIN (sized file of 2026-12-23, input_switch_forward). The sizing reads RON at 3.49 kOhm and 3.81 kOhm, against 3.77 kOhm and 4.09 kOhm in a single-device ngspice point at the same bias (gate at -0.2 V, 10 mV across, ss_0c), which the test on the built tables repeats. The forward bias would halve the switch's off current at ff_70c, about 1.3 nA of the standby current.
 
-The attempt replaced MW1 with an NMOS from NWI to VSS gated by ENH, so that NWI went to 0 V whenever EN was high, with the 10 um switch. The cold start held (fwd_mv 324 mV, 307 mV and 313 mV at tt, ss_0c and ff_70c), but 1.7 us after EN rose in pump_enstep the stage-1 DSCC dumps lifted VD0 to 354 mV at tt, 4 mV over the row, as design review R5.1 foresaw for a restart (hand runs, 2026-12-23). The order that the plan asks for needs a VNEG-level detector and a comparator of VD0 against VIN in the 0.3 V domain, larger than the 10 um that it saves. The n-well stays on VIN while EN is high, and the sized file keeps the 10 um figure for comparison.
+The attempt replaced MW1 with an NMOS from NWI to VSS gated by ENH, so that NWI went to 0 V whenever EN was high, with the 10 um switch. The cold start held (fwd_mv 324 mV, 307 mV and 313 mV at tt, ss_0c and ff_70c), but 1.7 us after EN rose in pump_enstep the stage-1 DSCC dumps lifted VD0 to 354 mV at tt, 4 mV over the row, as design review R5.1 foresaw for a restart (hand runs, 2026-12-23). That order needs a VNEG-level detector and a comparator of VD0 against VIN in the 0.3 V domain, larger than the 10 um that it saves. The n-well stays on VIN while EN is high, and the sized file keeps the 10 um figure for comparison.
 
 12.6 Isolbox netlist
 ~~~~~~~~~~~~~~~~~~~~

@@ -137,7 +137,7 @@ case  failing case                                                    severity  
 ====  ==============================================================  ========  =============================================================  ================================================================
 R8.1  EN falling in 3 us at ff_70c: GSW reaches NWB after the clocks  high      not mended in the pump: the drivers must park the clocks on    build:clk_drv:park_order; pump_enstep steps EN in 1 us, where
       park one period after EN began to fall, so VOUT shares charge             the pump's own signal that GSW stands at NWB, not after a      GSW stands at NWB 1.03 us after EN begins to fall at ff_70c
-      with stage 2: hold 86.5 %, iin_off -0.47 nA, margin -40.4 mV              fixed delay; the plan's EN, which stops the clock at once,
+      with stage 2: hold 86.5 %, iin_off -0.47 nA, margin -40.4 mV              fixed delay; an EN that stops the clock at once
       (-207 mV on the isolbox netlist)                                          needs that order
 R8.2  the VIN current is negative from 8 us to 133 us after EN falls  medium    not mended: the shared pump level stands a few mV over NWB     figure qin_return_pc of pump_enstep (0.13 pC at ff_70c);
       at ff_70c (to -2.2 nA), so iin_off_na holds only because of               and GSW a few mV under it, so the input switch returns charge  build:R8.2:vin_charge_return

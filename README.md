@@ -104,7 +104,7 @@ Each flying node is sized from the charge it moves per half period at 2 uA and t
 
 The one test on the built tables also runs the sized flying capacitors in an ngspice pump with ideal switches, and the phase voltages agree with the sizing within 1.5 mV.
 
-The tool also sizes the input switch with its n-well 0.3 V under VIN, the forward bias that section 4.6 of the plan allows, and prints that width beside its own (10 um against 20 um in the run of 2026-12-23). The pump keeps its n-well on VIN while EN is high (design notes, section 12.5).
+The tool also sizes the input switch with its n-well 0.3 V under VIN, the forward bias of its attempt, and prints that width beside its own (10 um against 20 um in the run of 2026-12-23). The pump keeps its n-well on VIN while EN is high (design notes, section 12.5).
 
 ## 6. Pump with EN low
 
