@@ -431,13 +431,13 @@ MW1       pmos    NWI GSW VIN NWB             0.15 / 15    input switch n-well t
 MW2       pmos    NWI ENH NWB NWB             0.15 / 15    input switch n-well to NWB
 ========  ======  ==========================  ===========  =========================================
 
-MGN is the only NMOS on VNEG and sits in an isolbox whose p-well is VNEG. GSW is pulled down by EN itself, so at cold start MGN holds GSW at VNEG as soon as EN rises, although ENH at ss_0c follows NWB only through the leakage of MKP. When EN falls, MKN pulls ENH down against MKP (196 nA against 65 nA at ss_0c with NWB at 1.05 V, single-device points of 2026-12-23), and MGP then lifts GSW from VNEG to NWB within about a microsecond. When EN rises with NWB near 0.5 V, MGN wins against MGP (56 nA against 15 nA at ss_0c) and MKP, now at full NWB drive, turns MGP off. MW1 and MW2 are both weak, because they conduct together for a moment at each EN edge.
+MGN is the only NMOS on VNEG and sits in an isolbox whose p-well is VNEG. GSW is pulled down by EN itself, so at cold start MGN holds GSW at VNEG as soon as EN rises, although ENH at ss_0c follows NWB only through the leakage of MKP. When EN falls, MKN pulls ENH down against MKP (196 nA against 65 nA at ss_0c with NWB at 1.05 V, single-device points of 2026-12-23), and MGP then lifts GSW from VNEG to NWB within about a microsecond. When EN rises with NWB near 0.5 V, MGN wins against MGP (29 nA against 15 nA at ss_0c) and MKP, now at full NWB drive, turns MGP off. MW1 and MW2 are both weak, because they conduct together for a moment at each EN edge.
 
-MGN at L = 2 um leaked 2 nA at ff_70c from NWB into VNEG while EN was low. That was the selector output's only load of note (1.23 nA of 1.25 nA in an operating point with the pump nodes at 0.32 V), and through the selector's dead band it held NWB up to 20 mV under its highest input. At L = 20 um it leaks 0.48 nA.
+MGN at L = 2 um leaked 2 nA at ff_70c from NWB into VNEG while EN was low, and 1.2 nA at L = 5 um. That was the selector output's only load of note (1.23 nA of the 1.25 nA that NWB carried in an operating point at ff_70c with the pump nodes at 0.32 V, 2026-12-23), and through the selector's dead band it held NWB 20 mV under its highest input in the EN step. At L = 20 um it leaks 0.48 nA.
 
 Two orders are assumed by the benches and are requirements on the cells that are not built yet:
 
-1. The drivers park the clocks only once GSW stands at NWB, which the bench models by parking them one clock period after EN falls. With the clocks parked as EN fell, the output switch was still on when the stage-2 PMOS switches opened, VOUT shared its charge with the stage-2 flying nodes, and pump_enstep gave vout_hold_pct of 83.8 %, 90.4 % and 85.3 % at tt, ss_0c and ff_70c (hand runs of the bench, 2026-12-23). A fixed delay is not enough: with EN falling in 3 us at ff_70c GSW reached NWB after the clocks had parked, and hold fell to 86.5 % (design review R8.1), so the drivers must take the order from the pump. This stands as build:clk_drv:park_order.
+1. The drivers park the clocks only once GSW stands at NWB, which the bench models by parking them one clock period after EN falls. With the clocks parked as EN fell, the output switch was still on when the stage-2 PMOS switches opened, VOUT shared its charge with the stage-2 flying nodes, and pump_enstep gave vout_hold_pct of 83.0 %, 90.2 % and 84.7 % at tt, ss_0c and ff_70c, with nw_margin_mv -126 mV at tt at the restart (hand runs of the bench, and the review's run at ss_0c, 2026-12-23). A fixed delay is not enough: with EN falling in 3 us at ff_70c GSW reached NWB after the clocks had parked, and hold fell to 86.5 % (design review R8.1), so the drivers must take the order from the pump. This stands as build:clk_drv:park_order.
 2. VNEG returns to 0 V within 20 us of EN falling. With VNEG held at -0.2 V for 50 us, MGN with 0.2 V of drive won against MGP once NWB had decayed to about 0.4 V, GSW fell back to VNEG for about 20 us and VOUT and VIN took charge from each other: vout_hold_pct 94.8 % and nw_margin_mv -44 mV at tt, 88.9 % at ff_70c, while ss_0c held. With 10 us and 20 us every figure stayed as in section 12.3 (hand runs, 2026-12-23). This stands as build:vneg_pump:discharge_time.
 
 12.2 Standby operating points

@@ -186,16 +186,16 @@ reason = "wins against MKP with 0.3 V of drive at every corner; on while EN is l
 w      = 0.15
 l      = 5.0
 ng     = 1
-reason = "lifts GSW from VNEG to NWB within a microsecond when EN falls (0.7 uA at 1.05 V), and loses to MGN when EN rises with NWB near VIN (15 nA against 56 nA at ss_0c with NWB at 0.5 V)"
+reason = "lifts GSW from VNEG to NWB within a microsecond when EN falls (0.7 uA at 1.05 V), and loses to MGN when EN rises with NWB near VIN (15 nA against 29 nA at ss_0c with NWB at 0.5 V)"
 
 [steering.gate_n]        # MGN, GSW to VNEG, gate EN
 w      = 0.5
 l      = 20.0
 ng     = 1
-reason = "its off current is the selector output's only load while EN is low; at L = 2 um its 2 nA at ff_70c held NWB 20 mV under its highest input through the selector's dead band (design notes, section 12), 0.48 nA at L = 20 um"
+reason = "its off current is the selector output's only load of note while EN is low; at L = 5 um its 1.2 nA at ff_70c held NWB 20 mV under its highest input through the selector's dead band (design notes, section 12), 0.48 nA at L = 20 um"
 
 [steering.well_p]        # MW1 and MW2, NWI to VIN and to NWB
 w      = 0.15
 l      = 15.0
 ng     = 1
-reason = "the n-well of the input switch draws junction current only, and MW1 and MW2 conduct together for a moment at each EN edge, so both are weak: 0.2 uA at most from NWB to VIN"
+reason = "the n-well of the input switch draws junction current only, and MW1 and MW2 conduct together for a moment at each EN edge, so both are weak: 0.27 uA at most from NWB to VIN"
