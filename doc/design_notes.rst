@@ -527,4 +527,4 @@ Every figure stays within its row but the NWell margin of the EN step at ff_70c,
 12.7 Cost
 ~~~~~~~~~
 
-pump_enstep runs 92, 180 and 360 clock periods at ss_0c, tt and ff_70c: the cold start of pump_rl500, the 200 us window and 20 periods after EN rises, 20,520 to 77,247 time points. In the run of .ci/run of 2026-12-23 on eight cores, which the review's runs shared, it cost 1.23 ms to 1.31 ms a point on the schematic netlist (26 s to 95 s a run), and 1.83 ms to 2.37 ms a point on the isolbox netlist in `make crosscheck`, where nine runs shared the cores (51 s to 148 s a run). pump_standby takes two ramps of 31 and 76 DC points and ran in 0.9 s at ff_70c.
+pump_enstep runs 92, 180 and 360 clock periods at ss_0c, tt and ff_70c: the cold start of pump_rl500, the 200 us window and 20 periods after EN rises, 20,520 to 77,247 time points. In the run of .ci/run of 2026-12-23 on eight cores, which the review's runs shared, it cost 1.23 ms to 1.31 ms a point on the schematic netlist (26 s to 95 s a run), and 1.83 ms to 2.37 ms a point on the isolbox netlist in `make crosscheck`, where nine runs shared the cores (51 s to 148 s a run). In the run of .ci/run of 2026-12-23 held to two cores with taskset, it cost 1.06 ms to 1.18 ms a point on the schematic netlist (22 s to 91 s a run). pump_standby takes two ramps of 31 and 76 DC points and ran in 0.9 s at ff_70c.
