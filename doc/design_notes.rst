@@ -291,7 +291,7 @@ The figures of this section were made by `make tables` on 2026-12-22 (`coldstart
 11. The bulk-biased pump cp_dbb
 -------------------------------
 
-cp_dbb is the two-stage pump of the plan (sections 4.2, 4.6 and 4.7) at schematic level. The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. That last pair is 20 um wide against 100 um for the others (section 11.5). The gates of both supply switches are GSW, which the EN steering drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low (section 12.1).
+cp_dbb is the two-stage dynamic bulk-biased pump of the reference paper (260 mV start-up charge pump and oscillator applying dynamic bulk-biasing, section 2) at schematic level, with an input switch, an output switch and an EN steering of its own (section 12). The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. That last pair is 20 um wide against 100 um for the others (section 11.5). The gates of both supply switches are GSW, which the EN steering drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low (section 12.1).
 
 The ports are VIN, VOUT, CLK, CLKB, EN, VNEG and VSS. The schematic labels every inner net, among them VD0 to VD3, NWB, GSW, NWI and the bulk nets BX1, BY1, BX2 and BY2.
 

@@ -60,7 +60,7 @@ reason     = "long NMOS for the low threshold of long channels (the plan, sectio
 [supply_switches]        # input and output switch; widths are sized
 l             = 0.5      # um
 input_forward = 0.3      # V, n-well under VIN of the input switch's forward-bias attempt
-reason        = "the length of the boosted supply switch figures (the plan, section 4.5); the input switch is also sized with its n-well 0.3 V under VIN, the forward bias of its attempt, and that width is printed beside its own (design notes, section 12)"
+reason        = "the length at which the boosted input switch was compared with a single-device ngspice point (design notes, section 12.5); the input switch is also sized with its n-well 0.3 V under VIN, the forward bias of its attempt, and that width is printed beside its own (design notes, section 12)"
 
 [capacitors]             # flying and reservoir MOS capacitors; areas are sized
 finger_w      = 10.0     # um
