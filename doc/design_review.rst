@@ -18,7 +18,7 @@ DR2    one gated rail cannot hold standby at ff_70c and the clock at ss_0c   hig
 DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   pump_enstep rows on cp_dbb; build:bench:enstep for the block
 DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            README, section 3 (make timing)
 DR5    standby transient from 0 V reads capacitor charging                  medium    standby at the DC operating point                            pump_standby rows on cp_dbb; build:bench:standby for the block
-DR6    three planted faults could not fail as first entered                 medium    faults re-aimed and tried with --only faults                 build:DR6
+DR6    three planted faults could not fail as first entered                 medium    faults re-aimed and tried with --only faults                 faults quarter_switch_width and swapped_dscc_phases in signoff run --only faults; the second is not caught (startup:faults:swapped_dscc_phases)
 DR7    kick bench passes on stored charge or overruns                       medium    bisection, each run from 0 V                                 build:DR7
 DR8    RC limiter had no capacitance budget at ss_0c                        medium    scaled ring stages, resistor capacitance counted             build:DR8
 DR9    oscillator wells forward-bias at cold start on VD3                   low       oscillator isolbox NWells on VIN                             build:DR9
