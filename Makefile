@@ -80,6 +80,7 @@ tables:
 # model misses are printed and listed in signoff/pending, which a test compares
 proof:
 	$(PYTHON) -m coldstart.cli proof --models
+	$(PYTHON) -m coldstart.cli proof --pump
 
 tests:
 	$(PYTHON) -m pytest -q tests

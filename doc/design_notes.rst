@@ -346,7 +346,7 @@ input switch off at ff_70c                2.6 nA
 flying gate current at ff_70c             1.68 uA (four nodes)
 ========================================  ==========
 
-The prediction is made at 90% clock swing, and the load2u bench gives 623.3 mV at ss_0c with that swing against the predicted 658 mV (0.95), and 708.7 mV with the full swing. The quarter-width prediction (506 mV) is not clearly below 500 mV, so the planted fault of that name may not fail the 2 uA row. That is the proof's item and stands as build:fault:quarter_switch_width.
+The prediction is made at 90% clock swing, and the load2u bench gives 623.3 mV at ss_0c with that swing against the predicted 658 mV (0.95), and 708.7 mV with the full swing. The quarter-width prediction (506 mV) is not clearly below 500 mV, and the pump with quarter-width switches collapses under the 2 uA sink all the same (section 13.6).
 
 11.3 Capacitors and area
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -528,3 +528,117 @@ Every figure stays within its row but the NWell margin of the EN step at ff_70c,
 ~~~~~~~~~
 
 pump_enstep runs 92, 180 and 360 clock periods at ss_0c, tt and ff_70c: the cold start of pump_rl500, the 200 us window and 20 periods after EN rises, 20,520 to 77,247 time points. In the run of .ci/run of 2026-12-23 on eight cores, which the review's runs shared, it cost 1.23 ms to 1.31 ms a point on the schematic netlist (26 s to 95 s a run), and 1.83 ms to 2.37 ms a point on the isolbox netlist in `make crosscheck`, where nine runs shared the cores (51 s to 148 s a run). In the run of .ci/run of 2026-12-23 held to two cores with taskset, it cost 1.06 ms to 1.18 ms a point on the schematic netlist (22 s to 91 s a run). pump_standby takes two ramps of 31 and 76 DC points and ran in 0.9 s at ff_70c.
+
+13. Proof of the pump
+---------------------
+
+`coldstart proof --pump` sets the figures that `coldstart size` predicts for cp_dbb beside ngspice benches of the same devices and conditions. Every prediction is read from the sized file, which also holds the bias of each bench, so the proof adds no model of its own. A ratio (prediction over ngspice) beyond 1.5 either way is a miss, and so is a worst corner that the sizing places elsewhere than ngspice: the greatest on resistance, the greatest off share and the least VCE. Each miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses of the last run differ. The figures in this section come from `coldstart size designs/startup.toml` and `coldstart proof --pump` (2026-12-23).
+
+The benches are listed below.
+
+================  ============================================================================
+figure            bench
+================  ============================================================================
+ron               single device at its on bias of the 2 uA point, VDS = 10 mV, RON = VDS / ID
+off_share         DSCC device at its on and at its off bias, ID off over ID on
+charge            one flying node's MOS capacitors and cmim units, stepped between its phase voltages
+vce               pump_rl500 on build/netlist/cp_dbb.spice, settled VOUT over 3 VIN
+vout              pump_load2u at ss_0c on cp_dbb with the main-stage switches at a quarter width
+knee              one stage with its rails held, bench clocks swept (section 13.5)
+================  ============================================================================
+
+13.1 Switches
+~~~~~~~~~~~~~
+
+The sizing reads each switch at the bias of its conducting phase at the 2 uA point of its corner, with clocks of 90% of VIN (section 11.2). The on resistance of every sized switch is listed below.
+
+================  ==========  ==========  ==========  ==========  ==========  ==========
+switch            tt          tt          ss_0c       ss_0c       ff_70c      ff_70c
+                  predicted   ngspice     predicted   ngspice     predicted   ngspice
+================  ==========  ==========  ==========  ==========  ==========  ==========
+MNX1              807 Ohm     816 Ohm     7.71 kOhm   7.62 kOhm   336 Ohm     381 Ohm
+MPX1              2.18 kOhm   2.45 kOhm   5.92 kOhm   6.19 kOhm   1.66 kOhm   1.86 kOhm
+MNX2              809 Ohm     795 Ohm     7.81 kOhm   7.91 kOhm   274 Ohm     302 Ohm
+MPX2              292 Ohm     258 Ohm     7.55 kOhm   7.83 kOhm   35.1 Ohm    29.5 Ohm
+MIN input         1.95 kOhm   2.26 kOhm   3.49 kOhm   3.77 kOhm   1.28 kOhm   1.55 kOhm
+MOUT output       423 Ohm     579 Ohm     573 Ohm     772 Ohm     389 Ohm     549 Ohm
+================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every ratio lies between 0.71 and 1.19, and the sizing places the slowest corner of every switch at ss_0c, as ngspice does. The output switch reads lowest (0.71 to 0.74), with its n-well VIN above its source, at the edge of the VSB span over which the continuous form is fitted (section 9). One point is also read from the gm/ID table, a second simulation of the same device: MNX1 at tt in a test on the built tables, within 5%.
+
+13.2 DSCC off share
+~~~~~~~~~~~~~~~~~~~
+
+Each DSCC device is read at the rails and flying-node voltages of the 2 uA point. The PMOS is on with its gate at the node's charge-phase low and off at its delivery high, and the NMOS the other way round. Both have the whole stage gain across them, the bulk net at the rail that the other device drives. The PMOS n-well is on NWB, taken as VD2 + VIN. The share of the off current in the on current is listed below.
+
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+device      tt          tt          ss_0c       ss_0c       ff_70c      ff_70c
+            predicted   ngspice     predicted   ngspice     predicted   ngspice
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+MHX1        3.87e-4     6.80e-4     1.44e-3     6.79e-3     8.26e-4     9.79e-4
+MLX1        4.38e-4     4.60e-4     1.27e-3     1.47e-3     1.63e-3     1.69e-3
+MHX2        1.74e-3     2.04e-3     3.64e-3     5.60e-3     3.19e-3     3.20e-3
+MLX2        1.60e-3     1.73e-3     3.18e-3     3.65e-3     4.13e-3     4.04e-3
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every share stays below 0.7%, so each DSCC device holds its bulk net against the other. The DSCC PMOS misses three times (MHX1 at tt, 0.57, and at ss_0c, 0.21, and MHX2 at ss_0c, 0.65). Its on current, with about 0.2 V across it, is read 1.30 to 1.39 times high at every corner, as the fit at 10 mV does not hold the device at that drop. Its off current is a few picoamperes, of which the continuous form holds the channel alone. At ss_0c MHX1 passes 0.353 pA where the form gives 0.104 pA, and with its gate raised to 1.2 V, where the channel is far off, MHX1 at tt still passes 10.2 pA, so gate and junction leakage is of the order of the whole off current (single-device runs of the proof's decks, 2026-12-23). The sizing and ngspice both place the leakiest corner of the PMOS at ss_0c, where the on current falls most, and of the NMOS at ff_70c.
+
+13.3 Flying capacitors
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing takes the charge that each flying node moves per half period from the capacitor table, between the node's voltage over its clock at the end of its charge phase and at the end of its delivery. The bench holds one node's MOS capacitor instances and cmim units with the clock plate at 0 V, steps the node between the same two voltages in 10 ns, and integrates the source current over 60 ns, less the gate current read at both ends. The charge per half period is listed below.
+
+========  ==========  ==========  ==========  ==========  ==========  ==========
+node      tt          tt          ss_0c       ss_0c       ff_70c      ff_70c
+          predicted   ngspice     predicted   ngspice     predicted   ngspice
+========  ==========  ==========  ==========  ==========  ==========  ==========
+stage 1   6.51 pC     6.49 pC     17.59 pC    17.55 pC    3.42 pC     3.41 pC
+stage 2   17.96 pC    17.91 pC    26.58 pC    26.50 pC    15.40 pC    15.36 pC
+========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The table gives each node's charge within 0.4%, so the sizing of the capacitors from their charge between their phase voltages (design review R4.2) holds at every corner.
+
+13.4 VCE at 500 kOhm
+~~~~~~~~~~~~~~~~~~~~
+
+The sizing solves the operating point again with a 500 kOhm load, whose current follows the point's own VOUT, and with clocks of the whole of VIN, as pump_rl500 runs them. VCE is equation (4), VOUT / (3 VIN). The bench is pump_rl500 on the schematic netlist.
+
+=======  ==========  ==========  ======
+corner   predicted   ngspice     ratio
+=======  ==========  ==========  ======
+tt       89.95 %     87.25 %     1.03
+ss_0c    83.55 %     83.09 %     1.01
+ff_70c   91.08 %     86.36 %     1.05
+=======  ==========  ==========  ======
+
+Both place the least VCE at ss_0c.
+
+13.6 Quarter-width switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing predicts VOUT at ss_0c and 2 uA with the four main-stage switches at a quarter of their width, each with four times the on resistance at the biases of the full-width pump. The proof writes the same cell with those widths, each switch keeping its finger count, and runs pump_load2u on it at ss_0c with clocks of the whole of VIN and of 90% of VIN. A prediction is clearly below the 500 mV of the 2 uA row when it lies at 450 mV or less.
+
+==============  ==========  ==========  ===============
+clock swing     predicted   ngspice     ngspice drift
+==============  ==========  ==========  ===============
+100% of VIN     686.2 mV    -273.2 mV   225 %
+90% of VIN      506.3 mV    -2408 mV    41.6 %
+==============  ==========  ==========  ===============
+
+Neither prediction is clearly below 500 mV, and both miss by far, so four rows stand in signoff/pending. The pump with quarter-width switches does start. Into 500 kOhm alone at ss_0c it gave 728.2 mV (VCE 80.9%) and crossed 500 mV after 218.7 us (hand run of pump_rl500 on the proof's netlist, 2026-12-23). Under the 2 uA sink it collapses. VOUT reached about 0.60 V before the load step, then stage 2 stopped pumping, with VD2 at 0.17 V under VD1 at 0.51 V, and the ideal sink drew VOUT to -0.9 V by 1 ms (run of the fault's deck with its nodes written out, 2026-12-23). The model scales the on resistance at fixed biases and so misses this runaway, in which the switches gated by the flying nodes lose drive as the stage gains fall. The planted fault of section 13.7 is caught for that reason, not because the sizing foresaw it.
+
+13.7 Planted faults
+~~~~~~~~~~~~~~~~~~~
+
+Two faults of the pump are [[fault]] entries of the startup configuration, each a patch applied by signoff to a copy of the project. They are listed below with the figures of `signoff run signoff/startup.toml --only faults` (2026-12-23, 235 s on eight cores).
+
+=====================  ===================================================  ==========  ====================================  ====================================
+fault                  patch                                                row         fault (ss_0c, tt, ff_70c)             clean (ss_0c, tt, ff_70c)
+=====================  ===================================================  ==========  ====================================  ====================================
+quarter_switch_width   main-stage switch widths at a quarter in the sized   pump_vout   -273.2 mV, 808.1 mV, 795.4 mV         708.6 mV, 780.0 mV, 775.0 mV
+                       file, finger counts kept
+swapped_dscc_phases    DSCC gates of each branch on the other branch's      pump_vce    83.19 %, 87.10 %, 86.26 %             83.09 %, 87.25 %, 86.36 %
+                       flying node, both stages
+=====================  ===================================================  ==========  ====================================  ====================================
+
+The quarter-width fault fails its row at ss_0c. The swapped phases are not caught and stand as startup:faults:swapped_dscc_phases. With the phases swapped each conducting main switch has its bulk net on its own source rail in place of the opposite rail, so it loses its forward body bias but takes no reverse bias, and the pump becomes a zero-body-effect pump. Into 500 kOhm that loss costs almost no VCE, and pump_load2u at ss_0c on the swapped netlist gave 711.1 mV against 708.6 mV clean (hand run, 2026-12-23). The reason lies in the clean pump. Over the last period of pump_rl500 (hand runs of its decks with the bulk nets measured, 2026-12-23) BX1 swung from 275 mV to 309 mV at ss_0c, from 287 mV to 320 mV at tt and from 289 mV to 365 mV at ff_70c, with VD0 near 295 mV and VD1 at 521 mV to 548 mV, so the stage-1 bulk nets stay near the low rail in both phases. BX2 swung from 509 mV to 608 mV at ss_0c between VD1 at 521 mV and VD2 at 749 mV. The DSCC PMOS passes 52 pA at ss_0c, 6.9 nA at tt and 170 nA at ff_70c at its on bias (section 13.2), and lifting the 2 pF cmim unit of a stage-1 bulk net alone by 0.2 V at those currents takes 7.7 ms, 58 us and 2.4 us, against half periods of 8.3 us, 2.5 us and 0.71 us. The forward body bias that the DSCC should give the conducting NMOS is therefore not there, and the sizing does not count on it (section 11.2). This stands as build:dscc:bulk_swing. The fault raised fwd_mv of pump_rl500 to 335.2 mV, 342.7 mV and 318.8 mV at ss_0c, tt and ff_70c, still under the 350 mV row. The design is not weakened so that the fault is caught.

@@ -293,8 +293,25 @@ def test_command_on_missing_tables_fails(tmp_path, capsys):
     assert "no table" in capsys.readouterr().err
 
 
+def test_compare_within_a_scope():
+    scope = ["proof:a_tt:ron", "proof:b_tt:ron", "proof:a:slowest"]
+    assert devices.compare(["proof:a_tt:ron"], ["proof:b_tt:ron", "proof:stage1_tt:knee"],
+                           scope) == (["proof:a_tt:ron"], ["proof:b_tt:ron"])
+
+
+def test_judged_keys_name_every_row_and_worst_corner():
+    rows = [devices.Row("mpx", "tt", "ron", 2.0e3, 2.1e3),
+            devices.Row("mpx", "ss_0c", "ioff", 5e-9, 5e-9)]
+    assert devices.judged(rows) == ["proof:mpx_tt:ron", "proof:mpx_ss_0c:ioff",
+                                    "proof:mpx:slowest", "proof:mpx:leakiest"]
+
+
 def test_pending_rows_match_misses(tmp_path):
     assert command("--models", "--out", str(tmp_path)) == 0
-    unlisted, stale = devices.compare(devices.read_misses(tmp_path), devices.pending_keys(PENDING))
+    switches = [switch.name for switch in load(BIAS)]
+    scope = [key for key in devices.pending_keys(PENDING)
+             if key.split(":")[1].split("_")[0] in switches]
+    unlisted, stale = devices.compare(devices.read_misses(tmp_path), devices.pending_keys(PENDING),
+                                      scope)
     assert not unlisted, f"misses with no row in {PENDING}: {unlisted}"
     assert not stale, f"rows in {PENDING} that are no miss: {stale}"

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+from dataclasses import replace
 import math
 import os
 from pathlib import Path
@@ -407,6 +408,53 @@ def test_sizing_over_hand_tables_meets_its_targets():
     for stage, knee in pump.stage_knees(slow, result.resist["ss_0c"]).items():
         assert knee >= 2 * 60e3
     assert result.quarter.vout_end < slow.vout_end
+
+
+def test_proof_predictions_over_hand_tables():
+    chosen = design.load(DESIGN, corners())
+    result = pump.size(chosen, Models(), DENSITY, RULES)
+    proof = result.proof
+    vin = chosen.targets.vin
+
+    # rl500's point carries its own load current, and VCE is (4)
+    for corner, entry in proof["vce_rl500"].items():
+        assert entry["vce_pct"] == pytest.approx(100 * entry["vout_v"] / (3 * vin), rel=1e-5)
+        assert entry["vout_v"] > result.points[corner].vout
+
+    # quarter widths lose VOUT against the full width at the same swing
+    quarter = proof["quarter_width"]["ss_0c"]
+    assert quarter["vout_bench_swing_v"] < quarter["vout_full_width_bench_swing_v"]
+    assert quarter["vout_sizing_swing_v"] == pytest.approx(result.quarter.vout, rel=1e-5)
+
+    # the DSCC PMOS is on with its gate at the node's low, off at its high
+    for corner in result.points:
+        p = proof["dscc"]["stage1.dscc_p"][corner]
+        n = proof["dscc"]["stage1.dscc_n"][corner]
+        assert p["on"]["gate"] < p["off"]["gate"] and n["on"]["gate"] > n["off"]["gate"]
+        assert p["on"]["drain"] == n["on"]["source"]
+        assert p["off_share"] == pytest.approx(p["off_a"] / p["on_a"], rel=1e-4)
+        for name in ("stage1.switch_n", "stage2.switch_p", "output_switch"):
+            entry = proof["switches"][name][corner]
+            assert entry["ron_ohm"] == pytest.approx(result.resist[corner][name], rel=1e-5)
+            assert abs(entry["on"]["drain"] - entry["on"]["source"]) == \
+                pytest.approx(pump.RON_VDS, abs=1e-6)
+
+
+def test_sense_of_both_models_against_hand():
+    nodes = {"gate": 0.5, "source": 0.3, "drain": 0.31, "bulk": 0.0}
+    assert pump.sense("nmos", nodes) == pytest.approx((0.2, 0.01, 0.3))
+    nodes = {"gate": 0.0, "source": 0.5, "drain": 0.49, "bulk": 0.3}
+    assert pump.sense("pmos", nodes) == pytest.approx((0.5, 0.01, -0.2))
+
+
+def test_dscc_bias_of_an_unknown_bulk_fails():
+    chosen = design.load(DESIGN, corners())
+    result = pump.size(chosen, Models(), DENSITY, RULES)
+    sizer = pump._Pump(chosen, Models(), DENSITY, RULES)
+    odd = replace(chosen.stages["stage2"], dscc_n_bulk="VD3")
+    sizer.design = replace(chosen, stages={**chosen.stages, "stage2": odd})
+    with pytest.raises(SizingError, match="no proof bias"):
+        sizer.dscc("stage2", result.points["ss_0c"], chosen.targets.clock_swing)
 
 
 class BodyDevice(Device):

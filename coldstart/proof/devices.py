@@ -220,9 +220,17 @@ def misses(rows):
     return [row.key for row in rows if row.miss] + worst_misses(rows)
 
 
-def compare(keys, pending):
-    """Misses with no pending row, and pending proof rows that are no miss."""
-    return sorted(set(keys) - set(pending)), sorted(set(pending) - set(keys))
+def judged(rows):
+    """Every key that the run could have missed."""
+    return [row.key for row in rows] + [f"proof:{switch}:{label}"
+                                        for switch, label, _, _ in worst_picks(rows)]
+
+
+def compare(keys, pending, scope=None):
+    """Misses with no pending row, and pending proof rows that are no miss; with
+    SCOPE, only the pending rows among its keys count."""
+    pending = set(pending) if scope is None else set(pending) & set(scope)
+    return sorted(set(keys) - pending), sorted(pending - set(keys))
 
 
 def write(out, text, keys):

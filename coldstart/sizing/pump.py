@@ -28,6 +28,11 @@ QUARTER_MODEL = ("main-stage RON four times higher at the sized pump's biases; e
                  "leaves (q / C) / (exp(T / (2 RON C)) - 1) of its gap at the end of its half "
                  "period, C the node's greatest capacitance over its swing")
 
+# proof benches: rl500's load, and the clocks of the pump benches at VIN
+VCE_LOAD    = 500e3         # Ohm
+BENCH_SWING = 1.0           # share of VIN
+LOAD_TOL    = 1e-11         # A, settled load current of a resistive load
+
 # reservoir on VD0: nmos gate on VD0, source, drain and bulk on VSS
 RESERVOIR = "nmos"
 
@@ -152,6 +157,22 @@ def off_current(device, vds, width):
         return device.continuous_current(0.0, vds, 0.0, width * 1e-6)
     except ModelError as error:
         raise SizingError(str(error))
+
+
+def current(device, vgs, vds, vsb, width):
+    """Continuous-form drain current in A of WIDTH um, biases in the conducting sense."""
+    try:
+        return device.continuous_current(vgs, vds, max(vsb, models.VSB_MIN), width * 1e-6)
+    except ModelError as error:
+        raise SizingError(str(error))
+
+
+def sense(model, terminals):
+    """VGS, VDS and VSB in the conducting sense of {gate, source, drain, bulk} in V."""
+    gate, source, drain, bulk = (terminals[node] for node in ("gate", "source", "drain", "bulk"))
+    if model == "nmos":
+        return gate - source, drain - source, source - bulk
+    return source - gate, source - drain, bulk - source
 
 
 # ------------------------------------------------------------------------------
@@ -533,6 +554,7 @@ class Result:
     passed:      list       # (split, corner, A) of smaller pairings over the gate budget
     forward:     Switch     # input switch with its n-well under VIN while running
     forward_ron: float      # Ohm, its RON at the slowest corner
+    proof:       dict       # predicted figures and biases of the proof's benches
 
 
 def widest(old, new):
@@ -568,10 +590,11 @@ class _Pump:
         return {stage: node(self.models, capacitors[stage], corner, self.density[corner])
                 for stage in STAGES}
 
-    def solve(self, capacitors, corner, resist=None, reservoir=0.0):
+    def solve(self, capacitors, corner, resist=None, reservoir=0.0, iout=None, swing=None):
         return solve(self.nodes(capacitors, corner), self.bulk[corner], self.targets.vin,
-                     self.targets.iout, self.targets.clock[corner], corner, resist, reservoir,
-                     self.targets.cout, self.parasitic[corner], self.targets.clock_swing)
+                     self.targets.iout if iout is None else iout, self.targets.clock[corner],
+                     corner, resist, reservoir, self.targets.cout, self.parasitic[corner],
+                     self.targets.clock_swing if swing is None else swing)
 
     def gate_capacitance(self, switches):
         """{corner: {stage: F}} of the switch and DSCC gates on one flying node.
@@ -775,14 +798,15 @@ class _Pump:
 
     # whole run
 
-    def settle(self, capacitors, switches, reservoir, corner):
+    def settle(self, capacitors, switches, reservoir, corner, iout=None, swing=None):
         """Operating point at CORNER whose switch biases are its own."""
-        point = self.solve(capacitors, corner)
+        swing = self.targets.clock_swing if swing is None else swing
+        point = self.solve(capacitors, corner, iout=iout, swing=swing)
         for _ in range(SETTLE_ROUNDS):
             resist = resistances(switches, point, self.targets.vin, self.targets.vneg,
-                                 self.models, self.targets.clock_swing)
+                                 self.models, swing)
             c_res = self.reservoir_capacitance(reservoir, point)
-            again = self.solve(capacitors, corner, resist, c_res)
+            again = self.solve(capacitors, corner, resist, c_res, iout, swing)
             moved = abs(again.vout - point.vout) + abs(again.vd1 - point.vd1)
             point = again
             if moved < SETTLE_TOL:
@@ -868,12 +892,116 @@ class _Pump:
                           self.targets.clock_swing)["input_switch"]
         device = self.models.device(forward.model, self.slow, forward.l, forward.finger)
         forward_ron = on_resistance(device, vgs, vsb - self.design.input_forward, forward.w)
+        proof = self.proof(capacitors, switches, reservoir, points, resist, quarter)
         result = Result(self.design, self.models, self.slow, split, capacitors, reservoir,
                         switches, points, resist, c_res, self.density, self.mim_rules,
                         mim_total, quarter, self.input_off(switches["input_switch"]), passed,
-                        forward, forward_ron)
+                        forward, forward_ron, proof)
         check(result)
         return result
+
+
+    # proof predictions
+
+    def loaded(self, capacitors, switches, reservoir, corner, ohms, swing):
+        """Operating point into a resistive load of OHMS, its current its own."""
+        iout = self.targets.iout
+        for _ in range(SOLVE_LIMIT):
+            point, _, _ = self.settle(capacitors, switches, reservoir, corner, iout, swing)
+            again = point.vout / ohms
+            if abs(again - iout) < LOAD_TOL:
+                return point
+            iout = again
+        raise SizingError(f"load current into {ohms:g} Ohm at {corner} did not settle")
+
+    def dscc(self, stage, point, swing):
+        """On and off terminals of the stage's DSCC pair at POINT.
+
+        The PMOS lifts the bulk net from the low rail to the high one while
+        its gate, the flying node, sits at its charge-phase low; the NMOS
+        pulls it back down while the node sits at its delivery high. Each is
+        off in the other phase with the whole stage gain across it.
+        """
+        fixed = self.design.stages[stage]
+        node = point.stages[stage]
+        low, high = (point.vd0.mean, point.vd1) if stage == "stage1" else (point.vd1, point.vd2)
+        node_low, node_high = node.v_low, node.v_high + swing
+        well = point.vd2 + self.targets.vin
+        below = {"VSS": 0.0, "source": low, "below": point.vd0.mean}
+        if fixed.dscc_n_bulk not in below:
+            raise SizingError(f"{stage}.dscc_n_bulk {fixed.dscc_n_bulk} has no proof bias")
+        return {
+            "dscc_p": ("pmos", fixed.dscc_p,
+                       {"gate": node_low, "source": high, "drain": low, "bulk": well},
+                       {"gate": node_high, "source": high, "drain": low, "bulk": well}),
+            "dscc_n": ("nmos", fixed.dscc_n,
+                       {"gate": node_high, "source": low, "drain": high,
+                        "bulk": below[fixed.dscc_n_bulk]},
+                       {"gate": node_low, "source": low, "drain": high,
+                        "bulk": below[fixed.dscc_n_bulk]}),
+        }
+
+    def proof(self, capacitors, switches, reservoir, points, resist, quarter):
+        """Predicted figures of the proof's benches, with the biases they are read at."""
+        vin, vneg, swing = self.targets.vin, self.targets.vneg, self.targets.clock_swing
+        found = {"switches": {}, "dscc": {}, "capacitors": {}, "vce_rl500": {},
+                 "quarter_width": {}}
+        for corner, point in points.items():
+            bias = biases(point, vin, vneg, swing)
+            vd2_end = point.vout_end + point.vd2 - point.vout
+            sources = {"stage1.switch_n": point.vd0.mean, "stage1.switch_p": point.vd1,
+                       "stage2.switch_n": point.vd1, "stage2.switch_p": vd2_end,
+                       "output_switch": vd2_end, "input_switch": vin}
+            for name, switch in switches.items():
+                vgs, vsb = bias[name]
+                source = sources[name]
+                step = 1.0 if switch.model == "nmos" else -1.0
+                terminals = {"gate": source + step * vgs, "source": source,
+                             "drain": source + step * RON_VDS, "bulk": source - step * vsb}
+                found["switches"].setdefault(name, {})[corner] = {
+                    "on": {key: _rounded(value) for key, value in terminals.items()},
+                    "ron_ohm": _rounded(resist[corner][name])}
+
+            for stage in STAGES:
+                for role, (model, size, on, off) in self.dscc(stage, point, swing).items():
+                    device = self.models.device(model, corner, size.l, size.w / size.ng)
+                    on_a = current(device, *sense(model, on), size.w)
+                    off_a = current(device, *sense(model, off), size.w)
+                    found["dscc"].setdefault(f"{stage}.{role}", {})[corner] = {
+                        "on": {key: _rounded(value) for key, value in on.items()},
+                        "off": {key: _rounded(value) for key, value in off.items()},
+                        "on_a": _rounded(on_a), "off_a": _rounded(off_a),
+                        "off_share": _rounded(off_a / on_a)}
+                held = point.stages[stage]
+                found["capacitors"].setdefault(stage, {})[corner] = {
+                    "v_low": _rounded(held.v_low), "v_high": _rounded(held.v_high),
+                    "charge_pc": _rounded(held.charge * 1e12)}
+
+            # rl500 runs its clocks at the whole of VIN
+            at_load = self.loaded(capacitors, switches, reservoir, corner, VCE_LOAD,
+                                  BENCH_SWING * vin)
+            found["vce_rl500"][corner] = {"vout_v": _rounded(at_load.vout),
+                                          "vce_pct": _rounded(models.vce(at_load.vout, vin))}
+
+        # quarter widths at the sizing's swing and at the whole of VIN
+        full, resist_full, c_full = self.settle(capacitors, switches, reservoir, self.slow,
+                                                swing=BENCH_SWING * vin)
+        quarter_r = {name: value * (4.0 if name in SWITCHES else 1.0)
+                     for name, value in resist_full.items()}
+        whole = self.solve(capacitors, self.slow, quarter_r, c_full, swing=BENCH_SWING * vin)
+        found["quarter_width"][self.slow] = {
+            "swing": {"sizing": _rounded(self.targets.swing), "bench": BENCH_SWING},
+            "vout_sizing_swing_v": _rounded(quarter.vout),
+            "vout_bench_swing_v": _rounded(whole.vout),
+            "vout_full_width_bench_swing_v": _rounded(full.vout)}
+        found["conditions"] = {"vce_load_ohm": VCE_LOAD, "bench_swing": BENCH_SWING,
+                               "ron_vds_v": RON_VDS, "iout_a": self.targets.iout,
+                               "nwb": "VD2 + VIN, the unloaded auxiliary stage"}
+        return found
+
+
+def _rounded(value):
+    return float(f"{value:.6g}")
 
 
 def size(design, model_set, density, mim_rules):

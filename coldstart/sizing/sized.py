@@ -143,6 +143,7 @@ def content(result, made_by):
         "ron_reading":   RON_READING,
         "quarter_width_model": QUARTER_MODEL,
         "predicted":     predicted(result),
+        "proof":         result.proof,
         "from_design_file": design.reasons(),
     }
 
