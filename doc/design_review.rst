@@ -69,8 +69,9 @@ case  failing case                                                    severity  
 R4.1  clocks parked at VIN hold VIN across the drivers' pull-down     high      clocks parked at 0 V, and a pump input switch that cuts the    row pump_standby_iin at ff_70c (6.79 nA on cp_dbb),
       NMOS, which leaks 0.64 uA to 0.8 uA at ff_70c                             pump from VIN while EN is low                                  build:bench:standby
 R4.2  capacitors sized at their no-load voltage swing into            high      each capacitor sized from the charge that it moves between     capacitor table and its transient hand check (make tables);
-      depletion at 2 uA, and VOUT falls to 362 mV to 464 mV at ss_0c            its two phase voltages at 2 uA and ss_0c, integrated over the  pump_load2u at ss_0c (row pump_vout), build:R4.2:charge_per_cycle,
-                                                                                capacitor table, VD1 and VD2 solved together                   build:bench:load2u
+      depletion at 2 uA, and VOUT falls to 362 mV to 464 mV at ss_0c            its two phase voltages at 2 uA and ss_0c, integrated over the  pump_load2u at ss_0c (row pump_vout); each node's charge per
+                                                                                capacitor table, VD1 and VD2 solved together                   cycle against a single-capacitor bench in coldstart proof --pump,
+                                                                                                                                               build:bench:load2u
 R4.3  the stage-1 capacitors' isolboxes put about 15 pF from each     medium    those isolbox NWells on VIN, which the well check names as     pump_rl500 on the isolbox netlist in make crosscheck,
       clock onto the selector output, so NWB lags VIN at the first              their net                                                      build:wells_check:stage1_cap_nwell
       edge by 156 mV
