@@ -7,7 +7,7 @@ import os
 import sys
 
 from .. import gmid, models
-from . import devices
+from . import devices, knee
 from .bias import ProofError, load
 
 CORNERS = ("tt", "ss_0c", "ff_70c")
@@ -15,9 +15,20 @@ CORNERS = ("tt", "ss_0c", "ff_70c")
 
 def command(arguments):
     """coldstart proof; misses are printed, a fault is a one-line error and status 2."""
+    if arguments.short and not arguments.knee:
+        print("coldstart proof: --short is a form of --knee", file=sys.stderr)
+        return 2
+    if not (arguments.models or arguments.knee):
+        print("coldstart proof: nothing to prove; give --models or --knee", file=sys.stderr)
+        return 2
+    status = models_command(arguments) if arguments.models else 0
+    if arguments.knee and not status:
+        status = knee_command(arguments)
+    return status
+
+
+def models_command(arguments):
     try:
-        if not arguments.models:
-            raise ProofError("nothing to prove; give --models")
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise ProofError("PDK_ROOT is not set")
@@ -43,10 +54,43 @@ def command(arguments):
     return 0
 
 
+def knee_command(arguments):
+    out = Path(arguments.out) / "knee"
+    form = "short" if arguments.short else "full"
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ProofError("PDK_ROOT is not set")
+        for name in (knee.TABLE_FILE, knee.MISS_FILE):
+            (out / name).unlink(missing_ok=True)
+        rows, wall, runs, points = knee.sweep(arguments.sized, arguments.limits, out, pdk_root,
+                                              arguments.short, arguments.jobs)
+    except ProofError as error:
+        print(f"coldstart proof: {error}", file=sys.stderr)
+        return 2
+
+    title = (f"knee frequency, {form} sweep: {runs} ngspice runs, {points} time points, "
+             f"{wall:.0f} s wall on {max(1, min(arguments.jobs, 4))} jobs")
+    text = knee.render(rows, title)
+    keys = knee.misses(rows)
+    knee.write(out, text, keys)
+    print(text)
+    print(f"\n{len(keys)} misses (a ratio beyond {knee.MISS_RATIO:g}, or a lowest-knee corner "
+          f"placed elsewhere)" + (":" if keys else ""))
+    for key in keys:
+        print(f"  {key}")
+    return 0
+
+
 def register(verbs):
     verb = verbs.add_parser("proof", help="model figures against single-device ngspice benches")
     verb.add_argument("--models", action="store_true",
                       help="VTH, RON and off current of each switch at its on and off bias")
+    verb.add_argument("--knee", action="store_true",
+                      help="knee frequency of each pump stage from a clock sweep")
+    verb.add_argument("--short", action="store_true",
+                      help="with --knee: a few points around the predicted knee at tt")
+    verb.add_argument("--sized", default="build/startup.sized.json")
     verb.add_argument("--bias", default="designs/cp_stage1_bias.toml")
     verb.add_argument("--limits", default="signoff/startup.limits.toml",
                       help="kit and corners")
