@@ -15,7 +15,7 @@ PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12
 KPEX_VENV   = build/kpex/venv
 KPEX        = $(KPEX_VENV)/bin/kpex
 
-.PHONY: run test install size generate netlists layout extract tables proof tests signoff crosscheck timing pending
+.PHONY: run test install size generate netlists layout extract tables proof knee knee-short tests signoff crosscheck timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
@@ -80,6 +80,13 @@ tables:
 # model misses are printed and listed in signoff/pending, which a test compares
 proof:
 	$(PYTHON) -m coldstart.cli proof --models
+
+# knee sweeps of both pump stages, outside make test; knee-short is the form for CI
+knee:
+	$(PYTHON) -m coldstart.cli proof --knee --jobs 4
+
+knee-short:
+	$(PYTHON) -m coldstart.cli proof --knee --short --jobs 4
 
 tests:
 	$(PYTHON) -m pytest -q tests

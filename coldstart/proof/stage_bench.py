@@ -73,7 +73,7 @@ def deck(cell, cell_path, corner, frequency, pdk_root, periods=PERIODS, window=W
     period = 1.0 / frequency
     shares = RAILS[cell.number]
     high = f"V{cell.high}"
-    sources = [f"V{net} {net} 0 {share * vdd!r}" for net, share in shares.items()]
+    sources = [f"V{net} {net} 0 {share * vdd:.6g}" for net, share in shares.items()]
     if "VNEG" in cell.ports:
         sources.append(f"VVNEG VNEG 0 {VNEG:g}")
     half = window // 2
