@@ -70,7 +70,7 @@ def knee_command(arguments):
         return 2
 
     title = (f"knee frequency, {form} sweep: {runs} ngspice runs, {points} time points, "
-             f"{wall:.0f} s wall on {max(1, min(arguments.jobs, 4))} jobs")
+             f"{wall:.0f} s wall on {max(1, min(arguments.jobs, knee.MAX_JOBS))} jobs")
     text = knee.render(rows, title)
     keys = knee.misses(rows)
     knee.write(out, text, keys)

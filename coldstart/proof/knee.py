@@ -21,6 +21,7 @@ STAGES     = (1, 2)
 TABLE_FILE = "table.txt"
 MISS_FILE  = "misses.txt"
 GENERATOR  = "coldstart proof --knee"
+MAX_JOBS   = 4                  # ngspice runs at once, one thread each
 
 # ------------------------------------------------------------------------------
 #  Sweeps
@@ -310,8 +311,8 @@ def run_point(job):
     return values
 
 
-def sweep(sized_path, limits, out, pdk_root, short=False, jobs=4):
-    """Rows of every stage and corner of the sweep, and its wall time and time points."""
+def sweep(sized_path, limits, out, pdk_root, short=False, jobs=MAX_JOBS):
+    """Rows of every stage and corner of the sweep, its wall time, runs and time points."""
     try:
         sized = pump.load_sized(sized_path)
     except GeneratorError as error:
@@ -322,22 +323,23 @@ def sweep(sized_path, limits, out, pdk_root, short=False, jobs=4):
         if corner not in corners:
             raise ProofError(f"corner {corner} is not in {limits}")
 
+    # cells
     out = Path(out)
     form = "short" if short else "full"
-    paths = {}
     stage_cells = {stage: cells.stage_cell(sized, stage) for stage in STAGES}
-    for stage, cell in stage_cells.items():
-        paths[stage] = cells.write(cell, out / "cells").resolve()
+    paths = {stage: cells.write(cell, out / "cells").resolve()
+             for stage, cell in stage_cells.items()}
 
-    jobs_list = [(stage, corner, frequency)
-                 for (stage, corner), frequencies in cases.items() for frequency in frequencies]
+    # one run a point
+    runs = [(stage, corner, frequency)
+            for (stage, corner), frequencies in cases.items() for frequency in frequencies]
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 4))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         futures = [pool.submit(run_point, (stage_cells[stage], paths[stage], corners[corner],
-                                           frequency,
-                                           out / "runs" / form / f"stage{stage}_{corner}"
-                                           / f"{frequency:.6g}", pdk_root, kit))
-                   for stage, corner, frequency in jobs_list]
+                                           frequency, out / "runs" / form
+                                           / f"stage{stage}_{corner}" / f"{frequency:.6g}",
+                                           pdk_root, kit))
+                   for stage, corner, frequency in runs]
         try:
             results = [future.result() for future in futures]
         except BaseException:
@@ -346,10 +348,11 @@ def sweep(sized_path, limits, out, pdk_root, short=False, jobs=4):
             raise
     wall = time.monotonic() - start
 
-    rows = []
+    # points files, read back as any other sweep result
     by_case = {}
-    for (stage, corner, frequency), values in zip(jobs_list, results):
+    for (stage, corner, frequency), values in zip(runs, results):
         by_case.setdefault((stage, corner), {})[frequency] = values
+    rows = []
     for (stage, corner), frequencies in cases.items():
         path = write_points(out / "points" / form / f"stage{stage}_{corner}.txt",
                             by_case[stage, corner])
@@ -358,5 +361,5 @@ def sweep(sized_path, limits, out, pdk_root, short=False, jobs=4):
         except ProofError as error:
             raise ProofError(f"stage {stage} at {corner}: {error}")
         rows.append(Row(stage, corner, predicted_knee(sized, stage, corner), reading))
-    points = sum(values.get("points", 0) for values in results)
+    points = int(sum(values.get("points", 0) for values in results))
     return rows, wall, len(results), points
