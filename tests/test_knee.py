@@ -29,7 +29,7 @@ def curve(frequencies, corner_hz, slope=SLOPE, offset=0.0):
 
 
 def reading(knee_hz):
-    return knee.Reading(SLOPE, 0.0, SLOPE * knee_hz, knee_hz, (1e4, 1e7))
+    return knee.Reading(SLOPE, 0.0, SLOPE * knee_hz, knee_hz)
 
 
 def command(*words):

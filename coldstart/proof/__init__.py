@@ -56,25 +56,34 @@ def models_command(arguments):
 
 def knee_command(arguments):
     out = Path(arguments.out) / "knee"
-    form = "short" if arguments.short else "full"
     try:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise ProofError("PDK_ROOT is not set")
         for name in (knee.TABLE_FILE, knee.MISS_FILE):
             (out / name).unlink(missing_ok=True)
-        rows, wall, runs, points = knee.sweep(arguments.sized, arguments.limits, out, pdk_root,
-                                              arguments.short, arguments.jobs)
+        sweep = knee.sweep(arguments.sized, arguments.limits, out, pdk_root, arguments.short,
+                           arguments.jobs)
     except ProofError as error:
         print(f"coldstart proof: {error}", file=sys.stderr)
         return 2
 
-    title = (f"knee frequency, {form} sweep: {runs} ngspice runs, {points} time points, "
-             f"{wall:.0f} s wall on {max(1, min(arguments.jobs, knee.MAX_JOBS))} jobs")
-    text = knee.render(rows, title)
-    keys = knee.misses(rows)
-    knee.write(out, text, keys)
+    title = (f"knee frequency, {sweep.form} sweep: {sweep.runs} ngspice runs, "
+             f"{sweep.points} time points, {sweep.wall:.0f} s wall on "
+             f"{max(1, min(arguments.jobs, knee.MAX_JOBS))} jobs")
+    text = knee.render(sweep.rows, title, sweep.undecided)
     print(text)
+
+    # an undecided reading leaves the table for inspection and no miss list
+    if sweep.undecided:
+        knee.write(out, text, None)
+        more = len(sweep.undecided) - 1
+        print(f"coldstart proof: {sweep.undecided[0]}"
+              + (f" ({more} more undecided)" if more else ""), file=sys.stderr)
+        return 2
+
+    keys = knee.misses(sweep.rows)
+    knee.write(out, text, keys)
     print(f"\n{len(keys)} misses (a ratio beyond {knee.MISS_RATIO:g}, or a lowest-knee corner "
           f"placed elsewhere)" + (":" if keys else ""))
     for key in keys:

@@ -27,11 +27,11 @@ MAX_JOBS   = 4                  # ngspice runs at once, one thread each
 #  Sweeps
 # ------------------------------------------------------------------------------
 
-FULL_SPAN   = (10e3, 10e6)      # Hz
-PER_DECADE  = 12
+FULL_SPAN     = (10e3, 10e6)    # Hz
+PER_DECADE    = 12
 # short form: half-octave steps from the predicted knee, 1/16 to 1/5.7 for the
 # line, 1/2 to 2 between, 8 to 16 for the plateau
-SHORT_STEPS = (-8, -7, -6, -5, -2, 0, 2, 6, 7, 8)
+SHORT_STEPS   = (-8, -7, -6, -5, -2, 0, 2, 6, 7, 8)
 SHORT_CORNERS = ("tt",)
 
 
@@ -67,7 +67,6 @@ class Reading:
     offset:  float              # A
     plateau: float              # A
     knee:    float              # Hz
-    span:    tuple              # lowest and highest frequency of the sweep
 
 
 def checked_points(points):
@@ -122,8 +121,7 @@ def read(points):
         raise ProofError(f"knee {knee:.4g} Hz lies outside {low_f[-1]:.4g} to "
                          f"{frequency[-PLATEAU_POINTS]:.4g} Hz, between the line and the "
                          f"plateau points")
-    return Reading(float(slope), float(offset), plateau, float(knee),
-                   (float(frequency[0]), float(frequency[-1])))
+    return Reading(float(slope), float(offset), plateau, float(knee))
 
 
 # ------------------------------------------------------------------------------
@@ -248,7 +246,7 @@ def is_knee_key(key):
 #  Report
 # ------------------------------------------------------------------------------
 
-def render(rows, title):
+def render(rows, title, undecided=()):
     lines = [title, "",
              f"{'stage':5s} {'corner':7s} {'predicted':>10s} {'slope':>9s} {'offset':>9s} "
              f"{'plateau':>9s} {'measured':>10s} {'ratio':>6s}"]
@@ -259,6 +257,7 @@ def render(rows, title):
                      f"{reading.slope * 1e12:5.2f} pC {reading.offset * 1e6:6.3f} uA "
                      f"{reading.plateau * 1e6:6.2f} uA {row.measured / 1e3:6.1f} kHz "
                      f"{row.ratio:6.2f}{flag}")
+    lines += [f"undecided: {line}" for line in undecided]
     lines += ["", "slope: IOUT / f of the slow-clock line (charge per period); offset: its IOUT "
               "at 0 Hz",
               "measured: (plateau - offset) / slope; ratio: predicted over measured"]
@@ -270,10 +269,13 @@ def render(rows, title):
 
 
 def write(out, text, keys):
+    """Table and, unless KEYS is None, the miss list, each through a temporary name."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, content in ((TABLE_FILE, text + "\n"),
-                          (MISS_FILE, "".join(f"{key}\n" for key in keys))):
+    files = [(TABLE_FILE, text + "\n")]
+    if keys is not None:
+        files.append((MISS_FILE, "".join(f"{key}\n" for key in keys)))
+    for name, content in files:
         partial = out / f"{name}.partial"
         partial.write_text(content)
         partial.replace(out / name)
@@ -303,6 +305,16 @@ def plan(sized, short):
     return cases
 
 
+@dataclass(frozen=True)
+class Sweep:
+    form:      str              # full or short
+    rows:      list
+    undecided: list             # one line a stage and corner the reader refused
+    wall:      float            # s
+    runs:      int
+    points:    int              # accepted time points of every run
+
+
 def run_point(job):
     cell, cell_path, corner, frequency, folder, pdk_root, kit = job
     start = time.monotonic()
@@ -312,7 +324,7 @@ def run_point(job):
 
 
 def sweep(sized_path, limits, out, pdk_root, short=False, jobs=MAX_JOBS):
-    """Rows of every stage and corner of the sweep, its wall time, runs and time points."""
+    """Sweep of every stage and corner; a failed run fails the sweep."""
     try:
         sized = pump.load_sized(sized_path)
     except GeneratorError as error:
@@ -352,14 +364,16 @@ def sweep(sized_path, limits, out, pdk_root, short=False, jobs=MAX_JOBS):
     by_case = {}
     for (stage, corner, frequency), values in zip(runs, results):
         by_case.setdefault((stage, corner), {})[frequency] = values
-    rows = []
+    paths = {case: write_points(out / "points" / form / f"stage{case[0]}_{case[1]}.txt",
+                                by_case[case])
+             for case in cases}
+    rows, undecided = [], []
     for (stage, corner), frequencies in cases.items():
-        path = write_points(out / "points" / form / f"stage{stage}_{corner}.txt",
-                            by_case[stage, corner])
         try:
-            reading = read(read_points(path, frequencies))
+            reading = read(read_points(paths[stage, corner], frequencies))
         except ProofError as error:
-            raise ProofError(f"stage {stage} at {corner}: {error}")
+            undecided.append(f"stage {stage} at {corner}: {error}")
+            continue
         rows.append(Row(stage, corner, predicted_knee(sized, stage, corner), reading))
     points = int(sum(values.get("points", 0) for values in results))
-    return rows, wall, len(results), points
+    return Sweep(form, rows, undecided, wall, len(results), points)

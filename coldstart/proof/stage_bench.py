@@ -62,8 +62,10 @@ def deck(cell, cell_path, corner, frequency, pdk_root, periods=PERIODS, window=W
     """Deck of CELL at one clock FREQUENCY in Hz, rails held by sources."""
     if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
         raise ProofError(f"clock frequency {frequency!r} Hz")
-    if not isinstance(periods, int) or not isinstance(window, int) or not 2 <= window < periods:
-        raise ProofError(f"{window!r} periods of window in a run of {periods!r}")
+    if (not isinstance(periods, int) or not isinstance(window, int)
+            or not 2 <= window < periods or window % 2):
+        raise ProofError(f"{window!r} periods of window in a run of {periods!r}; the window "
+                         f"must be even and shorter than the run")
     try:
         header = simulate.header(corner, pdk_root)
     except simulate.SimulateError as error:
@@ -102,7 +104,9 @@ def deck(cell, cell_path, corner, frequency, pdk_root, periods=PERIODS, window=W
         f"let period = {period!r}",
         f"tran {period / STEPS!r} {periods * period!r}",
         "",
-        "* current into the high rail, mean over the last whole periods and its halves",
+        "* Current into the high rail, mean over the last whole periods and its halves.",
+        "* The drift is taken against the mean magnitude, because the leakage can",
+        "* bring the mean itself near zero at slow clocks.",
         "let finish = vecmax(time)",
         f"if finish < {periods * period * (1 - 1e-9)!r}",
         '  echo "Error: the run stopped before its last period"',
@@ -113,8 +117,10 @@ def deck(cell, cell_path, corner, frequency, pdk_root, periods=PERIODS, window=W
         f"meas tran charge integ i({high}) from=start to=finish",
         f"meas tran early integ i({high}) from=start to=middle",
         f"meas tran late integ i({high}) from=middle to=finish",
+        f"let magnitude = abs(i({high}))",
+        "meas tran gross integ magnitude from=start to=finish",
         f"let iout_a = charge / ({window} * period)",
-        f"let drift_pct = 100 * abs(late - early) / ({half} * period) / abs(iout_a)",
+        "let drift_pct = 100 * abs(late - early) / gross * 2",
         'echo "iout_a = $&iout_a"',
         'echo "drift_pct = $&drift_pct"',
         "let points = length(time)",
