@@ -323,3 +323,56 @@ def test_wrong_kit_fails(tmp_path, capsys):
 def test_short_without_knee_fails(capsys):
     assert command("--short") == 2
     assert len(capsys.readouterr().err.splitlines()) == 1
+
+
+def fake_sweep(rows, undecided):
+    def sweep(*arguments):
+        return knee.Sweep("full", rows, undecided, 1.0, len(rows), 100)
+    return sweep
+
+
+def test_undecided_reading_fails_with_its_table(tmp_path, monkeypatch, capsys):
+    rows = [knee.Row(1, "tt", 430e3, reading(550e3))]
+    undecided = ["stage 2 at tt: plateau not reached", "stage 2 at ss_0c: too few"]
+    monkeypatch.setattr(knee, "sweep", fake_sweep(rows, undecided))
+    assert command("--knee", "--out", str(tmp_path)) == 2
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and "plateau not reached (1 more" in error
+    assert "undecided: stage 2 at ss_0c" in (tmp_path / "knee" / knee.TABLE_FILE).read_text()
+    assert not (tmp_path / "knee" / knee.MISS_FILE).exists()
+
+
+def test_decided_sweep_lists_its_misses(tmp_path, monkeypatch, capsys):
+    rows = [knee.Row(1, "tt", 430e3, reading(550e3)),
+            knee.Row(2, "tt", 1.18e6, reading(0.7e6))]
+    monkeypatch.setattr(knee, "sweep", fake_sweep(rows, []))
+    assert command("--knee", "--out", str(tmp_path)) == 0
+    assert (tmp_path / "knee" / knee.MISS_FILE).read_text() == "proof:stage2_tt:knee\n"
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:2] == ["2", "tt"] and line.endswith("1.69  miss") for line in lines)
+
+
+# ------------------------------------------------------------------------------
+#  Sweeps of make knee (2026-12-23)
+# ------------------------------------------------------------------------------
+
+CASES = Path("tests/cases/knee")
+
+
+def test_measured_sweep_at_ss():
+    found = knee.read(knee.read_points(CASES / "stage1_ss_0c.txt", knee.full_sweep()))
+    assert found.knee == pytest.approx(461.2e3, rel=1e-3)
+    assert found.slope == pytest.approx(44.82e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, reason", [("stage1_ff_70c", "line not reached"),
+                                          ("stage2_ff_70c", "not positive")])
+def test_measured_sweep_at_ff_is_undecided(case, reason):
+    pairs = knee.read_points(CASES / f"{case}.txt", knee.full_sweep())
+    with pytest.raises(ProofError, match=reason):
+        knee.read(pairs)
+
+
+def test_measured_sweep_in_both_orders():
+    pairs = knee.read_points(CASES / "stage2_tt.txt", knee.full_sweep())
+    assert knee.read(pairs[::-1]) == knee.read(pairs)
