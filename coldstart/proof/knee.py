@@ -238,10 +238,6 @@ def misses(rows):
     return keys
 
 
-def is_knee_key(key):
-    return key.endswith(":knee") or key.endswith(":lowest_knee")
-
-
 # ------------------------------------------------------------------------------
 #  Report
 # ------------------------------------------------------------------------------
