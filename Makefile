@@ -15,7 +15,7 @@ PYTHON312  ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12
 KPEX_VENV   = build/kpex/venv
 KPEX        = $(KPEX_VENV)/bin/kpex
 
-.PHONY: run test install size generate netlists layout extract tables proof tests signoff crosscheck timing pending
+.PHONY: run test install size generate netlists layout extract tables proof knee knee-short tests signoff crosscheck timing pending
 
 # ------------------------------------------------------------------------------
 #  Main job and tests
@@ -81,6 +81,17 @@ tables:
 proof:
 	$(PYTHON) -m coldstart.cli proof --models
 	$(PYTHON) -m coldstart.cli proof --pump
+	$(PYTHON) -m coldstart.cli proof --knee --short
+
+# The full knee sweep runs outside CI. Its points are committed, and a test
+# reads them against the sized file and signoff/pending; proof runs the short form.
+knee:
+	$(PYTHON) -m coldstart.cli proof --knee --jobs 8
+	mkdir -p tests/cases/knee/full
+	cp build/proof/knee/points/full/*.txt tests/cases/knee/full/
+
+knee-short:
+	$(PYTHON) -m coldstart.cli proof --knee --short --jobs 4
 
 tests:
 	$(PYTHON) -m pytest -q tests

@@ -7,14 +7,32 @@ import os
 import sys
 
 from .. import gmid, models
-from . import devices, pump
+from . import devices, knee, pump
 from .bias import ProofError, load
 
 CORNERS = ("tt", "ss_0c", "ff_70c")
 
 
+def command(arguments):
+    """coldstart proof; misses are printed, a fault is a one-line error and status 2."""
+    if arguments.short and not arguments.knee:
+        print("coldstart proof: --short is a form of --knee", file=sys.stderr)
+        return 2
+    if not (arguments.models or arguments.pump or arguments.knee):
+        print("coldstart proof: nothing to prove; give --models, --pump or --knee",
+              file=sys.stderr)
+        return 2
+    for wanted, run in ((arguments.models, models_command), (arguments.pump, pump_command),
+                        (arguments.knee, knee_command)):
+        if wanted:
+            status = run(arguments)
+            if status:
+                return status
+    return 0
+
+
 def pump_command(arguments):
-    """coldstart proof --pump: the sized pump's figures against ngspice benches."""
+    """The sized pump's figures against ngspice benches."""
     out = Path(arguments.out) / "pump"
     try:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -38,16 +56,8 @@ def pump_command(arguments):
     return 0
 
 
-def command(arguments):
-    """coldstart proof; misses are printed, a fault is a one-line error and status 2."""
-    if arguments.pump:
-        if arguments.models:
-            print("coldstart proof: give --models or --pump, not both", file=sys.stderr)
-            return 2
-        return pump_command(arguments)
+def models_command(arguments):
     try:
-        if not arguments.models:
-            raise ProofError("nothing to prove; give --models or --pump")
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise ProofError("PDK_ROOT is not set")
@@ -73,10 +83,43 @@ def command(arguments):
     return 0
 
 
+def knee_command(arguments):
+    form = "short" if arguments.short else "full"
+    out = Path(arguments.out) / "knee"
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ProofError("PDK_ROOT is not set")
+        for name in (knee.TABLE_FILE, knee.MISS_FILE, knee.JUDGED_FILE):
+            (out / form / name).unlink(missing_ok=True)
+        sweep = knee.sweep(arguments.sized, arguments.limits, out, pdk_root, arguments.short,
+                           arguments.jobs)
+    except ProofError as error:
+        print(f"coldstart proof: {error}", file=sys.stderr)
+        return 2
+
+    title = (f"knee frequency, {sweep.form} sweep: {sweep.runs} ngspice runs, "
+             f"{sweep.points} time points, {sweep.wall:.0f} s wall on "
+             f"{max(1, arguments.jobs)} jobs")
+    text = knee.render(sweep.rows, title)
+    keys = knee.misses(sweep.rows)
+    knee.write(out / form, text, keys, knee.judged(sweep.rows))
+    print(text)
+    print(f"\n{len(keys)} misses (a ratio beyond {knee.MISS_RATIO:g}, an undecided reading, "
+          f"or a lowest-knee corner placed elsewhere)" + (":" if keys else ""))
+    for key in keys:
+        print(f"  {key}")
+    return 0
+
+
 def register(verbs):
     verb = verbs.add_parser("proof", help="model figures against single-device ngspice benches")
     verb.add_argument("--models", action="store_true",
                       help="VTH, RON and off current of each switch at its on and off bias")
+    verb.add_argument("--knee", action="store_true",
+                      help="knee frequency of each pump stage from a clock sweep")
+    verb.add_argument("--short", action="store_true",
+                      help="with --knee: a few points around the predicted knee at tt")
     verb.add_argument("--pump", action="store_true",
                       help="RON, DSCC off share, capacitor charge, VCE and quarter-width VOUT "
                            "of the sized pump")
