@@ -532,7 +532,7 @@ pump_enstep runs 92, 180 and 360 clock periods at ss_0c, tt and ff_70c: the cold
 13. Proof of the pump
 ---------------------
 
-`coldstart proof --pump` sets the figures that `coldstart size` predicts for cp_dbb beside ngspice benches of the same devices and conditions. Every prediction is read from the sized file, which also holds the bias of each bench, so the proof adds no model of its own. A ratio (prediction over ngspice) beyond 1.5 either way is a miss, and so is a worst corner that the sizing places elsewhere than ngspice: the greatest on resistance, the greatest off share and the least VCE. Each miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses of the last run differ. The figures in this section come from `coldstart size designs/startup.toml` and `coldstart proof --pump` (2026-12-23).
+`coldstart proof --pump` sets the figures that `coldstart size` predicts for cp_dbb beside ngspice benches of the same devices and conditions. Every prediction is read from the sized file, which also holds the bias of each bench, so the proof adds no model of its own. A ratio (prediction over ngspice) beyond 1.5 either way is a miss, and so is a worst corner that the sizing places elsewhere than ngspice: the greatest on resistance, the greatest off share and the least VCE. Each miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses of the last run differ. The figures in this section come from `coldstart size designs/startup.toml`, `coldstart proof --pump` and `make knee` (2026-12-23).
 
 The benches are listed below.
 
@@ -613,6 +613,30 @@ ff_70c   91.08 %     86.36 %     1.05
 
 Both place the least VCE at ss_0c.
 
+13.5 Knee frequency
+~~~~~~~~~~~~~~~~~~~
+
+The knee frequency of a stage is the clock frequency where the slow-clock line IOUT = 2 f C dV meets the fast-clock plateau IOUT = dV / (2 RON), so f = 1 / (4 RON C). The sized file predicts it for each stage and corner from the slower of the stage's two switches at the 2 uA biases and the node's greatest capacitance over its swing, with the output switch counted in series with the stage-2 PMOS. The measurement takes the same definition. Each main stage of cp_dbb is written from the stage description as its own subcircuit, stage 2 with the output switch, its gate at VNEG = -0.2 V, and the isolboxes left out as in the schematic. The bench holds the rails at their share of VOUT = 2 VIN (VD0 = VIN, VD1 = 1.5 VIN and VOUT = 2 VIN, with VIN = 300 mV) and NWB at 3 VIN, the unloaded VD3 of the auxiliary stage, and runs the clocks of the pump benches for 200 periods. IOUT is the mean current into the high rail over the last 20 periods, and a point whose two halves of that window differ by over 0.1% of its mean is refused.
+
+The reader fits a line with an offset to the four lowest points, since the offset holds the stage's leakage, which lies on both asymptotes. Every point must lie within 1% of the line's current at its top point, and the slope must be positive. The plateau is the current at the highest frequency, and the three highest points must agree within 5%. The knee is (plateau - offset) / slope, and it must lie between the line's points and the plateau's. A sweep that does not show both asymptotes is undecided, which counts as a miss.
+
+`make knee` sweeps 10 kHz to 10 MHz at 12 points a decade at each corner, 222 runs and 9.5 million time points in 488 s on eight cores (2026-12-23). Its results are listed below.
+
+=======  =======  ==========  ========  =========  ========  ==========  =====
+stage    corner   predicted   slope     offset     plateau   measured    ratio
+=======  =======  ==========  ========  =========  ========  ==========  =====
+1        tt       430.7 kHz   62.48 pC  -0.364 uA  35.24 uA  569.8 kHz   0.76
+2        tt       1180.7 kHz  67.41 pC  -0.357 uA  79.36 uA  1182.5 kHz  1.00
+1        ss_0c    133.1 kHz   44.82 pC  -0.035 uA  20.64 uA  461.2 kHz   0.29
+2        ss_0c    123.2 kHz   56.78 pC  0.021 uA   27.41 uA  482.4 kHz   0.26
+1        ff_70c   534.3 kHz   \-        \-         \-        undecided   \-
+2        ff_70c   2204.5 kHz  \-        \-         \-        undecided   \-
+=======  =======  ==========  ========  =========  ========  ==========  =====
+
+At ss_0c the sizing places the knee 3.5 to 3.9 times too low, so the stages hold a knee of 7.7 and 8.0 times the 60 kHz clock where the sizing asks for twice. The stage-1 slope of 44.82 pC is 149 pF of node capacitance over the bench's swing, against the 244 pF that the sizing takes, and the plateau of 20.64 uA is 3.6 kOhm of switch resistance, against the 7.7 kOhm of MNX1 at the 2 uA biases. The bench runs its clocks at the whole of VIN and holds the stage-1 rails at 300 mV and 450 mV, where the sizing's point lies at 90% clock swing with VD1 at 480 mV, so part of the gap is the bench's own operating point. At ff_70c the current at the lowest points flows back out of the high rail, -1.41 uA to -0.96 uA in stage 1 and -2.58 uA to -2.61 uA in stage 2 from 10 kHz to 17.8 kHz. The stage-1 points do not lie on one line and the stage-2 ones fall with the frequency, so neither sweep shows a slow-clock line. With the line read from 46 kHz up, stage 1 would read 647 kHz (0.83) and stage 2 1323 kHz (1.67), a hand reading of the same points that the proof does not take. The six misses stand as rows in signoff/pending, among them the lowest-knee corner of both stages, which stays undecided while ff_70c is.
+
+The full sweep runs outside CI, and its points are committed under tests/cases/knee/full with a digest of the stage cell and the bench. A test reads them against the sized file and signoff/pending, and fails when the digest no longer matches, so a change of the sizing needs `make knee` again. `make test` runs the short form at tt, ten points from 1/16 to 16 times the predicted knee, 20 runs in 55 s on eight cores. It gave 554.7 kHz for stage 1 (0.78) and 1392.3 kHz for stage 2 (0.85) on 2026-12-23. The stage-2 figure lies 18% above the full sweep's, because its line is read between 74 kHz and 209 kHz, where the slope is 59 pC against the 67 pC of the full sweep's lowest points.
+
 13.6 Quarter-width switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -642,3 +666,8 @@ swapped_dscc_phases    DSCC gates of each branch on the other branch's      pump
 =====================  ===================================================  ==========  ====================================  ====================================
 
 The quarter-width fault fails its row at ss_0c. The swapped phases are not caught and stand as startup:faults:swapped_dscc_phases. With the phases swapped each conducting main switch has its bulk net on its own source rail in place of the opposite rail, so it loses its forward body bias but takes no reverse bias, and the pump becomes a zero-body-effect pump. Into 500 kOhm that loss costs almost no VCE, and pump_load2u at ss_0c on the swapped netlist gave 711.1 mV against 708.6 mV clean (hand run, 2026-12-23). The reason lies in the clean pump. Over the last period of pump_rl500 (hand runs of its decks with the bulk nets measured, 2026-12-23) BX1 swung from 275 mV to 309 mV at ss_0c, from 287 mV to 320 mV at tt and from 289 mV to 365 mV at ff_70c, with VD0 near 295 mV and VD1 at 521 mV to 548 mV, so the stage-1 bulk nets stay near the low rail in both phases. BX2 swung from 509 mV to 608 mV at ss_0c between VD1 at 521 mV and VD2 at 749 mV. The DSCC PMOS passes 52 pA at ss_0c, 6.9 nA at tt and 170 nA at ff_70c at its on bias (section 13.2), and lifting the 2 pF cmim unit of a stage-1 bulk net alone by 0.2 V at those currents takes 7.7 ms, 58 us and 2.4 us, against half periods of 8.3 us, 2.5 us and 0.71 us. The forward body bias that the DSCC should give the conducting NMOS is therefore not there, and the sizing does not count on it (section 11.2). This stands as build:dscc:bulk_swing. The fault raised fwd_mv of pump_rl500 to 335.2 mV, 342.7 mV and 318.8 mV at ss_0c, tt and ff_70c, still under the 350 mV row. The design is not weakened so that the fault is caught.
+
+13.8 Cost
+~~~~~~~~~
+
+The pump proof runs 42 single-device points, 6 capacitor steps, pump_rl500 at three corners and pump_load2u twice at ss_0c. `coldstart proof --pump --jobs 5` took 55 s of wall time on eight cores that two other sweeps shared, most of it in pump_rl500 at ff_70c and pump_load2u. The short knee sweep took 55 s on eight jobs, and the two faults in `signoff run --only faults` 235 s on eight cores (2026-12-23). `make test` runs the pump proof and the short knee sweep in the step `make proof`, and signoff runs the faults in its whole run.

@@ -10,6 +10,7 @@ The project is used through two commands.
 |---|---|
 | `make run` | installs what is missing, builds the tables, sizes the pump, writes its schematic and benches and runs pump_rl500 at tt |
 | `make test` | installs what is missing, builds every netlist, layout, extracted netlist and table from source, runs the proof, the tests, `signoff run` on both blocks and the isolbox crosscheck, and prints the open items |
+| `make knee` | sweeps the knee bench of both pump stages from 10 kHz to 10 MHz at every corner, outside CI, and copies its points under tests/cases/knee/full |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -123,3 +124,18 @@ pump_standby takes the DC operating points of cp_dbb with EN, the clocks and VNE
 | nw_margin_mv, EN step | -34.5 mV | ff_70c |
 
 The NWell margin of the EN step misses at ff_70c, and by -202.2 mV on the netlist with the isolboxes, and stands in signoff/pending. The benches assume two orders of cells that are not built yet, and both stand as rows there: the drivers park the clocks one period after EN falls, and the VNEG pump takes VNEG back to 0 V within 20 us of EN falling.
+
+## 7. Proof of the pump
+
+`coldstart proof --pump` sets each figure that `coldstart size` predicts for cp_dbb beside an ngspice bench of the same devices and conditions, with the biases taken from the sized file: the on resistance of every sized switch, the off current of each DSCC device as a share of its on current, each flying node's charge per half period, and VCE at 500 kOhm in pump_rl500. It also runs pump_load2u at ss_0c on the cell with the main-stage switches at a quarter width, beside the sizing's prediction. `coldstart proof --knee` measures the knee frequency of each stage on its own bench. A ratio beyond 1.5 either way, an undecided knee or a worst corner placed elsewhere than ngspice places it is a miss, and a test fails when the misses and the `proof:` rows of signoff/pending differ. `make test` runs the knee sweep in its short form, ten points around the predicted knee at tt, and the full sweep of `make knee` is committed as points and read by a test. The worst figures of the runs of 2026-12-23 are listed below (design notes, section 13).
+
+| figure | ratio, prediction over ngspice | misses |
+|---|---|---|
+| on resistance, six switches | 0.71 to 1.19 | none |
+| DSCC off share | 0.21 to 1.02 | the DSCC PMOS at tt and ss_0c (3) |
+| flying-node charge | 1.00 | none |
+| VCE at 500 kOhm | 1.01 to 1.05 | none |
+| knee frequency | 0.26 to 1.00, ff_70c undecided | ss_0c and ff_70c of both stages, lowest corner (6) |
+| VOUT at 2 uA, quarter width | prediction 686.2 mV, measured -273.2 mV | both swings, not clearly below 500 mV (4) |
+
+Two planted faults are [[fault]] entries of the startup configuration. quarter_switch_width cuts the main-stage switches to a quarter of their width in the sized file and fails the 2 uA row at ss_0c (-273.2 mV). swapped_dscc_phases exchanges the phase signals at the DSCC gates and is not caught by the VCE row (83.2% against 83.1% at ss_0c), because the DSCC high side does not lift its bulk net within a half period at any corner in the clean pump either (design notes, section 13.7). Both stand in signoff/pending.
