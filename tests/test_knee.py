@@ -12,6 +12,9 @@ import numpy as np
 import pytest
 
 from coldstart import crosscheck, proof
+from coldstart.gmid import capacitor
+from coldstart.sizing import charge, rules
+from coldstart.sizing.design import Mim
 from coldstart.proof import cells, devices, knee, stage_bench
 from coldstart.proof.bias import ProofError
 from coldstart.schematic import pump
@@ -19,7 +22,9 @@ from coldstart.schematic import pump
 PDK_ROOT = os.environ["PDK_ROOT"]
 KIT      = "ihp-sg13g2"
 SIZED    = "tests/cases/pump/sized.json"
+BUILT    = "build/startup.sized.json"
 LIMITS   = "signoff/startup.limits.toml"
+TABLES   = "build/gmid"
 SLOPE    = 64e-12           # A/Hz
 
 
@@ -388,6 +393,21 @@ def test_measured_sweep_in_both_orders():
     assert knee.read(pairs[::-1]) == knee.read(pairs)
 
 
+@pytest.mark.parametrize("stage, across", [(1, (0.15, 0.30)), (2, (0.30, 0.45))])
+def test_slow_line_against_the_capacitor_table(tmp_path, stage, across):
+    # Below the knee each of the two nodes moves its charge between its phase
+    # voltages once a period, which the capacitor table gives from another sweep.
+    sized = pump.load_sized(BUILT)
+    cap = sized[f"stage{stage}"]["capacitor"]
+    table = capacitor.load(cap["construction"], "tt", TABLES)
+    density = rules.mim_density(tmp_path, LIMITS)["tt"]
+    units = cap["mim"]
+    node = charge.Node(table, cap["l"], cap["count"] * cap["ng"] * cap["finger_w"] * cap["l"],
+                       density.capacitance(Mim(units["w"], units["l"], units["count"])))
+    found = knee.read(knee.read_points(FULL / f"stage{stage}_tt.txt", knee.full_sweep()))
+    assert found.slope == pytest.approx(2 * node.charge(*across), rel=0.10)
+
+
 def test_points_file_without_its_bench_digest_fails(tmp_path):
     path = tmp_path / "points.txt"
     path.write_text("* made by: coldstart proof --knee\nfrequency_hz iout_a drift_pct points "
@@ -408,7 +428,6 @@ def test_bench_digest_follows_the_cell():
 #  Misses against the list of open items
 # ------------------------------------------------------------------------------
 
-BUILT   = "build/startup.sized.json"
 PENDING = "signoff/pending"
 SHORT   = Path("build/proof/knee/short")
 
