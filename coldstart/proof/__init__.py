@@ -48,11 +48,9 @@ def pump_command(arguments):
 
     text = pump.render(rows, limit)
     keys = pump.misses(rows, limit)
-    pump.write(out, text, keys, pump.judged(rows, limit))
-    print(text)
-    print(f"\n{len(keys)} misses" + (":" if keys else ""))
-    for key in keys:
-        print(f"  {key}")
+    devices.write(out, text, keys, pump.judged(rows, limit))
+    report(text, keys, f"a ratio beyond {pump.MISS_RATIO:g}, a worst corner placed elsewhere, "
+                        f"or a quarter-width VOUT not clearly below the 2 uA row")
     return 0
 
 
@@ -75,11 +73,8 @@ def models_command(arguments):
     text = "\n".join([devices.render(fitted, rows), "", *devices.worst_lines(rows)])
     keys = devices.misses(rows)
     devices.write(arguments.out, text, keys)
-    print(text)
-    print(f"\n{len(keys)} misses (a ratio beyond {devices.MISS_RATIO:g}, or a worst corner "
-          f"placed elsewhere)" + (":" if keys else ""))
-    for key in keys:
-        print(f"  {key}")
+    report(text, keys, f"a ratio beyond {devices.MISS_RATIO:g}, or a worst corner placed "
+                        f"elsewhere")
     return 0
 
 
@@ -103,13 +98,17 @@ def knee_command(arguments):
              f"{max(1, arguments.jobs)} jobs")
     text = knee.render(sweep.rows, title)
     keys = knee.misses(sweep.rows)
-    knee.write(out / form, text, keys, knee.judged(sweep.rows))
+    devices.write(out / form, text, keys, knee.judged(sweep.rows))
+    report(text, keys, f"a ratio beyond {knee.MISS_RATIO:g}, an undecided reading, or a "
+                        f"lowest-knee corner placed elsewhere")
+    return 0
+
+
+def report(text, keys, meaning):
     print(text)
-    print(f"\n{len(keys)} misses (a ratio beyond {knee.MISS_RATIO:g}, an undecided reading, "
-          f"or a lowest-knee corner placed elsewhere)" + (":" if keys else ""))
+    print(f"\n{len(keys)} misses ({meaning})" + (":" if keys else ""))
     for key in keys:
         print(f"  {key}")
-    return 0
 
 
 def register(verbs):

@@ -17,6 +17,7 @@ FIGURES    = ("vth_on", "ron", "vth_off", "ioff")
 UNITS      = {"vth_on": "V", "ron": "Ohm", "vth_off": "V", "ioff": "A"}
 MISS_FILE  = "misses.txt"
 TABLE_FILE = "table.txt"
+JUDGED_FILE = "judged.txt"
 
 
 @dataclass(frozen=True)
@@ -233,12 +234,15 @@ def compare(keys, pending, scope=None):
     return sorted(set(keys) - pending), sorted(pending - set(keys))
 
 
-def write(out, text, keys):
-    """Table and miss list under OUT, each through a temporary name."""
+def write(out, text, keys, scope=None):
+    """Table, miss list and, with SCOPE, the judged keys under OUT, each through a
+    temporary name."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, content in ((TABLE_FILE, text + "\n"),
-                          (MISS_FILE, "".join(f"{key}\n" for key in keys))):
+    files = [(TABLE_FILE, text + "\n"), (MISS_FILE, "".join(f"{key}\n" for key in keys))]
+    if scope is not None:
+        files.append((JUDGED_FILE, "".join(f"{key}\n" for key in scope)))
+    for name, content in files:
         partial = out / f"{name}.partial"
         partial.write_text(content)
         partial.replace(out / name)

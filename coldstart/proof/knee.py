@@ -13,15 +13,15 @@ import numpy as np
 
 from ..schematic import pump
 from ..schematic.xschem import GeneratorError
-from . import cells, stage_bench
+from . import cells, devices, stage_bench
 from .bias import ProofError
 
 MISS_RATIO = 1.5
 CORNERS    = ("tt", "ss_0c", "ff_70c")
 STAGES     = (1, 2)
-TABLE_FILE = "table.txt"
-MISS_FILE  = "misses.txt"
-JUDGED_FILE = "judged.txt"
+TABLE_FILE  = devices.TABLE_FILE
+MISS_FILE   = devices.MISS_FILE
+JUDGED_FILE = devices.JUDGED_FILE
 GENERATOR  = "coldstart proof --knee"
 JOBS       = 4                  # ngspice runs at once, one thread each
 
@@ -311,18 +311,6 @@ def render(rows, title):
         lines.append(f"stage {stage}: lowest knee at {model} by the model, "
                      f"{measured or 'undecided'} by ngspice{note}")
     return "\n".join(lines)
-
-
-def write(out, text, keys, scope):
-    """Table, miss list and judged keys, each through a temporary name."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, content in ((TABLE_FILE, text + "\n"),
-                          (MISS_FILE, "".join(f"{key}\n" for key in keys)),
-                          (JUDGED_FILE, "".join(f"{key}\n" for key in scope))):
-        partial = out / f"{name}.partial"
-        partial.write_text(content)
-        partial.replace(out / name)
 
 
 # ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ from .. import crosscheck, simulate, spice
 from ..files import write_text
 from ..schematic import pump as generator
 from ..schematic.xschem import GeneratorError
-from . import bench
+from . import bench, devices
 from .bias import Bias, ProofError, Switch
 
 MISS_RATIO = 1.5
@@ -30,9 +30,9 @@ GRID       = 0.01       # um, finger width step
 CLEAR_SHARE = 0.10
 VOUT_ROW    = "pump_vout"
 
-MISS_FILE   = "misses.txt"
-JUDGED_FILE = "judged.txt"
-TABLE_FILE  = "table.txt"
+TABLE_FILE  = devices.TABLE_FILE
+MISS_FILE   = devices.MISS_FILE
+JUDGED_FILE = devices.JUDGED_FILE
 
 # capacitor bench: the node steps from its delivery-phase voltage to its
 # charge-phase voltage across the capacitor, the clock plate at 0 V
@@ -425,16 +425,6 @@ def render(rows, limit):
     lines += ["", "ratio: predicted over ngspice; miss beyond "
               f"{MISS_RATIO:g} either way"]
     return "\n".join(lines)
-
-
-def write(out, text, missed, scope):
-    """Table, miss list and judged keys under OUT, each through a temporary name."""
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, content in ((TABLE_FILE, text + "\n"),
-                          (MISS_FILE, "".join(f"{key}\n" for key in missed)),
-                          (JUDGED_FILE, "".join(f"{key}\n" for key in scope))):
-        write_text(out / name, content)
 
 
 def read_keys(out, name):
