@@ -581,7 +581,7 @@ MHX2        1.74e-3     2.04e-3     3.64e-3     5.60e-3     3.19e-3     3.20e-3
 MLX2        1.60e-3     1.73e-3     3.18e-3     3.65e-3     4.13e-3     4.04e-3
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
-Every share stays below 0.7%, so each DSCC device holds its bulk net against the other. The DSCC PMOS misses three times (MHX1 at tt, 0.57, and at ss_0c, 0.21, and MHX2 at ss_0c, 0.65). Its on current, with about 0.2 V across it, is read 1.30 to 1.39 times high at every corner, as the fit at 10 mV does not hold the device at that drop. Its off current is a few picoamperes, of which the continuous form holds the channel alone. At ss_0c MHX1 passes 0.353 pA where the form gives 0.104 pA, and with its gate raised to 1.2 V, where the channel is far off, MHX1 at tt still passes 10.2 pA, so gate and junction leakage is of the order of the whole off current (single-device runs of the proof's decks, 2026-12-23). The sizing and ngspice both place the leakiest corner of the PMOS at ss_0c, where the on current falls most, and of the NMOS at ff_70c.
+Every share stays below 0.7%, so the DSCC device that is off passes less than 0.7% of the current of the one that is on. The DSCC PMOS misses three times (MHX1 at tt, 0.57, and at ss_0c, 0.21, and MHX2 at ss_0c, 0.65). Its on current, with about 0.2 V across it, is read 1.30 to 1.39 times high at every corner, a drop far above the 10 mV at which the form is fitted. Its off current is a few picoamperes, of which the continuous form holds the channel alone. At ss_0c MHX1 passes 0.353 pA where the form gives 0.104 pA, and with its gate raised to 1.2 V, where the channel is far off, MHX1 at tt still passes 10.2 pA, so gate and junction leakage is of the order of the whole off current (single-device runs of the proof's decks, 2026-12-23). The sizing and ngspice both place the leakiest corner of the PMOS at ss_0c, where the on current falls most, and of the NMOS at ff_70c.
 
 13.3 Flying capacitors
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -654,7 +654,7 @@ Neither prediction is clearly below 500 mV, and both miss by far, so four rows s
 13.7 Planted faults
 ~~~~~~~~~~~~~~~~~~~
 
-Two faults of the pump are [[fault]] entries of the startup configuration, each a patch applied by signoff to a copy of the project. They are listed below with the figures of `signoff run signoff/startup.toml --only faults` (2026-12-23, 235 s on eight cores).
+Two faults of the pump are [[fault]] entries of the startup configuration, each a patch applied by signoff to a copy of the project. cp_dbb has no layout yet, so each aims at the schematic item of its row. They are listed below with the figures of `signoff run signoff/startup.toml --only faults` (2026-12-23, 235 s on eight cores, and 259 s once aimed at the schematic items, with the same verdicts).
 
 =====================  ===================================================  ==========  ====================================  ====================================
 fault                  patch                                                row         fault (ss_0c, tt, ff_70c)             clean (ss_0c, tt, ff_70c)
