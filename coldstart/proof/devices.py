@@ -12,11 +12,11 @@ from ..gmid import sweep
 from . import bench
 from .bias import ProofError
 
-MISS_RATIO = 1.5
-FIGURES    = ("vth_on", "ron", "vth_off", "ioff")
-UNITS      = {"vth_on": "V", "ron": "Ohm", "vth_off": "V", "ioff": "A"}
-MISS_FILE  = "misses.txt"
-TABLE_FILE = "table.txt"
+MISS_RATIO  = 1.5
+FIGURES     = ("vth_on", "ron", "vth_off", "ioff")
+UNITS       = {"vth_on": "V", "ron": "Ohm", "vth_off": "V", "ioff": "A"}
+MISS_FILE   = "misses.txt"
+TABLE_FILE  = "table.txt"
 JUDGED_FILE = "judged.txt"
 
 

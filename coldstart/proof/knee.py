@@ -16,14 +16,14 @@ from ..schematic.xschem import GeneratorError
 from . import cells, devices, stage_bench
 from .bias import ProofError
 
-MISS_RATIO = 1.5
-CORNERS    = ("tt", "ss_0c", "ff_70c")
-STAGES     = (1, 2)
+MISS_RATIO  = 1.5
+CORNERS     = ("tt", "ss_0c", "ff_70c")
+STAGES      = (1, 2)
 TABLE_FILE  = devices.TABLE_FILE
 MISS_FILE   = devices.MISS_FILE
 JUDGED_FILE = devices.JUDGED_FILE
-GENERATOR  = "coldstart proof --knee"
-JOBS       = 4                  # ngspice runs at once, one thread each
+GENERATOR   = "coldstart proof --knee"
+JOBS        = 4                 # ngspice runs at once, one thread each
 
 # ------------------------------------------------------------------------------
 #  Sweeps

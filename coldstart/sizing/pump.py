@@ -900,7 +900,6 @@ class _Pump:
         check(result)
         return result
 
-
     # proof predictions
 
     def loaded(self, capacitors, switches, reservoir, corner, ohms, swing):
@@ -918,7 +917,7 @@ class _Pump:
         """On and off terminals of the stage's DSCC pair at POINT.
 
         The PMOS lifts the bulk net from the low rail to the high one while
-        its gate, the flying node, sits at its charge-phase low; the NMOS
+        its gate, the flying node, sits at its charge-phase low. The NMOS
         pulls it back down while the node sits at its delivery high. Each is
         off in the other phase with the whole stage gain across it.
         """
