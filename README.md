@@ -81,7 +81,7 @@ With the pump, its sizing, its benches and its crosscheck, a whole run of .ci/ru
 
 With the EN-low benches, pump_standby and pump_enstep, in signoff's run and again on the isolbox netlist in `make crosscheck`, the same run held to two cores took 17 min 0 s of wall time (2026-12-23). Its 462 pytest cases took 98 s, and signoff's spec check of startup took 364 s. pump_enstep ran 20,520 to 77,247 time points at 1.06 ms to 1.18 ms a point on the schematic there, and pump_standby runs two ramps of DC points in about a second a corner (design notes, section 12.7).
 
-With the proof of the pump, the short knee sweep and the two planted faults, the same run held to two cores took 23 min 35 s of wall time (2026-12-23, one commit before the final document and style edits). Its 543 pytest cases took 118 s, signoff's spec check of startup 373 s and its faults check 116 s. The short knee sweep took 185 s of it (20 runs, 856,976 time points), and the full sweep of `make knee`, which runs outside CI, took 488 s on eight jobs (design notes, section 13.8).
+With the proof of the pump, the short knee sweep and the two planted faults, the same run held to two cores took 23 min 35 s of wall time (2026-12-23, on a commit that the final one changes only in comments, alignment and documents). Its 543 pytest cases took 118 s, signoff's spec check of startup 373 s and its faults check 116 s. The short knee sweep took 185 s of it (20 runs, 856,976 time points), and the full sweep of `make knee`, which runs outside CI, took 488 s on eight jobs (design notes, section 13.8).
 
 ## 4. Models and proof
 
