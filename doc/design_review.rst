@@ -99,7 +99,7 @@ R5.2  after EN falls the pump's charge flows back into VIN through    medium    
 
 With cp_dbb at schematic level the rows build:cp_dbb, build:cp_dbb:pump_capacitance, build:cp_dbb:input_switch, build:R3.2:pump_selector, build:R4.2:capacitor_sizing, build:R4.2:plan_capacitor_figures, build:R4.3:rl500_isolbox and build:sizing:ron_reading left signoff/pending. R4.2 is now covered by pump_load2u at ss_0c, R4.3 by pump_rl500 on the isolbox netlist in `make crosscheck`, and the running part of R5.1 by the fwd_mv of the three pump benches, which holds the input switch's VD0-side junction. The restart part of R5.1, R5.2 and the standby cases wait for the EN-low benches.
 
-The cases below came from the review of cp_dbb at schematic level (design notes, section 11), by one review with no part in the change, given the specification, the plan and the built pump. The review ran 27 ngspice decks on the schematic netlist at the three corners on 2026-12-22, with the pump benches and variants of them (clock swing and frequency, VNEG arrival, a 1 ms VIN ramp, EN falling after rl500 settled). The isolbox netlist was not run. R6.2, R6.3 and R6.6 were mended in the design, and the others stand as open rows.
+The cases below came from the review of cp_dbb at schematic level (design notes, section 11), by one reviewer with no part in the change, given the specification, the block's architecture and the built pump. The review ran 27 ngspice decks on the schematic netlist at the three corners on 2026-12-22, with the pump benches and variants of them (clock swing and frequency, VNEG arrival, a 1 ms VIN ramp, EN falling after rl500 settled). The isolbox netlist was not run. R6.2, R6.3 and R6.6 were mended in the design, and the others stand as open rows.
 
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix or reason                                                  covered by
@@ -131,7 +131,7 @@ The review found sound: the baseline figures of section 11.4 reproduced to every
 
 With pump_standby and pump_enstep on cp_dbb the rows build:cp_dbb:en_low, build:R6.1:en_steering, build:DR3, build:DR5, build:R3.1:standby_vout, build:R3.1:enstep_vout_hold, build:R4.1:pump_standby, build:R5.1:input_switch_junction and build:R5.2:enstep_iin_off left signoff/pending. The block-level standby and EN-step rows stay until the block exists.
 
-The cases below came from the review of the EN steering and the two benches (design notes, section 12), by one review with no part in the change, given the specification, the plan and the built pump. The review ran about 40 transient decks of the EN step, the standby points on both netlists and about 50 DC decks of the steering alone, on 2026-12-23. It ran no mismatch, no sf or fs corner in transient, no clock overlap and no real oscillator, driver or VNEG pump. Its runs reproduced the bench's figures at the three corners to the printed digit.
+The cases below came from the review of the EN steering and the two benches (design notes, section 12), by one reviewer with no part in the change, given the specification, the block's architecture and the built pump. The review ran about 40 transient decks of the EN step, the standby points on both netlists and about 50 DC decks of the steering alone, on 2026-12-23. It ran no mismatch, no sf or fs corner in transient, no clock overlap and no real oscillator, driver or VNEG pump. Its runs reproduced the bench's figures at the three corners to the printed digit.
 
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix or reason                                                  covered by

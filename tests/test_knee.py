@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coldstart import crosscheck, proof
+from coldstart import proof
 from coldstart.gmid import capacitor
 from coldstart.sizing import charge, rules
 from coldstart.sizing.design import Mim
@@ -209,13 +209,6 @@ def test_lowest_knee_needs_every_corner():
 def test_tied_lowest_knee_is_no_pick():
     with pytest.raises(ProofError, match="shared"):
         knee.lowest({"tt": 1e5, "ss_0c": 1e5, "ff_70c": 2e5})
-
-
-def test_device_rows_leave_knee_rows_out(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("proof:mnx_tt:ron  reason\nproof:stage1_tt:knee  reason\n"
-                    "proof:stage2:lowest_knee  reason\n")
-    assert devices.pending_keys(path) == ["proof:mnx_tt:ron"]
 
 
 # ------------------------------------------------------------------------------
@@ -443,7 +436,7 @@ def test_committed_full_sweep_is_of_the_sized_pump_and_its_misses_are_listed():
             assert knee.read_stamp(path) == digest, f"{path} is stale; run make knee"
             rows.append(knee.judge(path, knee.full_sweep(),
                                    knee.predicted_knee(sized, stage, corner), stage, corner))
-    pending = [key for key in proof_keys() if key in knee.judged(rows)]
+    pending = [key for key in devices.pending_keys(PENDING) if key in knee.judged(rows)]
     assert sorted(knee.misses(rows)) == sorted(pending)
 
 
@@ -451,12 +444,8 @@ def test_short_sweep_of_ci_matches_its_rows():
     missed = read_keys(SHORT / knee.MISS_FILE)
     scope = read_keys(SHORT / knee.JUDGED_FILE)
     assert scope, "the short sweep judged nothing"
-    pending = [key for key in proof_keys() if key in scope]
+    pending = [key for key in devices.pending_keys(PENDING) if key in scope]
     assert sorted(missed) == sorted(pending)
-
-
-def proof_keys():
-    return sorted(key for key in crosscheck.pending_keys(PENDING) if key.startswith("proof:"))
 
 
 def read_keys(path):

@@ -16,6 +16,7 @@ PDK_ROOT = os.environ["PDK_ROOT"]
 SIZED    = "build/startup.sized.json"
 NETLIST  = "build/netlist/cp_dbb.spice"
 CONFIG   = "signoff/startup.toml"
+LIMITS   = "signoff/startup.limits.toml"
 PENDING  = "signoff/pending"
 PROOF    = "build/proof/pump"
 TABLES   = "build/gmid"
@@ -125,6 +126,16 @@ def test_missing_or_garbled_miss_list_fails(tmp_path):
         pump.read_keys(tmp_path, pump.MISS_FILE)
 
 
+def test_wrong_kit_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(Path(LIMITS).read_text().replace('kit  = "ihp-sg13g2"', 'kit  = "nokit"'))
+    sized = pump.load_sized(SIZED)
+    entry = sized["proof"]["switches"]["input_switch"]["tt"]
+    runner = pump.Runner(CONFIG, limits, tmp_path, PDK_ROOT)
+    with pytest.raises(ProofError, match="nokit"):
+        pump.measure(runner, sized, "ron", "input_switch", "tt", entry, NETLIST)
+
+
 def test_deck_without_its_swing_line_fails(tmp_path):
     deck = tmp_path / "deck.spice"
     deck.write_text("* deck\n.param swing = 0.9\n.end\n")
@@ -159,7 +170,7 @@ def test_capacitor_bench_against_its_prediction(tmp_path):
     # the slowest corner's stage-1 node, as the sizing moved it
     sized = pump.load_sized(SIZED)
     entry = sized["proof"]["capacitors"]["stage1"]["ss_0c"]
-    runner = pump.Runner(CONFIG, tmp_path, PDK_ROOT)
+    runner = pump.Runner(CONFIG, LIMITS, tmp_path, PDK_ROOT)
     predicted, measured = pump.measure(runner, sized, "charge", "stage1.capacitor", "ss_0c",
                                        entry, NETLIST)
     assert measured == pytest.approx(predicted, rel=0.05)
@@ -169,7 +180,7 @@ def test_ron_bench_against_the_table_sweep(tmp_path):
     # the gm/ID table is a second simulation of the same device at the same bias
     sized = pump.load_sized(SIZED)
     entry = sized["proof"]["switches"]["stage1.switch_n"]["tt"]
-    runner = pump.Runner(CONFIG, tmp_path, PDK_ROOT)
+    runner = pump.Runner(CONFIG, LIMITS, tmp_path, PDK_ROOT)
     _, measured = pump.measure(runner, sized, "ron", "stage1.switch_n", "tt", entry, NETLIST)
     switch = pump.switch(sized, "stage1.switch_n", pump.terminals(entry["on"], "on"))
     table = gmid.load("nmos", "tt", TABLES)
@@ -179,7 +190,7 @@ def test_ron_bench_against_the_table_sweep(tmp_path):
 def test_off_share_bench_against_the_table_sweep(tmp_path):
     sized = pump.load_sized(SIZED)
     entry = sized["proof"]["dscc"]["stage1.dscc_n"]["tt"]
-    runner = pump.Runner(CONFIG, tmp_path, PDK_ROOT)
+    runner = pump.Runner(CONFIG, LIMITS, tmp_path, PDK_ROOT)
     _, measured = pump.measure(runner, sized, "off_share", "stage1.dscc_n", "tt", entry, NETLIST)
     switch = pump.switch(sized, "stage1.dscc_n", pump.terminals(entry["on"], "on"),
                          pump.terminals(entry["off"], "off"))

@@ -40,8 +40,8 @@ def pump_command(arguments):
             raise ProofError("PDK_ROOT is not set")
         for name in (pump.MISS_FILE, pump.JUDGED_FILE):
             (out / name).unlink(missing_ok=True)
-        rows, limit = pump.prove(arguments.sized, arguments.config, out, pdk_root,
-                                 arguments.corners, arguments.jobs, arguments.netlist)
+        rows, limit = pump.prove(arguments.sized, arguments.config, arguments.limits, out,
+                                 pdk_root, arguments.corners, arguments.jobs, arguments.netlist)
     except ProofError as error:
         print(f"coldstart proof: {error}", file=sys.stderr)
         return 2

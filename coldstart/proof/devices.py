@@ -260,10 +260,9 @@ def read_misses(out):
 
 
 def pending_keys(path):
-    """The device rows of the proof in the project's list of open items."""
+    """The proof: rows of the project's list of open items."""
     try:
         keys = crosscheck.pending_keys(path)
     except crosscheck.CrosscheckError as error:
         raise ProofError(str(error))
-    return sorted(key for key in keys if key.startswith("proof:")
-                  and not key.endswith((":knee", ":lowest_knee")))
+    return sorted(key for key in keys if key.startswith("proof:"))

@@ -13,7 +13,7 @@ from .. import crosscheck, simulate, spice
 from ..files import write_text
 from ..schematic import pump as generator
 from ..schematic.xschem import GeneratorError
-from . import bench, devices
+from . import bench, devices, stage_bench
 from .bias import Bias, ProofError, Switch
 
 MISS_RATIO = 1.5
@@ -249,12 +249,12 @@ def capacitor_deck(sized, stage, v_high, v_low, header):
 class Runner:
     """Corners, kit and folders of one proof run."""
 
-    def __init__(self, config, out, pdk_root):
+    def __init__(self, config, limits, out, pdk_root):
         try:
-            corners, specs, decks = crosscheck.load_config(config)
+            _, specs, decks = crosscheck.load_config(config)
         except crosscheck.CrosscheckError as error:
             raise ProofError(str(error))
-        self.corners  = {corner["name"]: corner for corner in corners}
+        self.kit, self.corners = stage_bench.corners(limits)
         self.decks    = decks
         self.out      = Path(out)
         self.pdk_root = pdk_root
@@ -265,20 +265,21 @@ class Runner:
 
     def corner(self, name):
         if name not in self.corners:
-            raise ProofError(f"no corner {name} in the configuration")
+            raise ProofError(f"no corner {name} in the limits file")
         return self.corners[name]
 
     def device(self, switch, state, corner):
         where = self.corner(corner)
         return bench.run(switch, state, corner, where["process"], where["temp"],
                          self.out / "devices" / f"{switch.name}_{corner}_{state}",
-                         self.pdk_root, "ihp-sg13g2")["id_a"]
+                         self.pdk_root, self.kit)["id_a"]
 
     def capacitor(self, sized, stage, corner, v_high, v_low):
         try:
             header = simulate.header(self.corner(corner), self.pdk_root)
             values = spice.run(capacitor_deck(sized, stage, v_high, v_low, header),
-                               self.out / "capacitors" / f"{stage}_{corner}", self.pdk_root)
+                               self.out / "capacitors" / f"{stage}_{corner}", self.pdk_root,
+                               self.kit)
         except (simulate.SimulateError, spice.SpiceError) as error:
             raise ProofError(str(error))
         if "charge_pc" not in values or not math.isfinite(values["charge_pc"]):
@@ -354,10 +355,10 @@ def measure(runner, sized, kind, device, corner, entry, netlist):
 def quarter_rows(runner, sized, out):
     """VOUT at the slowest corner with quarter-width main switches, at both swings."""
     rows = []
+    path = Path(out) / "cp_dbb_quarter.spice"
+    write_text(path, netlist_text(quartered(sized),
+                                  "cp_dbb with quarter-width main switches, for the proof"))
     for corner, entry in sized["proof"]["quarter_width"].items():
-        path = Path(out) / "cp_dbb_quarter.spice"
-        write_text(path, netlist_text(quartered(sized),
-                                      "cp_dbb with quarter-width main switches, for the proof"))
         swings = entry.get("swing", {})
         for name, key in (("bench", "vout_bench_swing_v"), ("sizing", "vout_sizing_swing_v")):
             swing = figure(swings, "quarter_width.swing", name)
@@ -369,11 +370,11 @@ def quarter_rows(runner, sized, out):
     return rows
 
 
-def prove(sized_path, config, out, pdk_root, corners=CORNERS, jobs=4,
+def prove(sized_path, config, limits, out, pdk_root, corners=CORNERS, jobs=4,
           netlist="build/netlist/cp_dbb.spice"):
     """Rows of every figure of the pump proof, and the 2 uA row's limit in mV."""
     sized = load_sized(sized_path)
-    runner = Runner(config, out, pdk_root)
+    runner = Runner(config, limits, out, pdk_root)
     for corner in corners:
         runner.corner(corner)
     if not Path(netlist).is_file():
