@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= ihp-sg13g2
 export PDK_ROOT PDK
 
-NETLISTS = build/netlist/cp_stage1.spice build/netlist/cp_dbb.spice
+NETLISTS = build/netlist/cp_stage1.spice build/netlist/cp_dbb.spice build/netlist/clk_drv.spice
 
 # klayout-pex installs on Python 3.12 only, which pyenv holds
 PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
@@ -102,8 +102,8 @@ signoff:
 
 # signoff cannot simulate the isolbox junctions, so its stage rows are run
 # again on the klayout-pex netlist that keeps them, and the pump's cold start,
-# standby and EN step on the generator's netlist with every isolbox as the
-# kit's device
+# standby and EN step and the driver benches on the generator's netlists with
+# every isolbox as the kit's device
 crosscheck:
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches stage stage_step --netlist build/kpex/cp_stage1.spice \
@@ -113,6 +113,13 @@ crosscheck:
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches pump_rl500 pump_standby pump_enstep --netlist build/netlist/cp_dbb_isolbox.spice \
 	  --signoff-netlist build/signoff/startup/netlists/cp_dbb.schematic.spice \
+	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
+	  --out build/crosscheck
+	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
+	  --benches drv_rl500 drv_load2u \
+	  --netlist build/netlist/cp_dbb_isolbox.spice build/netlist/clk_drv_isolbox.spice \
+	  --signoff-netlist build/signoff/startup/netlists/cp_dbb.schematic.spice \
+	  build/signoff/startup/netlists/clk_drv.schematic.spice \
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck
 
@@ -128,6 +135,11 @@ timing:
 	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/pump_enstep tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/pump_rl500 tt ss_0c ff_70c
 	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/pump_enstep tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/drv_rl500 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/drv_load2u tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/signoff/startup/spec/drv_rl100 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/drv_rl500 tt ss_0c ff_70c
+	$(PYTHON) -m coldstart.cli timing build/crosscheck/isolbox_netlist/drv_load2u tt ss_0c ff_70c
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -37,7 +37,7 @@ BCLKB CLKB  0 V = v(clkbr) * (1 - v(park))
 
 RLOAD VOUT 0 500000
 CLOAD VOUT 0 168p
-XDUT  VIN VOUT CLK CLKB EN VNEG VSS cp_dbb
+XDUT  VIN VOUT CLK CLKB EN VNEG VIN VSS cp_dbb
 
 * ------------------------------------------------------------------------------
 *  Run and figures

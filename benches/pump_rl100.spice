@@ -34,7 +34,7 @@ VCLKB CLKB 0 PULSE(0 {vdd} 15u 1u 1u 3u 10u)
 VSTEP STEP 0 PULSE(0 1 1 1u 1u 1 2)
 BLOAD VOUT 0 I = v(vout) * ((1 - v(step)) / 500000 + v(step) / 100k)
 CLOAD VOUT 0 168p
-XDUT  VIN VOUT CLK CLKB EN VNEG VSS cp_dbb
+XDUT  VIN VOUT CLK CLKB EN VNEG VIN VSS cp_dbb
 
 * ------------------------------------------------------------------------------
 *  Run and figures
@@ -105,6 +105,7 @@ let vout_late = vout_late_area / (10 * period)
 let vout_mv = 1000 * vout_mean
 let drift_pct = 100 * abs((vout_late - vout_early) / vout_mean)
 let fclk_khz = fclk / 1000
+
 
 * power delivered by each source; the drivers draw the clocks' from VIN
 let p_load = v(vout) * v(vout) / 100000
@@ -204,6 +205,18 @@ let margin = min(margin, v(xdut.nwb) - v(xdut.vd0))
 let margin = min(margin, v(xdut.nwb) - v(vneg))
 let nw_margin_mv = floor(1e9 * vecmin(margin) + 0.5) / 1e6
 
+* the pump's own wells apart from the capacitor wells over the clocks
+let pumpwell = v(xdut.nwb) - v(xdut.bx1)
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.by1))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.bx2))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.by2))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.vd0))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(vneg))
+let clockwell = v(vin) - v(clk)
+let clockwell = min(clockwell, v(vin) - v(clkb))
+let nw_pump_mv = floor(1e9 * vecmin(pumpwell) + 0.5) / 1e6
+let nw_clock_mv = floor(1e9 * vecmin(clockwell) + 0.5) / 1e6
+
 echo "pce_pct = $&pce_pct"
 echo "pin_nw = $&pin_nw"
 echo "pout_nw = $&pout_nw"
@@ -213,6 +226,8 @@ echo "vout_mv = $&vout_mv"
 echo "drift_pct = $&drift_pct"
 echo "fwd_mv = $&fwd_mv"
 echo "nw_margin_mv = $&nw_margin_mv"
+echo "nw_pump_mv = $&nw_pump_mv"
+echo "nw_clock_mv = $&nw_clock_mv"
 echo "fclk_khz = $&fclk_khz"
 
 * run cost, read by coldstart timing

@@ -29,7 +29,7 @@ VCLKB CLKB 0 PULSE(0 {vdd} 15u 1u 1u 3u 10u)
 
 RLOAD VOUT 0 500k
 CLOAD VOUT 0 168p
-XDUT  VIN VOUT CLK CLKB EN VNEG VSS cp_dbb
+XDUT  VIN VOUT CLK CLKB EN VNEG VIN VSS cp_dbb
 
 * ------------------------------------------------------------------------------
 *  Run and figures
@@ -184,6 +184,18 @@ let margin = min(margin, v(xdut.nwb) - v(xdut.vd0))
 let margin = min(margin, v(xdut.nwb) - v(vneg))
 let nw_margin_mv = floor(1e9 * vecmin(margin) + 0.5) / 1e6
 
+* the pump's own wells apart from the capacitor wells over the clocks
+let pumpwell = v(xdut.nwb) - v(xdut.bx1)
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.by1))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.bx2))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.by2))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(xdut.vd0))
+let pumpwell = min(pumpwell, v(xdut.nwb) - v(vneg))
+let clockwell = v(vin) - v(clk)
+let clockwell = min(clockwell, v(vin) - v(clkb))
+let nw_pump_mv = floor(1e9 * vecmin(pumpwell) + 0.5) / 1e6
+let nw_clock_mv = floor(1e9 * vecmin(clockwell) + 0.5) / 1e6
+
 if crossing > 0
   let t_cross_us = 1e6 * crossing
   echo "t_cross_us = $&t_cross_us"
@@ -196,6 +208,8 @@ echo "vout_mv = $&vout_mv"
 echo "drift_pct = $&drift_pct"
 echo "fwd_mv = $&fwd_mv"
 echo "nw_margin_mv = $&nw_margin_mv"
+echo "nw_pump_mv = $&nw_pump_mv"
+echo "nw_clock_mv = $&nw_clock_mv"
 echo "fclk_khz = $&fclk_khz"
 
 * run cost, read by coldstart timing

@@ -21,7 +21,7 @@ VCLKB CLKB 0 0
 VHOLD HOLD 0 0
 RHOLD HOLD VOUT 1e12
 CLOAD VOUT 0 168p
-XDUT  VIN VOUT CLK CLKB EN VNEG VSS cp_dbb
+XDUT  VIN VOUT CLK CLKB EN VNEG VIN VSS cp_dbb
 
 * ------------------------------------------------------------------------------
 *  Operating points and figures

@@ -10,7 +10,7 @@ from . import benches, crosscheck, extract, proof, simulate, sizing, timing
 from .gmid import GmidError
 from .gmid import capacitor_sweep
 from .gmid import sweep as gmid
-from .schematic import cp_stage1, pump, xschem
+from .schematic import cp_stage1, drivers, pump, xschem
 
 GENERATOR = "coldstart generate"
 
@@ -22,15 +22,29 @@ def generate(arguments):
     sized = pump.load_sized(arguments.sized)
     cell = pump.cp_dbb(sized)
     kit, corners = gmid.corners()
-    pump.check_mim(cell, sizing.rules.mim_rules(os.environ.get("PDK_ROOT", ""), kit).total_max)
+    limit = sizing.rules.mim_rules(os.environ.get("PDK_ROOT", ""), kit).total_max
+    pump.check_mim(cell, limit)
+    driver = drivers.clk_drv(sized)
+    total = pump.mim_area(cell) + pump.mim_area(driver)
+    if total > limit:
+        raise xschem.GeneratorError(f"cp_dbb and clk_drv hold {total:.1f} um2 of MIM, above "
+                                    f"rule MIM.gR ({limit:g} um2)")
     frequencies = clock_table(sized, corners)
-    texts = benches.decks(frequencies, pump.junctions(cell), pump.margins(cell))
+    junctions, margins = pump.junctions(cell), pump.margins(cell)
+    texts = benches.decks(frequencies, junctions, margins)
+    # the driver benches hold the drivers' junctions and wells too
+    junctions += benches.drivers.on_driver(pump.junctions(driver))
+    margins += benches.drivers.on_driver(pump.margins(driver))
+    texts.update(benches.drivers.decks(frequencies, junctions, margins))
 
     xschem.schematic(f"{arguments.out}/cp_stage1.sch", cp_stage1.PORTS, devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_stage1.sym", cp_stage1.PORTS, GENERATOR)
     xschem.schematic(f"{arguments.out}/cp_dbb.sch", cell.ports, cell.devices, GENERATOR)
     xschem.symbol(f"{arguments.out}/cp_dbb.sym", cell.ports, GENERATOR)
+    xschem.schematic(f"{arguments.out}/clk_drv.sch", driver.ports, driver.devices, GENERATOR)
+    xschem.symbol(f"{arguments.out}/clk_drv.sym", driver.ports, GENERATOR)
     pump.isolbox_netlist(cell, arguments.isolbox_netlist, GENERATOR)
+    pump.isolbox_netlist(driver, arguments.driver_isolbox_netlist, GENERATOR)
     benches.write_decks(arguments.benches, texts)
 
 
@@ -96,6 +110,7 @@ def main(argv=None):
     verb.add_argument("--sized", default="build/startup.sized.json")
     verb.add_argument("--out", default="xschem")
     verb.add_argument("--isolbox-netlist", default="build/netlist/cp_dbb_isolbox.spice")
+    verb.add_argument("--driver-isolbox-netlist", default="build/netlist/clk_drv_isolbox.spice")
     verb.add_argument("--benches", default="benches")
     verb.set_defaults(run=generate)
 
@@ -120,9 +135,10 @@ def main(argv=None):
     verb = verbs.add_parser("crosscheck", help="stage rows on the netlist with isolbox junctions")
     verb.add_argument("--config", required=True, help="signoff configuration")
     verb.add_argument("--benches", required=True, nargs="+")
-    verb.add_argument("--netlist", required=True)
+    verb.add_argument("--netlist", required=True, nargs="+", help="netlists with the isolboxes")
     verb.add_argument("--values", required=True, help="signoff's spec/values.csv")
-    verb.add_argument("--signoff-netlist", required=True, help="the netlist signoff simulated")
+    verb.add_argument("--signoff-netlist", required=True, nargs="+",
+                      help="the netlists signoff simulated")
     verb.add_argument("--pending", required=True)
     verb.add_argument("--out", required=True, help="run folder")
     verb.set_defaults(run=cross)

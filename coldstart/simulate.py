@@ -44,7 +44,7 @@ def header(corner, pdk_root):
 # ------------------------------------------------------------------------------
 
 def deck_text(deck, header_text, netlist):
-    """The deck with the corner header and the netlist put in after its title."""
+    """The deck with the corner header and the netlist, or a list of them, after its title."""
     try:
         lines = Path(deck).read_text().splitlines()
     except OSError as error:
@@ -54,12 +54,16 @@ def deck_text(deck, header_text, netlist):
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if len(ends) != 1:
         raise SimulateError(f"{deck}: {len(ends)} .end cards, expected one")
-    if not Path(netlist).is_file():
-        raise SimulateError(f"no file {netlist}")
+    netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    if not netlists:
+        raise SimulateError(f"{deck}: no netlist")
+    for path in netlists:
+        if not Path(path).is_file():
+            raise SimulateError(f"no file {path}")
 
     return "\n".join([lines[0],
                       header_text.rstrip("\n"),
-                      f".include {Path(netlist).resolve()}",
+                      *[f".include {Path(path).resolve()}" for path in netlists],
                       *lines[1:ends[0]],
                       ".end", ""])
 

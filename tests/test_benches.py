@@ -12,7 +12,7 @@ from coldstart import benches, simulate, spice
 PDK_ROOT    = os.environ["PDK_ROOT"]
 CASES       = Path("tests/cases/benches")
 FREQUENCIES = {0: 60e3, 27: 200e3, 70: 700e3}
-PORTS_ONLY  = [("VSS", "VIN")]
+PORTS_ONLY  = [("VSS", "VIN"), ("VIN", "CLK")]
 
 
 def run(tmp_path, name, standin, junctions=PORTS_ONLY, margins=PORTS_ONLY, periods=40,
@@ -162,7 +162,7 @@ def test_temperature_outside_the_table_voids_the_run(tmp_path):
 def test_vneg_level_and_en_on_vin(tmp_path, name):
     # VSS - VNEG reads the -0.2 V level, and EN - VIN is zero both ways
     values = run(tmp_path, name, "clock.spice", junctions=[("VSS", "VNEG")],
-                 margins=[("EN", "VIN"), ("VIN", "EN")], periods=22)
+                 margins=[("EN", "VIN"), ("VIN", "EN"), ("VIN", "CLKB")], periods=22)
     assert values["fwd_mv"] == pytest.approx(200.0, abs=1e-6)
     assert values["nw_margin_mv"] == pytest.approx(0.0, abs=1e-6)
 

@@ -30,7 +30,7 @@ def _write(tmp_path, sized):
 
 def test_cell_ports_and_unique_names():
     cell = pump.cp_dbb(_sized())
-    assert cell.ports == ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
+    assert cell.ports == ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "NWC", "VSS")
     names = [device.name for device in cell.devices]
     assert len(names) == len(set(names))
 
@@ -59,10 +59,10 @@ def test_capacitor_constructions():
     assert sum(name.startswith("MCX1_") for name in by_name) == count
 
 
-def test_stage1_capacitor_isolbox_on_vin():
+def test_stage1_capacitor_isolbox_on_the_capacitor_well_net():
     cell = pump.cp_dbb(_sized())
     boxes = {box.name: box for box in cell.isolboxes}
-    assert (boxes["IMCX1"].pwell, boxes["IMCX1"].nwell) == ("CLK", "VIN")
+    assert (boxes["IMCX1"].pwell, boxes["IMCX1"].nwell) == ("CLK", "NWC")
     assert (boxes["IMNX1"].pwell, boxes["IMNX1"].nwell) == ("BX1", "NWB")
     for box in cell.isolboxes:
         if not box.name.startswith("IMC"):
@@ -92,7 +92,7 @@ def test_junctions_of_each_kind():
     assert ("BX1", "X1") in pairs          # nmos bulk over drain
     assert ("X1", "BX1") in pairs          # pmos drain over n-well
     assert ("VSS", "BX1") in pairs         # n-well over substrate
-    assert ("CLK", "VIN") in pairs         # capacitor p-well over its NWell
+    assert ("CLK", "NWC") in pairs         # capacitor p-well over its NWell
     assert ("VD0", "NWI") in pairs         # input switch, VD0 side
     assert len(pairs) == len(set(pairs))
     assert all(p != n for p, n in pairs)
@@ -100,7 +100,7 @@ def test_junctions_of_each_kind():
 
 def test_margins_are_isolbox_wells():
     margins = pump.margins(pump.cp_dbb(_sized()))
-    assert ("NWB", "BX2") in margins and ("VIN", "CLKB") in margins
+    assert ("NWB", "BX2") in margins and ("NWC", "CLKB") in margins
     assert len(margins) == len(set(margins))
 
 
@@ -163,7 +163,7 @@ def test_isolbox_netlist_holds_every_device_once(tmp_path):
     devices = [line for line in lines if line.startswith("X") and " isolbox " not in line]
     boxes = [line for line in lines if " isolbox " in line]
     assert len(devices) == len(cell.devices) and len(boxes) == len(cell.isolboxes)
-    assert "XIMCX1 CLK VIN VSS isolbox" in "\n".join(boxes)
+    assert "XIMCX1 CLK NWC VSS isolbox" in "\n".join(boxes)
 
 
 def test_isolbox_netlist_matches_xschem(tmp_path):

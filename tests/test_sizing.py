@@ -538,10 +538,20 @@ def run(design_path, out, capsys):
     return status, error
 
 
+# the pump's edge current at each corner in place of its ngspice runs
+EDGES = {"ss_0c": (55.5e-6, 36.3e-12, 56.2e-12, 60e3), "tt": (118.4e-6, 30.1e-12, 44.6e-12, 200e3),
+         "ff_70c": (311.4e-6, 30.6e-12, 43.9e-12, 700e3)}
+
+
+def canned_edges(data, limits, corners, share, folder, pdk_root):
+    return {corner: sizing.drivers.Edge(*EDGES[corner]) for corner in corners}
+
+
 @pytest.fixture
 def stand_ins(monkeypatch):
     monkeypatch.setattr(sizing, "open_models", lambda folder, known: Models())
     monkeypatch.setattr(rules, "mim_density", lambda runs, limits: DENSITY)
+    monkeypatch.setattr(sizing.drivers, "edge_runs", canned_edges)
 
 
 @pytest.mark.parametrize("source", ["missing", "garbled", "empty", "nokit", "mim_in_file",

@@ -2,7 +2,7 @@
 #  __init__.py -- bench descriptions and their ngspice decks
 # ==============================================================================
 
-from . import modes, pump
+from . import drivers, modes, pump
 from .pump import BENCHES, BenchError, deck, write, write_decks
 from .modes import MODES, enstep_deck, standby_deck
 

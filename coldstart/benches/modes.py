@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from .pump import (CELL, COUT, EDGE, GENERATOR, PORTS, STEPS, VNEG, Bench, banner,
-                   check_pairs, checked, clock, limits, ruled, transient)
+                   check_pairs, checked, clock, instance, limits, ruled, tie, transient)
 
 HOLD_V     = 0.75     # V, VOUT held by the converter in the second standby point
 FREE_OHMS  = "1e12"   # Ohm, from VOUT to 0 V in the first standby point
@@ -37,7 +37,7 @@ MODES = {bench.name: bench for bench in (STANDBY, ENSTEP)}
 
 def last_point(junctions, margins):
     """fwd_mv and nw_margin_mv at the last point of a DC sweep."""
-    lines = limits(junctions, margins)
+    lines = limits(junctions, margins, split=False)
     forward = [line for line in lines if line.startswith("let forward")]
     margin = [line for line in lines if line.startswith("let margin")]
     return [*forward,
@@ -50,8 +50,8 @@ def last_point(junctions, margins):
 
 def standby_deck(junctions, margins, generator=GENERATOR):
     """DC operating points with EN, clocks and VNEG at 0 V: VOUT free, then held."""
-    junctions = check_pairs(junctions, "junction")
-    margins = check_pairs(margins, "margin")
+    junctions = tie(check_pairs(junctions, "junction"))
+    margins = tie(check_pairs(margins, "margin"))
     bench = STANDBY
     worst = last_point(junctions, margins)
     return "\n".join([
@@ -72,7 +72,7 @@ def standby_deck(junctions, margins, generator=GENERATOR):
         "VHOLD HOLD 0 0",
         f"RHOLD HOLD VOUT {FREE_OHMS}",
         f"CLOAD VOUT 0 {COUT}",
-        f"XDUT  {' '.join(PORTS)} {CELL}",
+        instance(CELL, PORTS, tied=True),
         "",
         *ruled("Operating points and figures"),
         "* The floating pump nodes leave the Newton matrix near singular at ss_0c,",
@@ -179,7 +179,7 @@ def windows():
 
 def enstep_figures(junctions, margins):
     decay = RLOAD * COUT_F
-    window = limits(junctions, margins)
+    window = limits(junctions, margins, split=False)
     forward = [line for line in window if line.startswith("let forward")]
     margin = [line for line in window if line.startswith("let margin")]
     return [
@@ -240,6 +240,7 @@ def enstep_deck(frequencies, junctions, margins, periods=None, steps=STEPS,
     bench = ENSTEP
     frequencies, junctions, margins, counts = checked(bench, frequencies, junctions, margins,
                                                       periods, steps)
+    junctions, margins = tie(junctions), tie(margins)
 
     run = clock(bench, frequencies, counts, steps)
     cut = run.index("let step = period / " + str(steps))
@@ -250,7 +251,7 @@ def enstep_deck(frequencies, junctions, margins, periods=None, steps=STEPS,
                       *ruled("Load and device under test"),
                       bench.load,
                       f"CLOAD VOUT 0 {COUT}",
-                      f"XDUT  {' '.join(PORTS)} {CELL}",
+                      instance(CELL, PORTS, tied=True),
                       ""],
                      [*run[:cut], *windows(), *run[cut:],
                       *enstep_figures(junctions, margins), *enstep_report(bench)])

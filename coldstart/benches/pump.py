@@ -10,7 +10,9 @@ import re
 from ..files import write_text
 
 CELL      = "cp_dbb"
-PORTS     = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
+PORTS     = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "NWC", "VSS")
+TIED      = {"NWC": "VIN"}
+PHASES    = ("PHI", "PHIB")   # bench nets of the driver benches   # ports that a bench with bench clocks ties to another net
 GENERATOR = "coldstart generate"
 NET       = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 
@@ -42,9 +44,12 @@ class Bench:
     stepped: bool        # starts on RSTART, then steps to its own load
     figures: tuple
     periods: dict        # clock periods of a run by temperature in C
+    driven:  bool = False   # clocks from clk_drv, not from bench sources
 
 
-SETTLED = ("vout_mv", "drift_pct", "fwd_mv", "nw_margin_mv", "fclk_khz")
+SETTLED = ("vout_mv", "drift_pct", "fwd_mv", "nw_margin_mv", "nw_pump_mv", "nw_clock_mv",
+           "fclk_khz")
+CLOCKS  = ("CLK", "CLKB")   # p-wells of the capacitor isolboxes, the clock-top term
 
 RSTART = 500e3       # Ohm, load of a stepped bench before its step
 
@@ -145,10 +150,26 @@ def checked(bench, frequencies, junctions, margins, periods, steps):
 # ------------------------------------------------------------------------------
 
 def probe(net):
-    """The bench's vector of a cell net: a port, or an inner net of XDUT."""
-    if net.upper() in PORTS:
+    """The bench's vector of a cell net: a port, an inner net of XDUT, or INSTANCE.NET."""
+    if net.upper() in PORTS or net.upper() in PHASES or "." in net:
         return f"v({net.lower()})"
     return f"v(xdut.{net.lower()})"
+
+
+def tie(pairs):
+    """Pairs with each tied port on its bench net; repeats and self pairs left out."""
+    result = []
+    for pair in pairs:
+        pair = tuple(TIED.get(net.upper(), net) for net in pair)
+        if pair[0].upper() != pair[1].upper() and pair not in result:
+            result.append(pair)
+    return result
+
+
+def instance(cell, ports, tied):
+    """The instance line of CELL with its ports, tied ports on their bench nets."""
+    nets = [TIED.get(port, port) if tied else port for port in ports]
+    return f"XDUT  {' '.join(nets)} {cell}"
 
 
 def ruled(title):
@@ -200,11 +221,12 @@ def load(bench):
             *step,
             bench.load,
             f"CLOAD VOUT 0 {COUT}",
-            f"XDUT  {' '.join(PORTS)} {CELL}",
+            instance(CELL, PORTS, tied=True),
             ""]
 
 
-def clock(bench, frequencies, counts, steps):
+def clock(bench, frequencies, counts, steps, edge=EDGE, sources=("vclk", "vclkb")):
+    """Control lines that time the two phase sources, the load step and the run."""
     lines = ["* clock frequency and run length from the simulation temperature",
              "let celsius = $temp",
              "let fclk = 0",
@@ -228,13 +250,13 @@ def clock(bench, frequencies, counts, steps):
         "let clock[0] = 0",
         "let clock[1] = vdd * clock_swing",
         "let clock[2] = period",
-        f"let clock[3] = period / {EDGE}",
-        f"let clock[4] = period / {EDGE}",
-        f"let clock[5] = period / 2 - period / {EDGE}",
+        f"let clock[3] = period / {edge}",
+        f"let clock[4] = period / {edge}",
+        f"let clock[5] = period / 2 - period / {edge}",
         "let clock[6] = period",
-        "alter @vclk[pulse] = clock",
+        f"alter @{sources[0]}[pulse] = clock",
         "let clock[2] = 1.5 * period",
-        "alter @vclkb[pulse] = clock",
+        f"alter @{sources[1]}[pulse] = clock",
         *(["",
            "* load step halfway to the settled window, over one clock edge",
            "let clock[0] = 0",
@@ -274,10 +296,11 @@ def settled(bench):
              "let drift_pct = 100 * abs((vout_late - vout_early) / vout_mean)",
              "let fclk_khz = fclk / 1000",
              ""]
+    if "vce_pct" in bench.figures or bench.driven:
+        lines += [*mean("vin_mean", "v(vin)", window)]
     if "vce_pct" in bench.figures:
-        lines += [*mean("vin_mean", "v(vin)", window),
-                  "let vce_pct = 100 * vout_mean / (3 * vin_mean)",
-                  ""]
+        lines += ["let vce_pct = 100 * vout_mean / (3 * vin_mean)"]
+    lines += [""]
     if "nwb_ready_periods" in bench.figures:
         lines += ["* first time after the VIN step that the selector output reaches 97% of",
                   "* VIN, in clock periods; the first clock edge comes at one period, and a",
@@ -292,7 +315,27 @@ def settled(bench):
                   "let crossing = -1",
                   f"meas tran crossing when v(vout)={CROSSING:g} rise=1",
                   ""]
-    if "pce_pct" in bench.figures:
+    if "pce_pct" in bench.figures and bench.driven:
+        lines += ["* power delivered by each source; the phases and VNEG stand in for the",
+                  "* ring's buffers and the VNEG pump, so their power is input too",
+                  f"let p_load = v(vout) * v(vout) / {bench.ohms:g}",
+                  "let p_vin = -v(vin) * i(vvin)",
+                  "let p_clock = -v(phi) * i(vphi) - v(phib) * i(vphib)",
+                  "let p_en = -v(en) * i(ven)",
+                  "let p_neg = -v(vneg) * i(vvneg)",
+                  *mean("pout", "p_load", window),
+                  *mean("pvin", "p_vin", window),
+                  *mean("pclock", "p_clock", window),
+                  *mean("pen", "p_en", window),
+                  *mean("pneg", "p_neg", window),
+                  "let pin = pvin + pclock + pneg",
+                  "let pce_pct = 100 * pout / pin",
+                  "let pin_nw = 1e9 * pin",
+                  "let pout_nw = 1e9 * pout",
+                  "let pen_nw = 1e9 * pen",
+                  "let pneg_nw = 1e9 * pneg",
+                  ""]
+    elif "pce_pct" in bench.figures:
         lines += ["* power delivered by each source; the drivers draw the clocks' from VIN",
                   f"let p_load = v(vout) * v(vout) / {bench.ohms:g}",
                   "let p_vin = -v(vin) * i(vvin)",
@@ -314,7 +357,7 @@ def settled(bench):
     return lines
 
 
-def limits(junctions, margins):
+def limits(junctions, margins, split=True):
     lines = ["* largest forward bias of any junction over the run"]
     for index, (p_net, n_net) in enumerate(junctions):
         bias = f"{probe(p_net)} - {probe(n_net)}"
@@ -325,12 +368,37 @@ def limits(junctions, margins):
     for index, (nwell, pwell) in enumerate(margins):
         margin = f"{probe(nwell)} - {probe(pwell)}"
         lines.append(f"let margin = {margin}" if index == 0 else f"let margin = min(margin, {margin})")
-    return lines + ["let nw_margin_mv = floor(1e9 * vecmin(margin) + 0.5) / 1e6", ""]
+    lines += ["let nw_margin_mv = floor(1e9 * vecmin(margin) + 0.5) / 1e6", ""]
+    return lines + split_margins(margins) if split and splits(margins) else lines
 
 
-def report(bench):
+SPLIT = ("nw_pump_mv", "nw_clock_mv")
+
+
+def splits(margins):
+    """True when MARGINS holds both a pump well and a clock-top pair."""
+    clock = [pair for pair in margins if pair[1].upper() in CLOCKS]
+    return bool(clock) and len(clock) < len(margins)
+
+
+def split_margins(margins):
+    """nw_pump_mv without the clock-top term, and nw_clock_mv, that term alone."""
+    lines = ["* the pump's own wells apart from the capacitor wells over the clocks"]
+    for name, part in (("pumpwell", [pair for pair in margins if pair[1].upper() not in CLOCKS]),
+                       ("clockwell", [pair for pair in margins if pair[1].upper() in CLOCKS])):
+        for index, (nwell, pwell) in enumerate(part):
+            margin = f"{probe(nwell)} - {probe(pwell)}"
+            lines.append(f"let {name} = {margin}" if index == 0
+                         else f"let {name} = min({name}, {margin})")
+    return lines + ["let nw_pump_mv = floor(1e9 * vecmin(pumpwell) + 0.5) / 1e6",
+                    "let nw_clock_mv = floor(1e9 * vecmin(clockwell) + 0.5) / 1e6", ""]
+
+
+def report(bench, leave_out=()):
     lines = []
     for name in bench.figures:
+        if name in leave_out:
+            continue
         if name == "t_cross_us":
             lines += ["if crossing > 0",
                       "  let t_cross_us = 1e6 * crossing",
@@ -353,10 +421,12 @@ def deck(name, frequencies, junctions, margins, periods=None, steps=STEPS,
     bench = bench_of(name)
     frequencies, junctions, margins, counts = checked(bench, frequencies, junctions, margins,
                                                       periods, steps)
+    junctions, margins = tie(junctions), tie(margins)
     return transient(bench, generator,
                      [*start_note(bench), "", *sources(bench), *load(bench)],
                      [*clock(bench, frequencies, counts, steps), *settled(bench),
-                      *limits(junctions, margins), *report(bench)])
+                      *limits(junctions, margins),
+                      *report(bench, () if splits(margins) else SPLIT)])
 
 
 def transient(bench, generator, circuit, control):

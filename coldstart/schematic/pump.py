@@ -10,7 +10,7 @@ from ..files import write_text
 from ..sizing.design import STEERING
 from .xschem import Device, GeneratorError
 
-PORTS    = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "VSS")
+PORTS    = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "NWC", "VSS")
 MODELS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 FINGER   = 10.0     # um, widest finger
 GRID     = 0.01     # um, finger width step
@@ -249,10 +249,12 @@ def load_sized(path):
 
 
 def stages(sized):
+    # flying capacitor isolboxes on the capacitor well net, fed slowly by the drivers
     stage1 = Stage("VD0", "VD1", sized["stage1"], suffix="1", pmos_gate="clock",
-                   dscc_bulk=sized["stage1"].get("dscc_n_bulk", "VSS"))
+                   dscc_bulk=sized["stage1"].get("dscc_n_bulk", "VSS"), cap_nwell="NWC")
     stage2 = Stage("VD1", "VD2", sized["stage2"], suffix="2", pmos_gate="cross",
-                   dscc_bulk=sized["stage2"].get("dscc_n_bulk", "source"), below="VD0")
+                   dscc_bulk=sized["stage2"].get("dscc_n_bulk", "source"), below="VD0",
+                   cap_nwell="NWC")
     return stage1, stage2
 
 

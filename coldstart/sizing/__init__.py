@@ -6,7 +6,8 @@ import os
 import time
 
 from ..gmid import sweep
-from . import design, pump, rules, sized
+from ..gmid import table as gmid_table
+from . import design, drivers, pump, rules, sized
 from .design import SizingError
 
 LIMITS = "signoff/startup.limits.toml"
@@ -38,9 +39,47 @@ def command(arguments):
 
     data = sized.content(result, f"coldstart size {arguments.design}")
     print(sized.summary(result, data))
+
+    # drivers from the pump's own edge current on its isolbox netlist
+    config = drivers.load(arguments.design, chosen.finger_max)
+    tables = driver_tables(arguments.tables, corners)
+    slow = pump.slowest_clock(chosen.targets.clock)
+    leaky = greatest_leak(tables, corners, chosen.targets.vin, config.l)
+    edges = drivers.edge_runs(data, arguments.limits, list(chosen.targets.clock), config.edge,
+                              arguments.edge_run, pdk_root)
+    sizes, predicted = drivers.size(config, tables, edges, chosen.targets.vin,
+                                    chosen.targets.vneg, slow, leaky)
+    data["drivers"] = drivers.section(config, sizes, predicted, edges, slow, leaky)
+    data["from_design_file"].update(config.reasons)
+    print()
+    print(drivers.summary(data["drivers"], slow, leaky))
     path = sized.write(arguments.out, data)
     print(f"{path}  {time.monotonic() - start:.1f} s")
     return 0
+
+
+def driver_tables(folder, corners):
+    """(device, corner) -> gm/ID table of FOLDER, each loaded once and checked."""
+    loaded = {}
+
+    def table(device, corner):
+        if (device, corner) not in loaded:
+            try:
+                found = gmid_table.load(device, corner, folder)
+            except sweep.GmidError as error:
+                raise SizingError(str(error))
+            if abs(found.temp - corners[corner][1]) > 1e-6:
+                raise SizingError(f"{device} table at {corner} was swept at {found.temp:g} C")
+            loaded[(device, corner)] = found
+        return loaded[(device, corner)]
+    return table
+
+
+def greatest_leak(tables, corners, vin, length):
+    """Corner where a PMOS with VGS = 0 and VIN across leaks most."""
+    leak = {corner: drivers.per_um(tables("pmos", corner), 0.0, vin, 0.0, length, 10.0)
+            for corner in corners}
+    return pump.greatest(leak)
 
 
 def register(verbs):
@@ -50,4 +89,5 @@ def register(verbs):
     verb.add_argument("--tables", default="build/gmid")
     verb.add_argument("--limits", default=LIMITS, help="kit and corners")
     verb.add_argument("--runs", default="build/size/mim", help="cap_cmim run folder")
+    verb.add_argument("--edge-run", default="build/size/edge", help="drivers' edge run folder")
     verb.set_defaults(run=command)

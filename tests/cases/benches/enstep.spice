@@ -1,5 +1,5 @@
 * own test stand-in for cp_dbb: VOUT, VIN current and a junction timed from EN
-.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG VSS
+.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG NWC VSS
 * VOUT holds v0 until t_off, decays with 84 us scaled by hold over the EN-low
 * window, and rises at slope after t_on
 BOUT VOUT VSS V = time < {t_off} ? {v0} : (time < {t_on} ? {v0} * (1 + ({hold} - 1) * (time - {t_off}) / ({t_on} - {t_off})) * exp(-(time - {t_off}) / 84u) : {v0} * {hold} * exp(-({t_on} - {t_off}) / 84u) + {slope} * (time - {t_on}))

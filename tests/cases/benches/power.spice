@@ -1,5 +1,5 @@
 * own test stand-in for cp_dbb: resistors on the sources, VOUT held at 0.3 V
-.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG VSS
+.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG NWC VSS
 RVIN  VIN  VSS 100k
 RCLK  CLK  VSS 30k
 RCLKB CLKB VSS 30k

@@ -1,5 +1,5 @@
 * own test stand-in for cp_dbb: resistors from VIN and VOUT, junctions that depend on VOUT
-.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG VSS
+.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG NWC VSS
 RIN  VIN  VSS {rin}
 ROUT VOUT VSS {rout}
 

@@ -1,5 +1,5 @@
 * own test stand-in for cp_dbb: a second source across VIN, so no operating point exists
-.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG VSS
+.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG NWC VSS
 VIN2 VIN VSS 0.2
 ROUT VOUT VSS 1G
 VJ1P J1P VSS 0

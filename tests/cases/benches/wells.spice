@@ -1,5 +1,5 @@
 * own test stand-in for cp_dbb: junctions J1 to J4 and well pairs M1 to M3
-.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG VSS
+.subckt cp_dbb VIN VOUT CLK CLKB EN VNEG NWC VSS
 VOUTS VOUT VSS 0.5
 
 * J1 peaks at 3 us, J2 is forward all the time, J3 holds its peak for the first

@@ -199,3 +199,162 @@ w      = 0.15
 l      = 15.0
 ng     = 1
 reason = "the n-well of the input switch draws junction current only, and MW1 and MW2 conduct together for a moment at each EN edge, so both are weak: 0.27 uA at most from NWB to VIN"
+
+# ------------------------------------------------------------------------------
+#  Clock drivers clk_drv
+# ------------------------------------------------------------------------------
+# The supply switch, the last stages and their pre-driver are sized from the
+# pump's edge current; the logic below them is taken as given, each with its
+# reason (design notes, section 14).
+
+[drivers]
+l            = 0.5       # um, sized devices
+edge         = 8         # the clock edge is the period over this at the slowest clock
+switch_drop  = 0.030     # V, supply switch at the edge peak
+switch_nwell = 0.3       # V, supply switch n-well under its source while EN is high
+share        = 20e-9     # A, drivers with EN low at the leakiest corner
+reason       = "a supply switch passes its rail's current at the slowest corner, edges included, with at most 30 mV of drop and leaks within its 20 nA share of the 100 nA standby row; each last stage makes an edge of one eighth of the period at the slowest clock, as the pump's sizing took, and no faster, because a 0.5 us falling edge coupled the stage-2 bulk nets below VD0 (design notes, section 14)"
+
+[drivers.start_cap]      # cmim from VIN to ENIB
+w      = 10.0
+l      = 10.0
+count  = 1
+reason = "ENIB rises with VIN through this plate, so the clamps hold the clocks at 0 V while the logic on a 0.3 V supply settles; without it the capacitor well feed lifted both clocks to 133 mV at 2.4 us at ss_0c (hand runs, design notes, section 14)"
+
+[drivers.fixed.en_p]     # MEP, ENB and the supply switch n-well to VIN
+w      = 2.0
+l      = 0.5
+ng     = 1
+reason = "drives the supply switch n-well back to VIN within a few microseconds of EN falling at ss_0c"
+
+[drivers.fixed.en_n]     # MEN, ENB to VSS
+w      = 0.15
+l      = 2.0
+ng     = 1
+reason = "holds the supply switch n-well at 0 V while EN is high, against junction current alone; off with VIN across while EN is low, where an NMOS of 1 um at L = 0.5 um leaks about 5 nA at ff_70c"
+
+[drivers.fixed.gate_p]   # MGP, supply switch gate to VIN
+w      = 4.0
+l      = 0.5
+ng     = 1
+reason = "its 0.3 V gate drive at ss_0c must win against MGN, whose gate sits 0.2 V over its source on VNEG while EN is low and VNEG has not yet discharged"
+
+[drivers.fixed.gate_n]   # MGN, supply switch gate to VNEG, in an isolbox on VNEG
+w      = 0.15
+l      = 2.0
+ng     = 1
+reason = "narrow and long, because with EN low and its source on VNEG its gate at 0 V is 0.2 V over its source"
+
+[drivers.fixed.feed]     # MFC, capacitor well net from VIN
+w      = 400.0
+l      = 0.5
+ng     = 40
+reason = "the capacitor well net carries about 0.2 nF of isolbox junction, and 400 um with 0.3 V of gate drive brought it to VIN about 20 us after a 1 us VIN step at ss_0c, while the VIN step itself lifted the clocks by less than 3 mV (hand runs, design notes, section 14)"
+
+[drivers.fixed.hold_p]   # MHP, well sense, strong side
+w      = 2.0
+l      = 0.5
+ng     = 1
+reason = "strong against MHN, so that RDYB falls only once the capacitor well net stands near VIN"
+
+[drivers.fixed.hold_n]   # MHN, well sense, weak side
+w      = 0.5
+l      = 2.0
+ng     = 1
+reason = "weak against MHP, which raises the sense threshold towards VIN"
+
+[drivers.fixed.nor_p]    # MIP1, MIP2, ENI series pair
+w      = 2.0
+l      = 0.5
+ng     = 1
+reason = "a series pair with 0.3 V of drive at ss_0c raises ENI within a few microseconds"
+
+[drivers.fixed.nor_n]    # MIN1, MIN2, ENI to VSS
+w      = 1.0
+l      = 0.5
+ng     = 1
+reason = "pulls ENI down as EN falls; the NMOS with 0.3 V of drive is about 40 times the PMOS at ss_0c"
+
+[drivers.fixed.inv_p]    # MJP, ENIB to VIN
+w      = 2.0
+l      = 0.5
+ng     = 1
+reason = "raises ENIB, the clamps' gate, as ENI falls"
+
+[drivers.fixed.inv_n]    # MJN, ENIB to VSS
+w      = 0.15
+l      = 2.0
+ng     = 1
+reason = "pulls ENIB down against the start plate once ENI rises; off with VIN across while EN is low, so narrow and long"
+
+[drivers.fixed.sense_p]  # MSAP, MSBP, other clock low
+w      = 4.0
+l      = 0.5
+ng     = 1
+reason = "a series pair, gated by the other clock and by ENIB, raises the sense node within about half a microsecond at ss_0c; 0.5 um at L = 1 um took 5 us and left both clocks low for most of a half period (hand runs); while EN is low the pair is off and holds VIN, which a PMOS leaks about 30 times less than an NMOS at ff_70c"
+
+[drivers.fixed.sense_n]  # MSAN, MSBN
+w      = 1.0
+l      = 1.0
+ng     = 1
+reason = "the NMOS with 0.3 V of drive is about 40 times the PMOS per um at ss_0c, so 1 um puts the sense threshold below VIN / 2 and a phase starts only once the other clock has mostly fallen"
+
+[drivers.fixed.nand_p]   # two parallel PMOS of each phase NAND
+w      = 2.0
+l      = 0.5
+ng     = 1
+reason = "two parallel PMOS; the NAND output drives only the level shift, about 30 fF"
+
+[drivers.fixed.nand_n]   # two series NMOS of each phase NAND
+w      = 0.5
+l      = 1.0
+ng     = 1
+reason = "a stack of two with 0.3 V of drive, several times the PMOS side at every corner; off with VIN across while EN is low"
+
+[drivers.fixed.shift_p]  # MLAP, MLBP, level shift to VIN
+w      = 4.0
+l      = 0.5
+ng     = 1
+reason = "with 0.3 V of gate drive it must win against the level shift NMOS, whose gate at 0 V is 0.2 V over its source on VNEG: 13 nA against 1.2 nA at ss_0c and 1.2 uA against 33 nA at ff_70c (single-device points, design notes, section 14)"
+
+[drivers.fixed.shift_n]  # MLAN, MLBN, level shift to VNEG, in isolboxes on VNEG
+w      = 0.15
+l      = 2.0
+ng     = 1
+reason = "narrow and long, for the least current with 0.2 V of gate drive while its output is high; with 0.5 V it still passes about 0.5 uA at ss_0c"
+
+[drivers.fixed.buf1_p]   # MBAP, MBBP, first boosted buffer
+w      = 0.5
+l      = 0.5
+ng     = 1
+reason = "the first buffer with gates swinging from VNEG to VIN, which loads the level shift with only a few fF"
+
+[drivers.fixed.buf1_n]
+w      = 0.15
+l      = 1.0
+ng     = 1
+reason = "off with VIN across while EN is low, and it drives only the second buffer's gates"
+
+[drivers.fixed.buf2_p]   # MCAP, MCBP, second boosted buffer
+w      = 1.0
+l      = 0.5
+ng     = 1
+reason = "tapers from the first buffer to the sized pre-driver"
+
+[drivers.fixed.buf2_n]
+w      = 0.5
+l      = 0.5
+ng     = 1
+reason = "as the second buffer PMOS"
+
+[drivers.fixed.clamp]    # MKA, MKB, clocks to VSS while ENIB is high
+w      = 4.0
+l      = 0.5
+ng     = 1
+reason = "holds each clock at 0 V while EN is low or the capacitor well net is rising, against the well's coupled current of a few hundred nA at ss_0c"
+
+[drivers.fixed.footer]   # MFN1, MFN2, VNEG to the first buffers and pre-drivers, in isolboxes on VNEG
+w      = 0.5
+l      = 0.5
+ng     = 1
+reason = "two in series pass the pre-drivers' pull-down current of about 0.6 uA with 0.5 V of gate drive while ENI is high; while ENI is low it keeps the last stage's gates at VIN and the pull-ups off, and the four stacks behind it leak through it alone, where they passed about 1.4 nA each at ff_70c (drv_standby, hand run, design notes, section 14)"
