@@ -42,7 +42,7 @@ XDUT  VIN VOUT CLK CLKB EN VNEG NWC VSS cp_dbb
 *  Run and figures
 * ------------------------------------------------------------------------------
 
-.options method=gear
+.options method=gear trtol=1
 
 .control
 * clock frequency and run length from the simulation temperature

@@ -13,10 +13,12 @@ PUMP      = "cp_dbb"
 DRV_PORTS = ("VIN", "PHI", "PHIB", "EN", "VNEG", "CLK", "CLKB", "NWC", "VSS")
 PUMP_PORTS = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "NWC", "VSS")
 PHASE_EDGE = 100     # bench phase edges take the period over this
-# Largest time step is the period over this. With the pump benches' 200,
-# ngspice stopped with too small a time step on VOUT at ss_0c and tt (hand
-# runs); reltol, abstol, maxord and rshunt did not help, a fifth of the step did.
+# Largest time step is the period over this, with a truncation tolerance of
+# 1. With the pump benches' 200 and the default tolerance, ngspice stopped with
+# too small a time step on VOUT at ss_0c and tt, and with 1000 alone in
+# drv_rl100 at ss_0c (hand runs); abstol, maxord, gmin and rshunt did not help.
 DRIVEN_STEPS = 1000
+OPTIONS      = ".options method=gear trtol=1"
 RAIL      = "xdrv.vdrv"
 
 FIGURES = ("swing_pct", "overlap_pct", "edge_us", "clk_low_mv", "clk_high_mv", "drop_mv")
@@ -149,7 +151,8 @@ def deck(name, frequencies, junctions, margins, periods=None, steps=DRIVEN_STEPS
                      [*clock(bench, frequencies, counts, steps, edge=PHASE_EDGE,
                              sources=("vphi", "vphib")),
                       *settled(bench), *driver_figures(), *limits(junctions, margins),
-                      *report(bench, () if splits(margins) else SPLIT)])
+                      *report(bench, () if splits(margins) else SPLIT)],
+                     options=OPTIONS)
 
 
 def standby_deck(generator=GENERATOR):

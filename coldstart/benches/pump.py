@@ -429,12 +429,12 @@ def deck(name, frequencies, junctions, margins, periods=None, steps=STEPS,
                       *report(bench, () if splits(margins) else SPLIT)])
 
 
-def transient(bench, generator, circuit, control):
+def transient(bench, generator, circuit, control, options=".options method=gear"):
     """Deck text of a transient bench from its circuit and control lines."""
     return "\n".join([*banner(bench, generator),
                       *circuit,
                       *ruled("Run and figures"),
-                      ".options method=gear",
+                      options,
                       "",
                       ".control",
                       *control,

@@ -8,7 +8,7 @@ import math
 import re
 
 from ..files import read_toml
-from .design import GRID, SizingError, _Reader
+from .design import GRID, KIT, SizingError, _Reader
 
 NMOS, PMOS = "nmos", "pmos"
 MODELS     = {NMOS: "sg13_lv_nmos", PMOS: "sg13_lv_pmos"}
@@ -67,6 +67,8 @@ def load(path, finger_max):
     """The [drivers] table of a design file."""
     data = read_toml(path, SizingError, "design file ")
     read = _Reader(path)
+    if data.get("kit") != KIT:
+        read.fail(f"kit is {data.get('kit')!r}, not {KIT}")
     table = read.table(data, "drivers")
     fixed_table = read.table(table, "drivers.fixed")
     fixed = {role: read.size(fixed_table, f"drivers.fixed.{role}", finger_max) for role in FIXED}
