@@ -25,6 +25,18 @@ class Row:
     figure:  str
     minimum: float = None
     maximum: float = None
+    corners: tuple = None      # names of the corners the row holds at, None for all
+
+    def at(self, corners):
+        """Names of CORNERS that the row holds at."""
+        names = [corner["name"] for corner in corners]
+        if self.corners is None:
+            return names
+        missing = [name for name in self.corners if name not in names]
+        if missing:
+            raise CrosscheckError(f"row {self.name} names corners {' '.join(missing)} that "
+                                  f"the configuration does not hold")
+        return [name for name in names if name in self.corners]
 
     def holds(self, value):
         if self.minimum is not None and value < self.minimum:
@@ -81,7 +93,11 @@ def rows_of(specs, benches):
             raise CrosscheckError(f"row {spec['name']}: only plain corner rows are cross-checked")
         if "min" not in spec and "max" not in spec:
             raise CrosscheckError(f"row {spec['name']} has no limit")
-        rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max")))
+        corners = spec.get("corners")
+        if corners is not None and (not isinstance(corners, list) or not corners):
+            raise CrosscheckError(f"row {spec['name']}: corners must be a list of names")
+        rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
+                        None if corners is None else tuple(corners)))
     if not rows:
         raise CrosscheckError(f"no row on the benches {' '.join(benches)}")
     return rows
@@ -120,11 +136,11 @@ def pending_keys(path):
 
 def judge(rows, corners, measured, reference, pending):
     """Table lines and failures. measured and reference: row -> corner -> value."""
-    names = [corner["name"] for corner in corners]
     lines, failures = [], []
     lines.append(f"{'row':28s} {'limit':>10s} {'signoff':>20s} {'isolbox':>20s}  status")
     listed = set()
     for row in rows:
+        names = row.at(corners)
         ours = measured.get(row.name, {})
         theirs = reference.get(row.name, {})
         for corner in names:
@@ -164,7 +180,7 @@ def agree(rows, corners, measured, reference, relative=1e-3, absolute=1e-2):
     """Failures where the own runs on signoff's netlist differ from signoff's figures."""
     failures = []
     for row in rows:
-        for corner in (corner["name"] for corner in corners):
+        for corner in row.at(corners):
             ours = measured.get(row.name, {}).get(corner)
             theirs = reference.get(row.name, {}).get(corner)
             if ours is None or theirs is None:
@@ -196,7 +212,7 @@ def measure(rows, corners, decks, netlist, folder, pdk_root):
 
     measured = {}
     for row in rows:
-        for corner in corners:
+        for corner in (corner for corner in corners if corner["name"] in row.at(corners)):
             values = results[(row.bench, corner["name"])]
             if row.figure not in values:
                 raise CrosscheckError(f"bench {row.bench} printed no {row.figure} at {corner['name']}")

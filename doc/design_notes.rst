@@ -293,7 +293,7 @@ The figures of this section were made by `make tables` on 2026-12-22 (`coldstart
 
 cp_dbb is the two-stage dynamic bulk-biased pump of the reference paper (260 mV start-up charge pump and oscillator applying dynamic bulk-biasing, section 2) at schematic level, with an input switch, an output switch and an EN steering of its own (section 12). The pump input switch passes VIN to VD0, stage 1 pumps VD0 to VD1 and stage 2 VD1 to VD2, and the output switch passes VD2 to VOUT. Both stages come from one stage description (coldstart/schematic/pump.py), of which cp_stage1 is a third instance with its own sizes file, so its layout and its sign-off are unchanged. The stage-1 PMOS switches are gated by the clocks and the stage-2 ones are cross-coupled. The DSCC of each bulk net switches between the stage's low and high rail. The auxiliary stage pumps VD2 to VD3, which feeds only wells through the NWell selector. The selector is three two-input cells of cross-gated PMOS, VD2 with VOUT, that output with VD3, and the result with VIN, so that VIN reaches NWB through one device at cold start. That last pair is 20 um wide against 100 um for the others (section 11.5). The gates of both supply switches are GSW, which the EN steering drives to VNEG while EN is high and to NWB while EN is low. The input switch's n-well is NWI, on VIN while EN is high and on NWB while EN is low (section 12.1).
 
-The ports are VIN, VOUT, CLK, CLKB, EN, VNEG and VSS. The schematic labels every inner net, among them VD0 to VD3, NWB, GSW, NWI and the bulk nets BX1, BY1, BX2 and BY2.
+The ports are VIN, VOUT, CLK, CLKB, EN, VNEG, NWC and VSS. NWC is the capacitor well net of section 14.2, which the driver benches feed from clk_drv and the benches with bench clocks tie to VIN. The schematic labels every inner net, among them VD0 to VD3, NWB, GSW, NWI and the bulk nets BX1, BY1, BX2 and BY2.
 
 11.1 Devices
 ~~~~~~~~~~~~
@@ -326,7 +326,7 @@ MSC selector (2)         pmos    VIN against NSB       20 / 0.5, 2              
 steering (8)             both    EN to GSW, NWI        section 12.1                           design file
 =======================  ======  ====================  =====================================  ===========
 
-Every NMOS whose bulk is not VSS has its own isolbox with its NWell on NWB, and the flying capacitors of both stages have isolboxes whose p-well is their clock and whose NWell is VIN. The schematic leaves the isolboxes out, and `coldstart generate` also writes build/netlist/cp_dbb_isolbox.spice, which holds them as the kit's three-terminal device with outlines estimated from the device fingers.
+Every NMOS whose bulk is not VSS has its own isolbox with its NWell on NWB, and the flying capacitors of both stages have isolboxes whose p-well is their clock and whose NWell is NWC (VIN until the drivers of section 14 were added). The schematic leaves the isolboxes out, and `coldstart generate` also writes build/netlist/cp_dbb_isolbox.spice, which holds them as the kit's three-terminal device with outlines estimated from the device fingers.
 
 11.2 Sizing
 ~~~~~~~~~~~
@@ -671,3 +671,127 @@ The quarter-width fault fails its row at ss_0c. The swapped phases are not caugh
 ~~~~~~~~~
 
 The pump proof runs 42 single-device points, 6 capacitor steps, pump_rl500 at three corners and pump_load2u twice at ss_0c. `coldstart proof --pump --jobs 5` took 55 s of wall time on eight cores that two other sweeps shared, most of it in pump_rl500 at ff_70c and pump_load2u. The short knee sweep took 55 s on eight jobs, and the two faults in `signoff run --only faults` 235 s on eight cores (2026-12-23). `make test` runs the pump proof and the short knee sweep in the step `make proof`, and signoff runs the faults in its whole run.
+
+14. The clock drivers clk_drv
+-----------------------------
+
+clk_drv turns the logic-level phases PHI and PHIB of VIN swing, as the ring's buffers will give them, into the pump clocks CLK and CLKB. It holds the driver supply switch, the capacitor well feed and its hold, the EN logic, the two phase chains with their last stages, and the clamps. `coldstart size designs/startup.toml` sizes the supply switch, the last stages and the pre-drivers from the pump's own edge current, and `coldstart generate` writes xschem/clk_drv.sch, its symbol, build/netlist/clk_drv_isolbox.spice and the four driver benches. The figures of this section come from the sized file and `signoff run signoff/startup.toml` of 2026-12-23, and from hand runs of the generated decks on the same netlists where the text says so.
+
+14.1 Cell
+~~~~~~~~~
+
+The ports are VIN, PHI, PHIB, EN, VNEG, CLK, CLKB, NWC and VSS. NWC is a port beyond the list of the plan: the capacitor well net is fed and sensed in clk_drv, so that the hold sees the net it waits for, and the pump's own benches with bench clocks tie it to VIN as before. The driver rail VDRV and every inner net are labelled. The devices are listed below (sized file of 2026-12-23).
+
+=======================  ======  ==========================  ===============================  ===========
+device                   model   nets (D G S B)              W / L (um), fingers              from
+=======================  ======  ==========================  ===============================  ===========
+MDS supply switch        pmos    VDRV GDS VIN ENB            83.88 / 0.5, 9                   sized
+MUA, MUB pull-up         pmos    CLK GA VDRV VDRV            60.2 / 0.5, 7                    sized
+MDA, MDB pull-down       nmos    CLK GA VSS VSS              60.97 / 0.5, 7                   sized
+MPAP, MPBP pre-driver    pmos    GA PA2 VIN VIN              2.48 / 0.5, 1                    sized
+MPAN, MPBN pre-driver    nmos    GA PA2 VNL VNEG, two        0.15 / 0.5, 1 each               sized
+MEP, MEN EN inverter     both    ENB EN, MEN two             2 / 0.5; 0.15 / 2                design file
+MGP, MGN switch gate     both    GDS EN VIN or VNEG          4 / 0.5; 0.15 / 2, two           design file
+MFC well feed            pmos    NWC VSS VIN VIN             400 / 0.5, 40                    design file
+MHP, MHN well sense      both    RDYB NWC                    2 / 0.5; 0.5 / 2                 design file
+MIP, MIN, MJP, MJN       both    ENI, ENIB                   2 / 0.5; 1 / 0.5; 2; 0.15 / 2    design file
+MS?P, MS?N sense         both    S? from the other clock     4 / 0.5, two; 1 / 1, two         design file
+MN? NAND                 both    N? from phase and sense     2 / 0.5; 0.5 / 1, two            design file
+ML? level shift          both    H? from N?, VIN to VNEG     4 / 0.5; 0.15 / 2                design file
+MB?, MC? buffers         both    P?1, P?2, VIN to VNEG       0.5, 0.15 / 1 two; 1, 0.5        design file
+MFN footer               nmos    VNL ENI VNEG VNEG, two      0.5 / 0.5                        design file
+MKA, MKB clamps          nmos    CLK ENIB VSS VSS            4 / 0.5                          design file
+CST start plate          cmim    VIN to ENIB                 10 by 10 um                      design file
+=======================  ======  ==========================  ===============================  ===========
+
+The supply switch's gate GDS is an inverter of EN between VIN and VNEG, and its n-well is ENB, which is 0 V while EN is high, 0.3 V under its source, and VIN while EN is low. Each phase is a NAND of its phase input and a sense of the other clock, a level shift from the VIN domain to VIN and VNEG, two boosted buffers and the pre-driver, which drives both devices of the last stage from one gate node, so that no clock line floats at any edge. Every NMOS whose source is VNEG sits in an isolbox whose p-well is VNEG and whose NWell is VIN. The NMOS that hold VIN while EN is low are two in series, and the first buffers and the pre-drivers pull down through the footer, which ENI turns on.
+
+14.2 Capacitor well net and hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flying capacitors' isolbox NWells are on NWC (R7.1). MFC feeds NWC from VIN, and the well sense, a high-threshold inverter, keeps RDYB high until NWC stands near VIN. ENI is EN and not RDYB. While ENI is low both senses are low, so both NANDs keep their last stages pulling down, the footer keeps the pull-ups off whatever the logic does, and the clamps hold both clocks at 0 V. The start plate lifts ENIB with VIN, so that the clamps are on while the logic on a 0.3 V supply settles. On the schematic netlist, which holds no isolbox, NWC follows VIN within about 1.5 us at ss_0c. The hold matters on the isolbox netlist, where NWC carries the junctions (section 14.5).
+
+14.3 Sizing
+~~~~~~~~~~~
+
+The size verb runs cp_dbb with bench clocks of one-eighth-period edges and the 2 uA point at each corner on its isolbox netlist (build/size/edge), and reads the CLK source's peak current, its charge during one rising edge and its charge drawn over one period. The runs of 2026-12-23 gave the figures below. At ss_0c they are those that the plan's section 4.5 gives from its own run (55 uA, 36 pC and 56 pC).
+
+=======  ========  ===========  ===========
+corner   peak      edge charge  cycle charge
+=======  ========  ===========  ===========
+ss_0c    55.5 uA   36.28 pC     56.21 pC
+tt       118.4 uA  30.13 pC     44.55 pC
+ff_70c   311.4 uA  30.61 pC     43.86 pC
+=======  ========  ===========  ===========
+
+Each last-stage device moves the edge charge in one eighth of the period at its mid-swing current from the gm/ID table (pull-up: 0.5 V of gate drive, pull-down: VIN). The widest width over the corners is taken. The pull-up is set by ff_70c, because with the width for ss_0c (24.5 um) the clocks at ff_70c reached only 83% of VIN (swing_pct 83.0, signoff sim of 2026-12-23). The pull-down is set by ss_0c. The supply switch passes the ss_0c peak with 30 mV of drop, gate on VNEG and n-well 0.3 V under VIN, at 0.662 uA/um. The pre-driver moves both last-stage gates (0.22 pF) over VIN - VNEG in a quarter of the edge, and its PMOS also lifts them by VIN within half a period with only VIN of drive, as before VNEG has built up. The EN-low current at the leakiest corner is the sum of every device that holds VIN while EN is low, with the supply switch and the pull-ups counted as the less leaky of the two, since they are in series through the floating rail. Over the 20 nA share of section 4.6 of the plan, the verb refuses with one line.
+
+One prediction is set beside a hand calculation. The rising edge at ss_0c is the edge charge over the pull-up's current: 36.28 pC / (0.712 uA/um x 60.2 um) = 0.847 us, which the sized file gives as rise_ss_0c_us = 0.847. The predictions are set beside the benches at ss_0c below (signoff run of 2026-12-23).
+
+==========================  ============  ====================================
+figure                      predicted     bench
+==========================  ============  ====================================
+slowest edge                2.08 us       2.04 us (drv_load2u edge_us)
+clock high level            98.2% of VIN  99.5% (drv_load2u swing_pct)
+supply switch drop          29.9 mV       11.3 mV (drv_load2u drop_mv, window)
+EN-low current at ff_70c    19.0 nA       17.1 nA (drv_standby iin_na)
+==========================  ============  ====================================
+
+The bench's drop is read over the settled window, where the edge current is shared with the charge that VDRV's own capacitance holds, and the prediction takes the whole peak through the switch.
+
+14.4 Benches
+~~~~~~~~~~~~
+
+drv_rl500, drv_load2u and drv_rl100 take the load, length and settled window of pump_rl500, pump_load2u and pump_rl100 from the same description (coldstart/benches/drivers.py). PHI and PHIB are bench sources of VIN swing at the corner's target frequency with edges of 1% of the period, the first edge one period after t = 0. EN and VNEG are as in the pump benches. Each bench prints the pump benches' figures and swing_pct (the least per-period maximum of CLK and CLKB over the window, as a share of VIN), overlap_pct (the time that both stand over VIN / 2, a share of the period, good to a time step at each crossing), edge_us (the slowest 10% to 90% edge, each period's maximum as 100%), clk_low_mv and clk_high_mv (each clock's largest excursion below 0 V and over VIN from t = 0) and drop_mv (the largest drop across the supply switch over the window). nw_pump_mv is the NWell margin without the capacitor wells over the clocks and nw_clock_mv that term alone (R6.5); the pump benches print both too. PCE counts the power of VIN, PHI, PHIB and VNEG as input. The largest time step is a thousandth of the period with a truncation tolerance of 1, because with the pump benches' two hundredth ngspice stopped on VOUT at ss_0c and tt, and drv_rl100 did so at ss_0c with a thousandth alone (hand runs). drv_standby is the DC point of both cells with EN, PHI, PHIB and VNEG at 0 V, ramped as pump_standby is, and prints the drivers' VIN current (iin_na) apart from the pump's.
+
+14.5 Results
+~~~~~~~~~~~~
+
+The figures of `signoff run signoff/startup.toml` of 2026-12-23 on the schematics are listed below.
+
+==============  ===========  ===========  ===========
+figure          tt           ss_0c        ff_70c
+==============  ===========  ===========  ===========
+t_cross_us      68.6         144.8        54.8
+vce_pct         79.6         80.4         75.1
+vout_mv 2 uA    714.1        668.9        670.9
+pce_pct         61.0         24.7         28.7
+fwd_mv          315.1        396.7        306.5
+nw_margin_mv    -12.9        -19.8        -11.5
+swing_pct       98.8         99.5         92.0
+overlap_pct     0            0            0
+drop_mv                      11.3
+iin_na standby  0.56         0.041        17.05
+==============  ===========  ===========  ===========
+
+fwd_mv, nw_margin_mv and drift are the same in the three benches, since they come from the cold start. swing_pct and overlap_pct are those of drv_load2u, and the other two benches give 91.3% to 99.8% and 0. Every row is met but fwd_mv at ss_0c and nw_margin_mv at every corner. The clocks never overlap, because each phase waits until the other clock has fallen through its sense threshold.
+
+14.6 The cold start and the boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With bench clocks the pump starts pumping at the first edge, one period after VIN steps, and VNEG comes at 51 us. With the drivers nothing pumps until VNEG: an unboosted pull-up with VIN of gate drive passes about 3.3 nA/um at ss_0c (single-device points of sg13_lv_pmos, L = 0.5 um), so 60 um lift the clock lines' hundreds of picofarads by a few millivolts in a period. At 51 us the drivers and the pump's input switch are boosted together. VD0 rises to VIN while VD1 is still near 50 mV and NWB near VIN, and the first full edges pull VD1 further down and NWB under VD0. At ss_0c the stage-2 DSCC NMOS p-well on VD0 stood 396.7 mV over VD1 at 59.8 us, and NWB 19.8 mV under VD0. The attempts are listed below (hand runs of the generated drv_rl500 deck at ss_0c, 2026-12-23, and the signoff run for the last).
+
+==============================================================  ==========  ============
+attempt                                                         fwd_mv      nw_margin_mv
+==============================================================  ==========  ============
+last stage sized at ss_0c, pre-driver PMOS 0.19 um               393.4       -72.6
+pre-driver PMOS 4 um                                             396.2       -18.8
+pull-down 22 um, 30 um (pre-driver 0.19 um and 4 um)             398.1       -66.9, -18.9
+5 pF cmim from NWB to VIN                                        396.5       -22.2
+stage-2 DSCC NMOS p-well on VSS                                  397.1       drivers stalled
+last stage at each corner's need, pre-driver by the unboosted    396.7       -19.8
+rule (adopted)
+switch gates at 0 V until 150 us, then VNEG (probe)              329.9       -2.2
+==============================================================  ==========  ============
+
+The edge speed does not help: the pull-down from 22 um to 150 um left fwd_mv between 393 mV and 399 mV, so the remedy of the plan's review R7.2 does not hold here. The probe in the last row held cp_dbb's GSW at 0 V, the unboosted level, until 150 us, 100 us and 80 us at ss_0c, tt and ff_70c: fwd_mv was 329.9, 315.3 and 306.1, nw_pump_mv 0.007, 0.002 and -2.26 mV, and t_cross_us 228.7, 113.6 and 56.2. Holding GSW at NWB instead turns the input switch off, and VD0 fell to -79 mV with VOUT at 0 V. The switches should therefore take VNEG only once the pump has run, which is the start-up order that the VNEG pump and its steering must provide (build:drv:boost_order). The remaining clock-top term, 1.7 mV to 2.2 mV, is the clocks' overshoot over VIN (clk_high_mv 1.33 mV at ss_0c). Two hand variants, a 4 um pre-driver PMOS with a 22 um pull-down and the stage-2 DSCC p-well on VSS, stopped switching at ss_0c with 222 mV to 229 mV across the supply switch and both clocks low. The sized cell showed no such stall in any bench, and its cause is not found (build:drv:stall).
+
+14.7 Standby
+~~~~~~~~~~~~
+
+With EN low every narrow NMOS that holds VIN leaked about 2.5 nA at ff_70c whatever its length, and drv_standby read 28.4 nA against the 20 nA row. Two in series halved each (18.9 nA), and the footer, behind which the first buffers and the pre-drivers pull down, brought it to 17.05 nA at ff_70c (0.56 nA at tt, 0.041 nA at ss_0c). VDRV floats to about 0.27 V, so the supply switch and the pull-ups share VIN. The pump alone draws 6.79 nA at ff_70c in the same bench.
+
+14.8 Cost
+~~~~~~~~~
+
+The driver cell has 62 devices, one of them the start plate, and 16 isolboxes. The edge runs of the size verb take about 50 s on three cores. With the smaller time step a driver bench runs 60, 120 and 200 periods of 1,000 steps at most at ss_0c, tt and ff_70c, and drv_rl100 took 180 s at ss_0c in a hand run. The README gives the cost a time point and CI's wall time.

@@ -117,9 +117,9 @@ R6.3  NWB reached 97% of VIN after the first clock edge at ss_0c      medium    
 R6.4  a selector cell holds its output only by leakage when its       medium    not mended: the selector tree is the plan's, and a cell with   build:R6.4:selector_dead_band
       inputs are equal (VD2 and VOUT while running); with a 1 ms VIN            other inputs needs the review of the plan
       ramp at ss_0c the margin was -19.8 mV
-R6.5  ideal bench clocks hide the pump's margins, and nw_margin_mv    medium    swing covered by R6.2's row; 5% overlap gave 650.1 mV at       build:R6.5:clock_overlap
-      reads the clock-top term at 0 mV                                          ss_0c (hand deck); overlap and the pump-only margin are not
-                                                                                printed yet
+R6.5  ideal bench clocks hide the pump's margins, and nw_margin_mv    medium    swing covered by R6.2's row; 5% overlap gave 650.1 mV at       drv_rl500, drv_load2u and drv_rl100 print overlap_pct and
+      reads the clock-top term at 0 mV                                          ss_0c (hand deck); the driver benches run real clocks, and     swing_pct with rows; every transient bench prints nw_pump_mv
+                                                                                every transient bench prints the pump's wells apart            and nw_clock_mv (design notes, section 14.4)
 R6.6  the reservoir's four cmim units were in the sized file and the  low       the generator writes them (CR_1 to CR_4 on VD0)                test_reservoir_carries_its_cmim_units
       MIM total but not in the netlists
 ====  ==============================================================  ========  =============================================================  ================================================================
@@ -157,3 +157,24 @@ R8.6  with a 100 MOhm load VOUT decays only 9 mV in the window, so    low       
 ====  ==============================================================  ========  =============================================================  ================================================================
 
 The review found sound: the standby points on the isolbox netlist (7.06 nA at ff_70c), EN low from power-up with EN rising at 300 us, a 1 ms VIN ramp with EN low, EN low for one period and for 2 us to 400 us, VNEG back 1 us after EN rises, VOUT held at 0.75 V through the EN step, EN falls of 5 us at tt and 10 us at ss_0c, and VNEG held for 10 us at tt and 20 us at ff_70c. The steering did not stick in any of these.
+
+8. The drivers' cases of the plan's review
+------------------------------------------
+
+clk_drv (design notes, section 14) answers the cases R7.1 to R7.3 that the plan's review found with drivers of the plan's first sizes. The table below names the fix and the run that covers each. No reviewer with no part in the change has reviewed clk_drv itself, since it follows the plan's section 4.5; its own misses stand in signoff/pending.
+
+====  ==============================================================  ========  =============================================================  ================================================================
+case  failing case                                                    severity  fix or reason                                                  covered by
+====  ==============================================================  ========  =============================================================  ================================================================
+R7.1  a 1 us VIN step couples the clock lines up through the          high      the capacitor isolbox NWells on NWC, fed from VIN by 400 um    drv_rl500 and drv_load2u on the isolbox netlists in `make
+      capacitor isolbox junctions                                               in clk_drv; the clamps hold the clocks, and the first edge     crosscheck`, nw_margin_mv and nw_clock_mv
+                                                                                waits for NWC through the well sense
+R7.2  a fast falling edge at the boost couples VD1 under VD0 (384 mV  high      last stages sized for one eighth of the period, the pull-up    drv_rl500 fwd_mv: 396.7 mV at ss_0c, not met; pull-downs of
+      at ss_0c)                                                                 for the fastest corner; the edge speed did not lower the       22 um to 150 um gave 393 mV to 399 mV, and a later boost of
+                                                                                forward bias, which comes from boosting the input switch       the pump's switches 329.9 mV (build:drv:boost_order)
+                                                                                before the pump has run
+R7.3  a floating clock line in a break-before-make gap, and a clock   medium    both devices of a last stage share one gate, so no line        drv benches: overlap_pct 0, clk_low_mv 24.7 mV to 42.2 mV,
+      over VIN                                                                  floats; each phase waits for the other clock's sense, so the   clk_high_mv up to 1.33 mV (signoff run of 2026-12-23)
+                                                                                falling clock leads at every edge
+====  ==============================================================  ========  =============================================================  ================================================================
+

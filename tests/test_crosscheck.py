@@ -143,3 +143,30 @@ def test_pending_keys(tmp_path):
 def test_missing_pending_fails(tmp_path):
     with pytest.raises(crosscheck.CrosscheckError):
         crosscheck.pending_keys(tmp_path / "pending")
+
+
+# ------------------------------------------------------------------------------
+#  Rows held at some corners
+# ------------------------------------------------------------------------------
+
+DROP = crosscheck.Row("drv_load2u_drop", "drv_load2u", "drop_mv", maximum=30, corners=("ss_0c",))
+
+
+def test_row_of_one_corner_is_judged_there_alone():
+    ours, theirs = {DROP.name: {"ss_0c": 30.1}}, {DROP.name: {"ss_0c": 29.9}}
+    _, failures = crosscheck.judge([DROP], CORNERS, ours, theirs, set())
+    assert len(failures) == 1 and "30.1" in failures[0]
+    assert crosscheck.agree([DROP], CORNERS, theirs, theirs) == []
+
+
+def test_row_of_an_unknown_corner_fails():
+    row = crosscheck.Row("a", "drv_load2u", "drop_mv", maximum=30, corners=("no_corner",))
+    with pytest.raises(crosscheck.CrosscheckError):
+        row.at(CORNERS)
+
+
+def test_driver_rows_keep_their_corners():
+    _, specs, _ = crosscheck.load_config("signoff/startup.toml")
+    rows = {row.name: row for row in crosscheck.rows_of(specs, ["drv_load2u"])}
+    assert rows["drv_load2u_drop"].corners == ("ss_0c",)
+    assert rows["drv_vout"].corners is None

@@ -141,3 +141,30 @@ The NWell margin of the EN step misses at ff_70c, and by -202.2 mV on the netlis
 | VOUT at 2 uA, quarter width | prediction 686.2 mV, measured -273.2 mV | both swings, not clearly below 500 mV (4) |
 
 Two planted faults are [[fault]] entries of the startup configuration. quarter_switch_width cuts the main-stage switches to a quarter of their width in the sized file and fails the 2 uA row at ss_0c (-273.2 mV). swapped_dscc_phases exchanges the phase signals at the DSCC gates and is not caught by the VCE row (83.2% against 83.1% at ss_0c), because the DSCC high side does not lift its bulk net within a half period at any corner in the clean pump either (design notes, section 13.7). Both stand in signoff/pending.
+
+## 8. Clock drivers
+
+clk_drv drives CLK and CLKB from the logic-level phases PHI and PHIB through a gate-boosted supply switch, with clamps that hold the clocks at 0 V while EN is low and a feed of the flying capacitors' well net NWC whose sense holds the first edge (design notes, section 14). `coldstart size` sizes its supply switch, last stages and pre-drivers from the pump's own edge current, read from a run of cp_dbb at each corner on its isolbox netlist, and refuses in one line a driver whose EN-low current breaks its 20 nA share. drv_rl500, drv_load2u and drv_rl100 run the pump through clk_drv, and drv_standby takes the DC point of both cells with EN low. The worst figures of `signoff run` of 2026-12-23 on the schematics are listed below.
+
+| figure | worst | corner |
+|---|---|---|
+| t_cross_us | 144.8 us | ss_0c |
+| vce_pct | 75.1% | ff_70c |
+| vout_mv at 2 uA | 668.9 mV | ss_0c |
+| pce_pct | 24.7% | ss_0c |
+| swing_pct | 91.3% | ff_70c |
+| overlap_pct | 0 | all |
+| drop_mv | 11.3 mV | ss_0c |
+| iin_na, drivers with EN low | 17.05 nA | ff_70c |
+| fwd_mv | 396.7 mV | ss_0c |
+| nw_margin_mv | -19.8 mV | ss_0c |
+
+fwd_mv misses at ss_0c and nw_margin_mv at every corner, and both stand in signoff/pending. The drivers cannot pump before VNEG arrives, and the pump's input switch is boosted at the same moment, while VD1 is still near 0 V. A hand run with the pump's switch gates held unboosted until the pump had run met both, so the start-up order belongs to the VNEG pump.
+
+The driver benches take a largest time step of a thousandth of the period, against the pump benches' two hundredth, because ngspice stopped on VOUT with the larger step. In the run of `signoff run` of 2026-12-23 on eight cores they cost the figures below (`coldstart timing`).
+
+| bench | tt | ss_0c | ff_70c |
+|---|---|---|---|
+| drv_rl500 | 2.03 ms, 128,279 points, 260 s | 2.37 ms, 64,355 points, 153 s | 1.84 ms, 206,805 points, 380 s |
+| drv_load2u | 2.03 ms, 128,191 points, 260 s | 2.36 ms, 64,230 points, 151 s | 1.84 ms, 206,808 points, 380 s |
+| drv_rl100 | 1.90 ms, 127,523 points, 242 s | 1.84 ms, 106,937 points, 196 s | 1.65 ms, 206,808 points, 341 s |
