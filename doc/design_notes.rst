@@ -709,7 +709,7 @@ The supply switch's gate GDS is an inverter of EN between VIN and VNEG, and its 
 14.2 Capacitor well net and hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flying capacitors' isolbox NWells are on NWC (R7.1). MFC feeds NWC from VIN, and the well sense, a high-threshold inverter, keeps RDYB high until NWC stands near VIN. ENI is EN and not RDYB. While ENI is low both senses are low, so both NANDs keep their last stages pulling down, the footer keeps the pull-ups off whatever the logic does, and the clamps hold both clocks at 0 V. The start plate lifts ENIB with VIN, so that the clamps are on while the logic on a 0.3 V supply settles. On the schematic netlist, which holds no isolbox, NWC follows VIN within about 1.5 us at ss_0c. The hold matters on the isolbox netlist, where NWC carries the junctions (section 14.5).
+The flying capacitors' isolbox NWells are on NWC (R7.1). MFC feeds NWC from VIN, and the well sense, a high-threshold inverter, keeps RDYB high until NWC stands near VIN. ENI is EN and not RDYB. While ENI is low both senses are low, so both NANDs keep their last stages pulling down, the footer keeps the pull-ups off whatever the logic does, and the clamps hold both clocks at 0 V. The start plate lifts ENIB with VIN, so that the clamps are on while the logic on a 0.3 V supply settles. On the schematic netlist, which holds no isolbox, NWC follows VIN within about 1.5 us at ss_0c. On the isolbox netlist NWC carries about 0.2 nF of junction, and in a hand run of the first drivers there (2026-12-23) it reached VIN about 40 us after the VIN step at ss_0c. In a hand run without the start plate and with clamps of 1 um by 1 um, the feed lifted both clocks to 133 mV at 2.4 us at ss_0c, because the clamps' gate had not yet risen. `make crosscheck` runs drv_rl500 and drv_load2u on the isolbox netlists (section 14.5).
 
 14.3 Sizing
 ~~~~~~~~~~~
@@ -764,7 +764,7 @@ drop_mv                      11.3
 iin_na standby  0.56         0.041        17.05
 ==============  ===========  ===========  ===========
 
-fwd_mv, nw_margin_mv and drift are the same in the three benches, since they come from the cold start. swing_pct and overlap_pct are those of drv_load2u, and the other two benches give 91.3% to 99.8% and 0. Every row is met but fwd_mv at ss_0c and nw_margin_mv at every corner. The clocks never overlap, because each phase waits until the other clock has fallen through its sense threshold.
+fwd_mv, nw_margin_mv and drift are the same in the three benches, since they come from the cold start. swing_pct and overlap_pct are those of drv_load2u, and the other two benches give 91.3% to 99.8% and 0. Every row is met but fwd_mv at ss_0c and nw_margin_mv at every corner. The clocks never overlap, because each phase waits until the other clock has fallen through its sense threshold. `make crosscheck` ran drv_rl500 and drv_load2u again on the isolbox netlists (2026-12-23). Its own runs on signoff's netlist gave signoff's 42 figures. With the junctions t_cross_us was 146.3 us, vce_pct 70.95% and vout_mv 624.8 mV at their worst corners, fwd_mv 384.6 mV and nw_margin_mv -17.9 mV at ss_0c, and swing_pct 87.5% at ff_70c, under its row. The pull-up is sized from the edge run on the isolbox netlist with bench clocks, which supplied the capacitor junctions' charge themselves, and the miss stands as test:isolbox:drv_rl500_swing and drv_load2u_swing.
 
 14.6 The cold start and the boost
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -83,6 +83,8 @@ With the EN-low benches, pump_standby and pump_enstep, in signoff's run and agai
 
 With the proof of the pump, the short knee sweep and the two planted faults, the same run held to two cores took 23 min 35 s of wall time (2026-12-23, on a commit that the final one changes only in comments, alignment and documents). Its 543 pytest cases took 118 s, signoff's spec check of startup 373 s and its faults check 116 s. The short knee sweep took 185 s of it (20 runs, 856,976 time points), and the full sweep of `make knee`, which runs outside CI, took 488 s on eight jobs (design notes, section 13.8).
 
+With the clock drivers and their four benches, the whole run of .ci/run in a clean clone with an empty HOME on eight cores is given in section 8. A run held to two cores was not made in this session, and it stands as build:cost:two_core_ci in signoff/pending. The driver benches alone take about 2,300 s of one core in signoff's run and as much again in `make crosscheck`, so such a run would take well over the plan's 60 minutes.
+
 ## 4. Models and proof
 
 `coldstart proof --models` fits the models to the gm/ID tables for each device, corner, length and finger width that cp_stage1 uses, and prints each fit's residual against its bound. The prediction is one continuous form, the EKV interpolation between the strong-inversion on resistance of equation (2) and the weak-inversion current of equation (3) of the reference paper, with the threshold of equation (1). The paper's two forms are fitted and printed beside it. For each switch and DSCC device the proof prints the VTH, the on resistance and the off current at its on-state and off-state bias (designs/cp_stage1_bias.toml). The on resistance has four figures: the continuous form, the paper's form that applies (named), the table's own VDS / ID at 10 mV, and a single-device ngspice bench. A ratio of the continuous form to ngspice beyond 1.5 either way, or a slowest or leakiest corner that the continuous form places elsewhere than ngspice, is a miss. Every miss stands as a `proof:` row in signoff/pending, and a test fails when the rows and the misses differ.
