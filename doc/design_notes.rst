@@ -680,7 +680,7 @@ clk_drv turns the logic-level phases PHI and PHIB of VIN swing, as the ring's bu
 14.1 Cell
 ~~~~~~~~~
 
-The ports are VIN, PHI, PHIB, EN, VNEG, CLK, CLKB, NWC and VSS. NWC is a port beyond the list of the plan: the capacitor well net is fed and sensed in clk_drv, so that the hold sees the net it waits for, and the pump's own benches with bench clocks tie it to VIN as before. The driver rail VDRV and every inner net are labelled. The devices are listed below (sized file of 2026-12-23).
+The ports are VIN, PHI, PHIB, EN, VNEG, CLK, CLKB, NWC and VSS. NWC is a port beyond the listed ports of the drivers' issue: the capacitor well net is fed and sensed in clk_drv, so that the hold sees the net it waits for, and the pump's own benches with bench clocks tie it to VIN as before. The driver rail VDRV and every inner net are labelled. The devices are listed below (sized file of 2026-12-23).
 
 =======================  ======  ==========================  ===============================  ===========
 device                   model   nets (D G S B)              W / L (um), fingers              from
@@ -714,7 +714,7 @@ The flying capacitors' isolbox NWells are on NWC (R7.1). MFC feeds NWC from VIN,
 14.3 Sizing
 ~~~~~~~~~~~
 
-The size verb runs cp_dbb with bench clocks of one-eighth-period edges and the 2 uA point at each corner on its isolbox netlist (build/size/edge), and reads the CLK source's peak current, its charge during one rising edge and its charge drawn over one period. The runs of 2026-12-23 gave the figures below. At ss_0c they are those that the plan's section 4.5 gives from its own run (55 uA, 36 pC and 56 pC).
+The size verb runs cp_dbb with bench clocks of one-eighth-period edges and the 2 uA point at each corner on its isolbox netlist (build/size/edge), and reads the CLK source's peak current, its charge during one rising edge and its charge drawn over one period. The runs of 2026-12-23 gave the figures below. At ss_0c they match the 55 uA, 36 pC and 56 pC of the review run of design review R7 (section 8).
 
 =======  ========  ===========  ===========
 corner   peak      edge charge  cycle charge
@@ -724,7 +724,7 @@ tt       118.4 uA  30.13 pC     44.55 pC
 ff_70c   311.4 uA  30.61 pC     43.86 pC
 =======  ========  ===========  ===========
 
-Each last-stage device moves the edge charge in one eighth of the period at its mid-swing current from the gm/ID table (pull-up: 0.5 V of gate drive, pull-down: VIN). The widest width over the corners is taken. The pull-up is set by ff_70c, because with the width for ss_0c (24.5 um) the clocks at ff_70c reached only 83% of VIN (swing_pct 83.0, signoff sim of 2026-12-23). The pull-down is set by ss_0c. The supply switch passes the ss_0c peak with 30 mV of drop, gate on VNEG and n-well 0.3 V under VIN, at 0.662 uA/um. The pre-driver moves both last-stage gates (0.22 pF) over VIN - VNEG in a quarter of the edge, and its PMOS also lifts them by VIN within half a period with only VIN of drive, as before VNEG has built up. The EN-low current at the leakiest corner is the sum of every device that holds VIN while EN is low, with the supply switch and the pull-ups counted as the less leaky of the two, since they are in series through the floating rail. Over the 20 nA share of section 4.6 of the plan, the verb refuses with one line.
+Each last-stage device moves the edge charge in one eighth of the period at its mid-swing current from the gm/ID table (pull-up: 0.5 V of gate drive, pull-down: VIN). The widest width over the corners is taken. The pull-up is set by ff_70c, because with the width for ss_0c (24.5 um) the clocks at ff_70c reached only 83% of VIN (swing_pct 83.0, signoff sim of 2026-12-23). The pull-down is set by ss_0c. The supply switch passes the ss_0c peak with 30 mV of drop, gate on VNEG and n-well 0.3 V under VIN, at 0.662 uA/um. The pre-driver moves both last-stage gates (0.22 pF) over VIN - VNEG in a quarter of the edge, and its PMOS also lifts them by VIN within half a period with only VIN of drive, as before VNEG has built up. The EN-low current at the leakiest corner is the sum of every device that holds VIN while EN is low, with the supply switch and the pull-ups counted as the less leaky of the two, since they are in series through the floating rail. Over the 20 nA share of the standby row (designs/startup.toml, drivers.share), the verb refuses with one line.
 
 One prediction is set beside a hand calculation. The rising edge at ss_0c is the edge charge over the pull-up's current: 36.28 pC / (0.712 uA/um x 60.2 um) = 0.847 us, which the sized file gives as rise_ss_0c_us = 0.847. The predictions are set beside the benches at ss_0c below (signoff run of 2026-12-23).
 
@@ -784,7 +784,7 @@ rule (adopted)
 switch gates at 0 V until 150 us, then VNEG (probe)              329.9       -2.2
 ==============================================================  ==========  ============
 
-The edge speed does not help: the pull-down from 22 um to 150 um left fwd_mv between 393 mV and 399 mV, so the remedy of the plan's review R7.2 does not hold here. The probe in the last row held cp_dbb's GSW at 0 V, the unboosted level, until 150 us, 100 us and 80 us at ss_0c, tt and ff_70c: fwd_mv was 329.9, 315.3 and 306.1, nw_pump_mv 0.007, 0.002 and -2.26 mV, and t_cross_us 228.7, 113.6 and 56.2. Holding GSW at NWB instead turns the input switch off, and VD0 fell to -79 mV with VOUT at 0 V. The switches should therefore take VNEG only once the pump has run, which is the start-up order that the VNEG pump and its steering must provide (build:drv:boost_order). The remaining clock-top term, 1.7 mV to 2.2 mV, is the clocks' overshoot over VIN (clk_high_mv 1.33 mV at ss_0c). Two hand variants, a 4 um pre-driver PMOS with a 22 um pull-down and the stage-2 DSCC p-well on VSS, stopped switching at ss_0c with 222 mV to 229 mV across the supply switch and both clocks low. The sized cell showed no such stall in any bench, and its cause is not found (build:drv:stall).
+The edge speed does not help: the pull-down from 22 um to 150 um left fwd_mv between 393 mV and 399 mV, so the remedy of design review R7.2 does not hold here. The probe in the last row held cp_dbb's GSW at 0 V, the unboosted level, until 150 us, 100 us and 80 us at ss_0c, tt and ff_70c: fwd_mv was 329.9, 315.3 and 306.1, nw_pump_mv 0.007, 0.002 and -2.26 mV, and t_cross_us 228.7, 113.6 and 56.2. Holding GSW at NWB instead turns the input switch off, and VD0 fell to -79 mV with VOUT at 0 V. The switches should therefore take VNEG only once the pump has run, which is the start-up order that the VNEG pump and its steering must provide (build:drv:boost_order). The remaining clock-top term, 1.7 mV to 2.2 mV, is the clocks' overshoot over VIN (clk_high_mv 1.33 mV at ss_0c). Two hand variants, a 4 um pre-driver PMOS with a 22 um pull-down and the stage-2 DSCC p-well on VSS, stopped switching at ss_0c with 222 mV to 229 mV across the supply switch and both clocks low. The sized cell showed no such stall in any bench, and its cause is not found (build:drv:stall).
 
 14.7 Standby
 ~~~~~~~~~~~~

@@ -161,7 +161,7 @@ The review found sound: the standby points on the isolbox netlist (7.06 nA at ff
 8. The drivers' cases of the plan's review
 ------------------------------------------
 
-clk_drv (design notes, section 14) answers the cases R7.1 to R7.3 that the plan's review found with drivers of the plan's first sizes. The table below names the fix and the run that covers each. No reviewer with no part in the change has reviewed clk_drv itself, since it follows the plan's section 4.5; its own misses stand in signoff/pending.
+clk_drv (design notes, section 14) answers the cases R7.1 to R7.3, which an earlier review found with drivers of first-cut sizes (55 uA peak, 36 pC an edge and 56 pC a cycle at ss_0c and 2 uA in its run). The table below names the fix and the run that covers each. No reviewer with no part in the change has reviewed clk_drv itself, and its own misses stand in signoff/pending.
 
 ====  ==============================================================  ========  =============================================================  ================================================================
 case  failing case                                                    severity  fix or reason                                                  covered by

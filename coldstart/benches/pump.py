@@ -11,8 +11,8 @@ from ..files import write_text
 
 CELL      = "cp_dbb"
 PORTS     = ("VIN", "VOUT", "CLK", "CLKB", "EN", "VNEG", "NWC", "VSS")
-TIED      = {"NWC": "VIN"}
-PHASES    = ("PHI", "PHIB")   # bench nets of the driver benches   # ports that a bench with bench clocks ties to another net
+TIED      = {"NWC": "VIN"}    # ports that a bench with bench clocks ties to another net
+PHASES    = ("PHI", "PHIB")   # bench nets of the driver benches
 GENERATOR = "coldstart generate"
 NET       = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 
@@ -315,12 +315,15 @@ def settled(bench):
                   "let crossing = -1",
                   f"meas tran crossing when v(vout)={CROSSING:g} rise=1",
                   ""]
-    if "pce_pct" in bench.figures and bench.driven:
-        lines += ["* power delivered by each source; the phases and VNEG stand in for the",
-                  "* ring's buffers and the VNEG pump, so their power is input too",
+    if "pce_pct" in bench.figures:
+        note = (["* power delivered by each source; the phases and VNEG stand in for the",
+                 "* ring's buffers and the VNEG pump, so their power is input too"] if bench.driven
+                else ["* power delivered by each source; the drivers draw the clocks' from VIN"])
+        lines += [*note,
                   f"let p_load = v(vout) * v(vout) / {bench.ohms:g}",
                   "let p_vin = -v(vin) * i(vvin)",
-                  "let p_clock = -v(phi) * i(vphi) - v(phib) * i(vphib)",
+                  ("let p_clock = -v(phi) * i(vphi) - v(phib) * i(vphib)" if bench.driven else
+                   "let p_clock = -v(clk) * i(vclk) - v(clkb) * i(vclkb)"),
                   "let p_en = -v(en) * i(ven)",
                   "let p_neg = -v(vneg) * i(vvneg)",
                   *mean("pout", "p_load", window),
@@ -328,26 +331,7 @@ def settled(bench):
                   *mean("pclock", "p_clock", window),
                   *mean("pen", "p_en", window),
                   *mean("pneg", "p_neg", window),
-                  "let pin = pvin + pclock + pneg",
-                  "let pce_pct = 100 * pout / pin",
-                  "let pin_nw = 1e9 * pin",
-                  "let pout_nw = 1e9 * pout",
-                  "let pen_nw = 1e9 * pen",
-                  "let pneg_nw = 1e9 * pneg",
-                  ""]
-    elif "pce_pct" in bench.figures:
-        lines += ["* power delivered by each source; the drivers draw the clocks' from VIN",
-                  f"let p_load = v(vout) * v(vout) / {bench.ohms:g}",
-                  "let p_vin = -v(vin) * i(vvin)",
-                  "let p_clock = -v(clk) * i(vclk) - v(clkb) * i(vclkb)",
-                  "let p_en = -v(en) * i(ven)",
-                  "let p_neg = -v(vneg) * i(vvneg)",
-                  *mean("pout", "p_load", window),
-                  *mean("pvin", "p_vin", window),
-                  *mean("pclock", "p_clock", window),
-                  *mean("pen", "p_en", window),
-                  *mean("pneg", "p_neg", window),
-                  "let pin = pvin + pclock",
+                  "let pin = pvin + pclock + pneg" if bench.driven else "let pin = pvin + pclock",
                   "let pce_pct = 100 * pout / pin",
                   "let pin_nw = 1e9 * pin",
                   "let pout_nw = 1e9 * pout",

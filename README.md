@@ -83,7 +83,7 @@ With the EN-low benches, pump_standby and pump_enstep, in signoff's run and agai
 
 With the proof of the pump, the short knee sweep and the two planted faults, the same run held to two cores took 23 min 35 s of wall time (2026-12-23, on a commit that the final one changes only in comments, alignment and documents). Its 543 pytest cases took 118 s, signoff's spec check of startup 373 s and its faults check 116 s. The short knee sweep took 185 s of it (20 runs, 856,976 time points), and the full sweep of `make knee`, which runs outside CI, took 488 s on eight jobs (design notes, section 13.8).
 
-With the clock drivers and their four benches, the whole run of .ci/run in a clean clone with an empty HOME and a bare environment on eight cores took 31 min 18 s of wall time (commit 20c0db8, 2026-12-23). Its 587 pytest cases took 156 s and signoff's spec check of startup 488 s, and both sign-off runs ended SIGNOFF OPEN. A run held to two cores was not made in this session, and it stands as build:cost:two_core_ci in signoff/pending. The driver benches alone take about 2,300 s of one core in signoff's run and as much again in `make crosscheck`, so such a run would take well over the plan's 60 minutes. On the isolbox netlists in `make crosscheck` of that run drv_rl500 cost 1.74 ms to 1.78 ms a point (113 s to 359 s a run).
+With the clock drivers and their four benches, the whole run of .ci/run in a clean clone with an empty HOME and a bare environment on eight cores took 31 min 18 s of wall time (commit 20c0db8, 2026-12-23). Its 587 pytest cases took 156 s and signoff's spec check of startup 488 s, and both sign-off runs ended SIGNOFF OPEN. A run held to two cores was not made in this session, and it stands as build:cost:two_core_ci in signoff/pending. The driver benches alone take about 2,300 s of one core in signoff's run and as much again in `make crosscheck`, so such a run would take well over the 60 minutes that CI is given. On the isolbox netlists in `make crosscheck` of that run drv_rl500 cost 1.74 ms to 1.78 ms a point (113 s to 359 s a run).
 
 ## 4. Models and proof
 
