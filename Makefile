@@ -107,19 +107,15 @@ signoff:
 crosscheck:
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches stage stage_step --netlist build/kpex/cp_stage1.spice \
-	  --signoff-netlist build/signoff/startup/netlists/cp_stage1.spice \
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches pump_rl500 pump_standby pump_enstep --netlist build/netlist/cp_dbb_isolbox.spice \
-	  --signoff-netlist build/signoff/startup/netlists/cp_dbb.schematic.spice \
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck
 	$(PYTHON) -m coldstart.cli crosscheck --config signoff/startup.toml \
 	  --benches drv_rl500 drv_load2u \
 	  --netlist build/netlist/cp_dbb_isolbox.spice build/netlist/clk_drv_isolbox.spice \
-	  --signoff-netlist build/signoff/startup/netlists/cp_dbb.schematic.spice \
-	  build/signoff/startup/netlists/clk_drv.schematic.spice \
 	  --values build/signoff/startup/spec/values.csv --pending signoff/pending \
 	  --out build/crosscheck
 

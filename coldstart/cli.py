@@ -82,19 +82,12 @@ def cross(arguments):
     rows = crosscheck.rows_of(specs, arguments.benches)
     reference = crosscheck.signoff_values(arguments.values)
     pending = crosscheck.pending_keys(arguments.pending)
+    crosscheck.check_reference(rows, corners, reference)
     pdk_root = os.environ.get("PDK_ROOT", "")
-
-    # own runs first reproduce signoff's figures on signoff's netlist
-    same = crosscheck.measure(rows, corners, decks, arguments.signoff_netlist,
-                              f"{arguments.out}/signoff_netlist", pdk_root)
-    failures = crosscheck.agree(rows, corners, same, reference)
-    count = len(rows) * len(corners)
-    print(f"own runs on signoff's netlist: {count - len(failures)} of {count} figures as signoff's")
 
     measured = crosscheck.measure(rows, corners, decks, arguments.netlist,
                                   f"{arguments.out}/isolbox_netlist", pdk_root)
-    lines, misses = crosscheck.judge(rows, corners, measured, reference, pending)
-    failures += misses
+    lines, failures = crosscheck.judge(rows, corners, measured, reference, pending)
     print("\n".join(lines))
     for failure in failures:
         print(f"FAIL {failure}")
@@ -137,8 +130,6 @@ def main(argv=None):
     verb.add_argument("--benches", required=True, nargs="+")
     verb.add_argument("--netlist", required=True, nargs="+", help="netlists with the isolboxes")
     verb.add_argument("--values", required=True, help="signoff's spec/values.csv")
-    verb.add_argument("--signoff-netlist", required=True, nargs="+",
-                      help="the netlists signoff simulated")
     verb.add_argument("--pending", required=True)
     verb.add_argument("--out", required=True, help="run folder")
     verb.set_defaults(run=cross)

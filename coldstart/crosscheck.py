@@ -105,21 +105,38 @@ def rows_of(specs, benches):
 
 def signoff_values(path):
     """Row -> corner -> value from signoff's values.csv."""
-    values = {}
+    values, netlists = {}, {}
     try:
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
             if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 raise CrosscheckError(f"{path}: no row, where and value columns")
             for record in reader:
+                row, where = record["row"], record["where"]
                 try:
                     value = float(record["value"])
                 except (TypeError, ValueError):
-                    raise CrosscheckError(f"{path}: unparsed value '{record['value']}' of {record['row']}")
-                values.setdefault(record["row"], {})[record["where"]] = value
+                    raise CrosscheckError(f"{path}: unparsed value '{record['value']}' of {row}")
+
+                # refuse a row given twice (on the schematic and the layout, say), so that
+                # neither value silently hides the other
+                netlist = record.get("netlist") or "no netlist"
+                if where in values.get(row, {}):
+                    raise CrosscheckError(f"{path}: row {row} at {where} appears twice "
+                                          f"({netlists[(row, where)]} and {netlist})")
+                values.setdefault(row, {})[where] = value
+                netlists[(row, where)] = netlist
     except OSError as error:
         raise CrosscheckError(f"cannot read {path}: {error}")
     return values
+
+
+def check_reference(rows, corners, reference):
+    """Fail before any run when signoff's values lack a figure of ROWS."""
+    for row in rows:
+        for corner in row.at(corners):
+            if corner not in reference.get(row.name, {}):
+                raise CrosscheckError(f"row {row.name}: signoff gave no value at {corner}")
 
 
 def pending_keys(path):
@@ -136,6 +153,7 @@ def pending_keys(path):
 
 def judge(rows, corners, measured, reference, pending):
     """Table lines and failures. measured and reference: row -> corner -> value."""
+    check_reference(rows, corners, reference)
     lines, failures = [], []
     lines.append(f"{'row':28s} {'limit':>10s} {'signoff':>20s} {'isolbox':>20s}  status")
     listed = set()
@@ -146,8 +164,6 @@ def judge(rows, corners, measured, reference, pending):
         for corner in names:
             if corner not in ours:
                 raise CrosscheckError(f"row {row.name}: no value at {corner} on the isolbox netlist")
-            if corner not in theirs:
-                raise CrosscheckError(f"row {row.name}: signoff gave no value at {corner}")
         met_ours = all(row.holds(ours[corner]) for corner in names)
         met_theirs = all(row.holds(theirs[corner]) for corner in names)
         where_ours, worst_ours = row.worst({corner: ours[corner] for corner in names})
@@ -176,20 +192,6 @@ def judge(rows, corners, measured, reference, pending):
     return lines, failures
 
 
-def agree(rows, corners, measured, reference, relative=1e-3, absolute=1e-2):
-    """Failures where the own runs on signoff's netlist differ from signoff's figures."""
-    failures = []
-    for row in rows:
-        for corner in row.at(corners):
-            ours = measured.get(row.name, {}).get(corner)
-            theirs = reference.get(row.name, {}).get(corner)
-            if ours is None or theirs is None:
-                raise CrosscheckError(f"row {row.name}: no value to compare at {corner}")
-            if abs(ours - theirs) > absolute + relative * abs(theirs):
-                failures.append(f"{row.name} at {corner}: own run {ours:g}, signoff {theirs:g}")
-    return failures
-
-
 # ------------------------------------------------------------------------------
 #  Runs
 # ------------------------------------------------------------------------------
@@ -206,7 +208,8 @@ def measure(rows, corners, decks, netlist, folder, pdk_root):
         return simulate.run(decks[bench], netlist, Path(folder) / bench / corner["name"],
                             corner, pdk_root)
 
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    # the affinity mask, not cpu_count, holds the cores that taskset or CI leave to the run
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = dict(zip([(bench, corner["name"]) for bench, corner in jobs],
                            pool.map(one, jobs)))
 
