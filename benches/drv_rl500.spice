@@ -50,11 +50,11 @@ if abs(celsius - 0) < 0.01
 end
 if abs(celsius - 27) < 0.01
   let fclk = 200000
-  let periods = 120
+  let periods = 80
 end
 if abs(celsius - 70) < 0.01
   let fclk = 700000
-  let periods = 200
+  let periods = 100
 end
 if fclk = 0
   echo "Error: drv_rl500 has no clock frequency at $temp C"

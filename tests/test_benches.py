@@ -222,8 +222,8 @@ def test_lengths_given_by_the_caller(tmp_path):
     lengths = {"pump_load2u": {0: 30, 27: 50, 70: 300}}
     benches.write_all(tmp_path, FREQUENCIES, [("BX1", "X1")], [("NWB", "BX1")], lengths=lengths)
     text = (tmp_path / "pump_load2u.spice").read_text()
-    assert "  let periods = 50" in text and "  let periods = 120" not in text
-    assert "  let periods = 120" in (tmp_path / "pump_rl500.spice").read_text()
+    assert "  let periods = 50" in text and "  let periods = 80" not in text
+    assert "  let periods = 80" in (tmp_path / "pump_rl500.spice").read_text()
 
 
 def test_lengths_of_unknown_bench_fail(tmp_path):

@@ -34,11 +34,11 @@ def edit(path, old, new, source=None):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("bench, steps, periods", [
-    ("pump_rl500",   200,  (60, 120, 200)),
-    ("pump_rl100",   200,  (100, 120, 200)),
-    ("pump_enstep",  200,  (92, 180, 360)),
-    ("drv_rl500",    1000, (60, 120, 200)),
-    ("drv_rl100",    1000, (100, 120, 200)),
+    ("pump_rl500",   200,  (60, 80, 100)),
+    ("pump_rl100",   200,  (100, 80, 100)),
+    ("pump_enstep",  200,  (92, 140, 260)),
+    ("drv_rl500",    1000, (60, 80, 100)),
+    ("drv_rl100",    1000, (100, 80, 100)),
     ("stage",        500,  (40, 40, 40)),
     ("stage_step",   500,  (41, 41, 41)),
 ])
@@ -65,7 +65,7 @@ def test_corners_are_the_signoff_corners():
 
 def test_table_reads_and_matches_decks():
     table = budget.read_table(TABLE)
-    assert table["drv_rl500"] == (1000, {0: 60, 27: 120, 70: 200})
+    assert table["drv_rl500"] == (1000, {0: 60, 27: 80, 70: 100})
     assert table["pump_standby"] == (budget.DC, None)
     assert budget.check(BENCHES, TABLE) == []
 
@@ -85,16 +85,16 @@ def test_rows_read_back(tmp_path):
 @pytest.mark.parametrize("bench, old, new, expected", [
     ("pump_rl500", "let periods = 60", "let periods = 61",
      ["pump_rl500: periods at ss_0c 61 in the deck, 60 in the budget"]),
-    ("drv_rl100", "let periods = 200", "let periods = 201",
-     ["drv_rl100: periods at ff_70c 201 in the deck, 200 in the budget"]),
+    ("drv_rl100", "let fclk = 700000\n  let periods = 100", "let fclk = 700000\n  let periods = 101",
+     ["drv_rl100: periods at ff_70c 101 in the deck, 100 in the budget"]),
     ("pump_rl500", "let step = period / 200", "let step = period / 201",
      ["pump_rl500: steps a period 201 in the deck, 200 in the budget"]),
     ("drv_rl500", "let step = period / 1000", "let step = period / 1001",
      ["drv_rl500: steps a period 1001 in the deck, 1000 in the budget"]),
     ("pump_enstep", "ceil(200e-6 / period - 1e-6) + 20", "ceil(200e-6 / period - 1e-6) + 21",
      ["pump_enstep: periods at ss_0c 93 in the deck, 92 in the budget",
-      "pump_enstep: periods at tt 181 in the deck, 180 in the budget",
-      "pump_enstep: periods at ff_70c 361 in the deck, 360 in the budget"]),
+      "pump_enstep: periods at tt 141 in the deck, 140 in the budget",
+      "pump_enstep: periods at ff_70c 261 in the deck, 260 in the budget"]),
     ("stage", ".tran 20n 400u", ".tran 20n 410u",
      ["stage: periods at ss_0c 41 in the deck, 40 in the budget",
       "stage: periods at tt 41 in the deck, 40 in the budget",
@@ -108,7 +108,7 @@ def test_deck_past_budget_fails(tmp_path, bench, old, new, expected):
 
 
 def test_bench_missing_from_table_fails(tmp_path):
-    path = edit(tmp_path / "table.md", "| pump_rl100 | 200 | 100 | 120 | 200 |  |  |  |\n", "",
+    path = edit(tmp_path / "table.md", "| pump_rl100 | 200 | 100 | 80 | 100 |  |  |  |\n", "",
                 TABLE)
     assert budget.check(BENCHES, path) == ["pump_rl100: deck without a row in the budget table"]
 
@@ -121,12 +121,12 @@ def test_row_without_deck_fails(tmp_path):
 
 def test_dc_bench_given_a_step_fails(tmp_path):
     path = edit(tmp_path / "table.md", "| pump_standby | DC | - | - | - |",
-                "| pump_standby | 200 | 60 | 120 | 200 |", TABLE)
+                "| pump_standby | 200 | 60 | 80 | 100 |", TABLE)
     assert budget.check(BENCHES, path) == [
         "pump_standby: steps a period DC in the deck, 200 in the budget",
         "pump_standby: periods at ss_0c - in the deck, 60 in the budget",
-        "pump_standby: periods at tt - in the deck, 120 in the budget",
-        "pump_standby: periods at ff_70c - in the deck, 200 in the budget"]
+        "pump_standby: periods at tt - in the deck, 80 in the budget",
+        "pump_standby: periods at ff_70c - in the deck, 100 in the budget"]
 
 
 # ------------------------------------------------------------------------------
@@ -134,7 +134,7 @@ def test_dc_bench_given_a_step_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 COLD_BLOCK = "if abs(celsius - 0) < 0.01\n  let fclk = 60000\n  let periods = 60\nend\n"
-HOT_BLOCK  = "if abs(celsius - 70) < 0.01\n  let fclk = 700000\n  let periods = 200\nend\n"
+HOT_BLOCK  = "if abs(celsius - 70) < 0.01\n  let fclk = 700000\n  let periods = 100\nend\n"
 
 
 @pytest.mark.parametrize("bench, old, new", [

@@ -26,7 +26,7 @@ ENSTEP = Bench("pump_enstep", "cp_dbb settled into 500 kOhm, EN low for 200 us a
                f"RLOAD VOUT 0 {RLOAD:g}", RLOAD, False,
                ("vout_hold_pct", "iin_off_na", "restart_periods", "fwd_mv", "nw_margin_mv",
                 "vout_off_mv", "vout_on_mv", "qin_return_pc"),
-               {0: 60, 27: 120, 70: 200})
+               {0: 60, 27: 80, 70: 100})
 
 MODES = {bench.name: bench for bench in (STANDBY, ENSTEP)}
 

@@ -54,21 +54,23 @@ CLOCKS  = ("CLK", "CLKB")   # p-wells of the capacitor isolboxes, the clock-top 
 RSTART = 500e3       # Ohm, load of a stepped bench before its step
 
 # Bench lengths are counts of clock periods at 0 C (ss_0c), 27 C (tt) and
-# 70 C (ff_70c), set from run times. A stepped bench changes its load halfway
-# to the settled window.
+# 70 C (ff_70c). At tt and ff_70c the pump has settled well before 80 and 100
+# periods, and longer runs gave every figure to its printed digits (design
+# notes, section 15). A stepped bench changes its load halfway to the settled
+# window.
 BENCHES = {bench.name: bench for bench in (
     Bench("pump_rl500", "cp_dbb from cold start into 500 kOhm and 168 pF",
           "RLOAD VOUT 0 500k", 500e3, False,
           ("t_cross_us", "vce_pct", "nwb_ready_periods") + SETTLED,
-          {0: 60, 27: 120, 70: 200}),
+          {0: 60, 27: 80, 70: 100}),
     Bench("pump_load2u", "cp_dbb into a 2 uA sink and 168 pF",
           f"BLOAD VOUT 0 I = (1 - v(step)) * v(vout) / {RSTART:g} + v(step) * 2u", 0.0, True,
           SETTLED,
-          {0: 60, 27: 120, 70: 200}),
+          {0: 60, 27: 80, 70: 100}),
     Bench("pump_rl100", "cp_dbb into 100 kOhm and 168 pF, with its input power",
           f"BLOAD VOUT 0 I = v(vout) * ((1 - v(step)) / {RSTART:g} + v(step) / 100k)", 100e3, True,
           ("pce_pct", "pin_nw", "pout_nw", "pen_nw", "pneg_nw") + SETTLED,
-          {0: 100, 27: 120, 70: 200}),
+          {0: 100, 27: 80, 70: 100}),
 )}
 
 

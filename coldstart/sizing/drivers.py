@@ -36,6 +36,11 @@ RAIL_PATH  = (("switch", 1, 1), ("pull_up", 2, 1))
 
 EDGE_FIGURES = ("peak_ua", "edge_pc", "cycle_pc", "fclk_khz")
 
+# The edge run keeps the clock periods that the drivers were sized with. At
+# 100 periods at ff_70c its edge charge read 0.12% higher and moved the
+# pull-up from 60.2 um to 60.27 um.
+EDGE_PERIODS = {0: 60, 27: 120, 70: 200}
+
 
 @dataclass(frozen=True)
 class Config:
@@ -151,8 +156,11 @@ def edge_run(data, limits, corner, edge_share, folder, pdk_root):
     netlist = folder / "cp_dbb_isolbox.spice"
     schematic.isolbox_netlist(cell, netlist, "coldstart size (edge run)")
     temp = float(corners[corner]["temp"])
+    if round(temp) not in EDGE_PERIODS or abs(temp - round(temp)) > 0.01:
+        raise SizingError(f"edge run at {corner}: no run length at {temp:g} C")
     text = benches.deck("pump_load2u", {temp: data["clock_hz"][corner]},
                         schematic.junctions(cell), schematic.margins(cell),
+                        periods={temp: EDGE_PERIODS[round(temp)]},
                         generator="coldstart size (edge run)")
     deck = folder / "edge.spice"
     deck.write_text(edge_deck(text, edge_share))
