@@ -49,7 +49,7 @@ let fclk = 0
 let periods = 0
 if abs(celsius - 0) < 0.01
   let fclk = 60000
-  let periods = 100
+  let periods = 60
 end
 if abs(celsius - 27) < 0.01
   let fclk = 200000

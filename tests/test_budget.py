@@ -35,10 +35,10 @@ def edit(path, old, new, source=None):
 
 @pytest.mark.parametrize("bench, steps, periods", [
     ("pump_rl500",   200,  (60, 80, 100)),
-    ("pump_rl100",   200,  (100, 80, 100)),
+    ("pump_rl100",   200,  (60, 80, 100)),
     ("pump_enstep",  200,  (92, 140, 260)),
     ("drv_rl500",    1000, (60, 80, 100)),
-    ("drv_rl100",    1000, (100, 80, 100)),
+    ("drv_rl100",    1000, (60, 80, 100)),
     ("stage",        500,  (40, 40, 40)),
     ("stage_step",   500,  (41, 41, 41)),
 ])
@@ -108,7 +108,7 @@ def test_deck_past_budget_fails(tmp_path, bench, old, new, expected):
 
 
 def test_bench_missing_from_table_fails(tmp_path):
-    path = edit(tmp_path / "table.md", "| pump_rl100 | 200 | 100 | 80 | 100 |  |  |  |\n", "",
+    path = edit(tmp_path / "table.md", "| pump_rl100 | 200 | 60 | 80 | 100 |  |  |  |\n", "",
                 TABLE)
     assert budget.check(BENCHES, path) == ["pump_rl100: deck without a row in the budget table"]
 

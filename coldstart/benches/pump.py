@@ -70,7 +70,7 @@ BENCHES = {bench.name: bench for bench in (
     Bench("pump_rl100", "cp_dbb into 100 kOhm and 168 pF, with its input power",
           f"BLOAD VOUT 0 I = v(vout) * ((1 - v(step)) / {RSTART:g} + v(step) / 100k)", 100e3, True,
           ("pce_pct", "pin_nw", "pout_nw", "pen_nw", "pneg_nw") + SETTLED,
-          {0: 100, 27: 80, 70: 100}),
+          {0: 60, 27: 80, 70: 100}),
 )}
 
 

@@ -16,12 +16,12 @@ The largest time step of every bench, as steps a clock period, and its length in
 | stage_step | 500 | 41 | 41 | 41 |  |  |  |
 | pump_rl500 | 200 | 60 | 80 | 100 |  |  |  |
 | pump_load2u | 200 | 60 | 80 | 100 |  |  |  |
-| pump_rl100 | 200 | 100 | 80 | 100 |  |  |  |
+| pump_rl100 | 200 | 60 | 80 | 100 |  |  |  |
 | pump_enstep | 200 | 92 | 140 | 260 |  |  |  |
 | pump_standby | DC | - | - | - |  |  |  |
 | drv_rl500 | 1,000 | 60 | 80 | 100 |  |  |  |
 | drv_load2u | 1,000 | 60 | 80 | 100 |  |  |  |
-| drv_rl100 | 1,000 | 100 | 80 | 100 |  |  |  |
+| drv_rl100 | 1,000 | 60 | 80 | 100 |  |  |  |
 | drv_standby | DC | - | - | - |  |  |  |
 
 ## 4. Models and proof
