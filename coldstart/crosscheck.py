@@ -8,7 +8,7 @@ from pathlib import Path
 import csv
 import os
 
-from . import simulate
+from . import budget, simulate
 from .files import read_toml
 
 PENDING_PREFIX = "test:isolbox:"
@@ -196,12 +196,31 @@ def judge(rows, corners, measured, reference, pending):
 #  Runs
 # ------------------------------------------------------------------------------
 
+def largest_first(jobs, decks):
+    """JOBS (bench, corner) with the most time steps first, so no long run starts last."""
+    def steps(job):
+        bench, corner = job
+        try:
+            count, periods = budget.read_deck(decks[bench])
+        except budget.BudgetError as error:
+            raise CrosscheckError(f"deck of {bench}: {error}")
+        if count == budget.DC:
+            return 0
+        temperature = round(float(corner["temp"]))
+        if temperature not in periods:
+            raise CrosscheckError(f"deck of {bench} has no length at {corner['temp']} C")
+        return count * periods[temperature]
+
+    return sorted(jobs, key=steps, reverse=True)
+
+
 def measure(rows, corners, decks, netlist, folder, pdk_root):
     """Run every bench at every corner, one ngspice thread each."""
     jobs = [(bench, corner) for bench in sorted({row.bench for row in rows}) for corner in corners]
     for bench, _ in jobs:
         if bench not in decks:
             raise CrosscheckError(f"no deck for bench {bench}")
+    jobs = largest_first(jobs, decks)
 
     def one(job):
         bench, corner = job

@@ -211,6 +211,54 @@ def test_driver_rows_keep_their_corners():
 
 
 # ------------------------------------------------------------------------------
+#  Order of the runs
+# ------------------------------------------------------------------------------
+
+HOT  = {"name": "ff_70c", "temp": 70}
+COLD = {"name": "ss_0c", "temp": 0}
+
+
+def bench_deck(path, cold, hot, steps=200):
+    path.write_text("* test bench\n.control\n"
+                    f"if abs(celsius - 0) < 0.01\n  let fclk = 60000\n  let periods = {cold}\nend\n"
+                    f"if abs(celsius - 27) < 0.01\n  let fclk = 200000\n  let periods = {cold}\nend\n"
+                    f"if abs(celsius - 70) < 0.01\n  let fclk = 700000\n  let periods = {hot}\nend\n"
+                    f"let period = 1 / fclk\nlet step = period / {steps}\n"
+                    "let stop = periods * period\ntran $&step $&stop uic\n.endc\n.end\n")
+    return str(path)
+
+
+def test_longest_run_first_in_both_orders(tmp_path):
+    decks = {"short": bench_deck(tmp_path / "short.spice", 40, 50),
+             "long": bench_deck(tmp_path / "long.spice", 60, 100)}
+    jobs = [("short", COLD), ("short", HOT), ("long", COLD), ("long", HOT)]
+    expected = [("long", "ff_70c"), ("long", "ss_0c"), ("short", "ff_70c"), ("short", "ss_0c")]
+    for order in (jobs, jobs[::-1]):
+        ordered = crosscheck.largest_first(order, decks)
+        assert [(bench, corner["name"]) for bench, corner in ordered] == expected
+
+
+def test_finer_step_counts_as_longer(tmp_path):
+    decks = {"coarse": bench_deck(tmp_path / "coarse.spice", 60, 100),
+             "fine": bench_deck(tmp_path / "fine.spice", 60, 100, steps=201)}
+    ordered = crosscheck.largest_first([("coarse", HOT), ("fine", HOT)], decks)
+    assert [bench for bench, _ in ordered] == ["fine", "coarse"]
+
+
+def test_unread_deck_stops_the_order(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text("* test bench\n.control\nlet periods = many\n.endc\n.end\n")
+    with pytest.raises(crosscheck.CrosscheckError):
+        crosscheck.largest_first([("garbled", HOT)], {"garbled": str(path)})
+
+
+def test_corner_without_a_length_stops_the_order(tmp_path):
+    decks = {"bench": bench_deck(tmp_path / "bench.spice", 60, 100)}
+    with pytest.raises(crosscheck.CrosscheckError):
+        crosscheck.largest_first([("bench", {"name": "hot", "temp": 125})], decks)
+
+
+# ------------------------------------------------------------------------------
 #  Command
 # ------------------------------------------------------------------------------
 
