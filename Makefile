@@ -24,7 +24,13 @@ KPEX        = $(KPEX_VENV)/bin/kpex
 run: install tables size generate netlists
 	signoff sim signoff/startup.toml pump_rl500 --schematic --corner tt
 
-test: install tables size generate netlists layout extract proof tests signoff crosscheck timing pending
+# Two steps share the cores where neither needs the other, so that klayout-pex
+# and pytest, which run on one core, overlap the proof and signoff.
+test:
+	$(MAKE) install tables size generate netlists layout
+	$(MAKE) --jobs=2 --output-sync=target extract proof
+	$(MAKE) --jobs=2 --output-sync=target tests signoff
+	$(MAKE) crosscheck timing pending
 
 # the package runs from the root; pip install . is for users
 install:

@@ -115,7 +115,7 @@ The netlist that signoff simulates for cp_stage1 does not keep the isolbox junct
 
 signoff cannot take that netlist. Given as the cell's extracted netlist it is refused because the schematic holds no isolbox (the schematic cannot hold one, since signoff's LVS does not accept an isolbox instance), and a command bench that runs the decks on it is refused because it does not read signoff's netlist. The item stands in signoff/pending as a 'tool:' row, and an own check stands in for it.
 
-The stand-in works as follows. `make extract` runs klayout-pex (2.5D, capacitance only) in a Python 3.12 environment under build/kpex and converts its netlist with `coldstart kpex`. The conversion puts the ports in the cell's order, joins the capacitor-only NWell ring nets to the net they couple to most (NWB, 74% of their capacitance), adds pre_layout=0 to every MOS device, and takes the 34 cap_cmim units back from the schematic netlist, subtracting their model value from the plate capacitance that klayout-pex reports. klayout-pex gives the MIM units as plain capacitance (126.49 pF for each flying-node bank against the model's 126.34 pF, 2.009 pF for each bulk-net unit against 2.004 pF) because it does not extract cap_cmim. signoff's LVS matches the same 34 units in the layout. With wire resistance (RC mode) klayout-pex did not finish within 50 minutes on the MIM plates, so only capacitance is taken. `make crosscheck` then runs both stage decks at the three corners on signoff's netlist and on the klayout-pex netlist. The runs on signoff's netlist must reproduce signoff's figures within 0.1%, and a row that signoff finds met must not be missed once the junctions are in. In the run of 2026-12-22 the runs on signoff's netlist gave signoff's figures to every printed digit.
+The stand-in works as follows. `make extract` runs klayout-pex (2.5D, capacitance only) in a Python 3.12 environment under build/kpex and converts its netlist with `coldstart kpex`. The conversion puts the ports in the cell's order, joins the capacitor-only NWell ring nets to the net they couple to most (NWB, 74% of their capacitance), adds pre_layout=0 to every MOS device, and takes the 34 cap_cmim units back from the schematic netlist, subtracting their model value from the plate capacitance that klayout-pex reports. klayout-pex gives the MIM units as plain capacitance (126.49 pF for each flying-node bank against the model's 126.34 pF, 2.009 pF for each bulk-net unit against 2.004 pF) because it does not extract cap_cmim. signoff's LVS matches the same 34 units in the layout. With wire resistance (RC mode) klayout-pex did not finish within 50 minutes on the MIM plates, so only capacitance is taken. `make crosscheck` then runs both stage decks at the three corners on the klayout-pex netlist and sets each row beside signoff's own figures (section 15.3). A row that signoff finds met must not be missed once the junctions are in. In the run of 2026-12-22 the crosscheck also ran the decks on signoff's netlist, which it no longer does, and those runs gave signoff's figures to every printed digit.
 
 The figures with the isolbox junctions are listed below (make crosscheck, 2026-12-22).
 
@@ -380,7 +380,7 @@ With 90% clock swing (pump_vout_swing90) load2u gives 737.2 mV, 623.1 mV and 731
 
 Every project row is met at every corner. The largest forward bias comes from the first clock edges after cold start, when VD0 has not yet come up behind the unboosted input switch, and is the same in all three benches. The NWell margin is 0 mV because the stage-1 capacitors' isolboxes have their p-well on the clock, whose top equals VIN. Into 100 kOhm at ss_0c the pump settles at 253.7 mV, since it cannot carry the 5 uA that 500 mV would need there, and no row asks it to.
 
-`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). In the run of 2026-12-23 the runs on signoff's netlist gave signoff's figures to every printed digit. With the isolboxes t_cross_us was 65.5, 127.0 and 40.4, vce_pct 87.2, 83.1 and 86.4, fwd_mv 322.3, 306.8 and 305.9 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.83, 2.82 and 0.80, so at ss_0c NWB reached 97% of VIN at about 47 us, almost three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
+`make crosscheck` runs pump_rl500 again on build/netlist/cp_dbb_isolbox.spice, where the isolbox junctions load NWB and VIN (R4.3). With the isolboxes t_cross_us was 65.5, 127.0 and 40.4, vce_pct 87.2, 83.1 and 86.4, fwd_mv 322.3, 306.8 and 305.9 and nw_margin_mv 0 at tt, ss_0c and ff_70c. NWB was slower: nwb_ready_periods was 0.83, 2.82 and 0.80, so at ss_0c NWB reached 97% of VIN at about 47 us, almost three periods after the first edge. The NWells of the switch isolboxes load NWB, which the schematic leaves out. No p-well rose over NWB in that time, and the miss stands in signoff/pending.
 
 11.5 Attempts
 ~~~~~~~~~~~~~
@@ -406,7 +406,7 @@ The first step read each switch at its drive at the start of its transfer. At 2 
 11.6 Cost
 ~~~~~~~~~
 
-A pump bench costs 1.00 ms to 1.23 ms a time point on the schematic netlist (122 device instances, `coldstart timing` on the runs of `signoff run`, 2026-12-23), and 1.10 ms to 1.13 ms on the isolbox netlist. The runs are 60, 120 and 200 clock periods long at ss_0c, tt and ff_70c (100 periods for pump_rl100 at ss_0c, whose VOUT settles slowly), 13,000 to 46,000 time points, and take 13 s to 51 s each. The README gives CI's wall time.
+A pump bench costs 1.00 ms to 1.23 ms a time point on the schematic netlist (122 device instances, `coldstart timing` on the runs of `signoff run`, 2026-12-23), and 1.10 ms to 1.13 ms on the isolbox netlist. The runs are 60, 80 and 100 clock periods long at ss_0c, tt and ff_70c (section 15.1). The README gives each bench's time points and CI's wall time.
 
 12. The pump with EN low
 ------------------------
@@ -511,7 +511,7 @@ The attempt replaced MW1 with an NMOS from NWI to VSS gated by ENH, so that NWI 
 12.6 Isolbox netlist
 ~~~~~~~~~~~~~~~~~~~~
 
-`make crosscheck` runs pump_standby and pump_enstep again on build/netlist/cp_dbb_isolbox.spice, with every isolbox as the kit's device. In the run of 2026-12-23 the runs on signoff's netlist gave signoff's figures to every printed digit. The table below gives the figures with the isolbox junctions.
+`make crosscheck` runs pump_standby and pump_enstep again on build/netlist/cp_dbb_isolbox.spice, with every isolbox as the kit's device. The table below gives the figures with the isolbox junctions.
 
 =======  ========  ========  ============  =========  ===========  =======  ========  ============
 corner   iin_na    irev_na   standby       hold (%)   iin_off_na   restart  fwd_mv    nw_margin_mv
@@ -527,7 +527,7 @@ Every figure stays within its row but the NWell margin of the EN step at ff_70c,
 12.7 Cost
 ~~~~~~~~~
 
-pump_enstep runs 92, 180 and 360 clock periods at ss_0c, tt and ff_70c: the cold start of pump_rl500, the 200 us window and 20 periods after EN rises, 20,520 to 77,247 time points. In the run of .ci/run of 2026-12-23 on eight cores, which the review's runs shared, it cost 1.23 ms to 1.31 ms a point on the schematic netlist (26 s to 95 s a run), and 1.83 ms to 2.37 ms a point on the isolbox netlist in `make crosscheck`, where nine runs shared the cores (51 s to 148 s a run). In the run of .ci/run of 2026-12-23 held to two cores with taskset, it cost 1.06 ms to 1.18 ms a point on the schematic netlist (22 s to 91 s a run). pump_standby takes two ramps of 31 and 76 DC points and ran in 0.9 s at ff_70c.
+pump_enstep runs 92, 140 and 260 clock periods at ss_0c, tt and ff_70c: the cold start of pump_rl500, the 200 us window and 20 periods after EN rises (section 15.1). At its earlier lengths of 92, 180 and 360 periods it took 20,520 to 77,247 time points. In the run of .ci/run of 2026-12-23 on eight cores, which the review's runs shared, it cost 1.23 ms to 1.31 ms a point on the schematic netlist (26 s to 95 s a run), and 1.83 ms to 2.37 ms a point on the isolbox netlist in `make crosscheck`, where nine runs shared the cores (51 s to 148 s a run). In the run of .ci/run of 2026-12-23 held to two cores with taskset, it cost 1.06 ms to 1.18 ms a point on the schematic netlist (22 s to 91 s a run). pump_standby takes two ramps of 31 and 76 DC points and ran in 0.9 s at ff_70c.
 
 13. Proof of the pump
 ---------------------
@@ -742,7 +742,7 @@ The bench's drop is read over the settled window, where the edge current is shar
 14.4 Benches
 ~~~~~~~~~~~~
 
-drv_rl500, drv_load2u and drv_rl100 take the load, length and settled window of pump_rl500, pump_load2u and pump_rl100 from the same description (coldstart/benches/drivers.py). PHI and PHIB are bench sources of VIN swing at the corner's target frequency with edges of 1% of the period, the first edge one period after t = 0. EN and VNEG are as in the pump benches. Each bench prints the pump benches' figures and swing_pct (the least per-period maximum of CLK and CLKB over the window, as a share of VIN), overlap_pct (the time that both stand over VIN / 2, a share of the period, good to a time step at each crossing), edge_us (the slowest 10% to 90% edge, each period's maximum as 100%), clk_low_mv and clk_high_mv (each clock's largest excursion below 0 V and over VIN from t = 0) and drop_mv (the largest drop across the supply switch over the window). nw_pump_mv is the NWell margin without the capacitor wells over the clocks and nw_clock_mv that term alone (R6.5); the pump benches print both too. PCE counts the power of VIN, PHI, PHIB and VNEG as input. The largest time step is a thousandth of the period with a truncation tolerance of 1, because with the pump benches' two hundredth ngspice stopped on VOUT at ss_0c and tt, and drv_rl100 did so at ss_0c with a thousandth alone (hand runs). drv_standby is the DC point of both cells with EN, PHI, PHIB and VNEG at 0 V, ramped as pump_standby is, and prints the drivers' VIN current (iin_na) apart from the pump's.
+drv_rl500, drv_load2u and drv_rl100 take the load, length and settled window of pump_rl500, pump_load2u and pump_rl100 from the same description (coldstart/benches/drivers.py). PHI and PHIB are bench sources of VIN swing at the corner's target frequency with edges of 1% of the period, the first edge one period after t = 0. EN and VNEG are as in the pump benches. Each bench prints the pump benches' figures and swing_pct (the least per-period maximum of CLK and CLKB over the window, as a share of VIN), overlap_pct (the time that both stand over VIN / 2, a share of the period, good to a time step at each crossing), edge_us (the slowest 10% to 90% edge, each period's maximum as 100%), clk_low_mv and clk_high_mv (each clock's largest excursion below 0 V and over VIN from t = 0) and drop_mv (the largest drop across the supply switch over the window). nw_pump_mv is the NWell margin without the capacitor wells over the clocks and nw_clock_mv that term alone (R6.5); the pump benches print both too. PCE counts the power of VIN, PHI, PHIB and VNEG as input. The largest time step is a thousandth of the period with a truncation tolerance of 1, because with the pump benches' two hundredth ngspice stopped at ss_0c and tt, and drv_rl100 did so at ss_0c with a thousandth alone (hand runs). Section 15.2 gives the cause and the attempts. drv_standby is the DC point of both cells with EN, PHI, PHIB and VNEG at 0 V, ramped as pump_standby is, and prints the drivers' VIN current (iin_na) apart from the pump's.
 
 14.5 Results
 ~~~~~~~~~~~~
@@ -764,7 +764,7 @@ drop_mv                      11.3
 iin_na standby  0.56         0.041        17.05
 ==============  ===========  ===========  ===========
 
-fwd_mv, nw_margin_mv and drift are the same in the three benches, since they come from the cold start. swing_pct and overlap_pct are those of drv_load2u, and the other two benches give 91.3% to 99.8% and 0. Every row is met but fwd_mv at ss_0c and nw_margin_mv at every corner. The clocks never overlap, because each phase waits until the other clock has fallen through its sense threshold. `make crosscheck` ran drv_rl500 and drv_load2u again on the isolbox netlists (2026-12-23). Its own runs on signoff's netlist gave signoff's 42 figures. With the junctions t_cross_us was 146.3 us, vce_pct 70.95% and vout_mv 624.8 mV at their worst corners, fwd_mv 384.6 mV and nw_margin_mv -17.9 mV at ss_0c, and swing_pct 87.5% at ff_70c, under its row. The pull-up is sized from the edge run on the isolbox netlist with bench clocks, which supplied the capacitor junctions' charge themselves, and the miss stands as test:isolbox:drv_rl500_swing and drv_load2u_swing.
+fwd_mv, nw_margin_mv and drift are the same in the three benches, since they come from the cold start. swing_pct and overlap_pct are those of drv_load2u, and the other two benches give 91.3% to 99.8% and 0. Every row is met but fwd_mv at ss_0c and nw_margin_mv at every corner. The clocks never overlap, because each phase waits until the other clock has fallen through its sense threshold. `make crosscheck` ran drv_rl500 and drv_load2u again on the isolbox netlists (2026-12-23). Its runs on signoff's netlist, which the crosscheck no longer makes, gave signoff's 42 figures. With the junctions t_cross_us was 146.3 us, vce_pct 70.95% and vout_mv 624.8 mV at their worst corners, fwd_mv 384.6 mV and nw_margin_mv -17.9 mV at ss_0c, and swing_pct 87.5% at ff_70c, under its row. The pull-up is sized from the edge run on the isolbox netlist with bench clocks, which supplied the capacitor junctions' charge themselves, and the miss stands as test:isolbox:drv_rl500_swing and drv_load2u_swing.
 
 14.6 The cold start and the boost
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -794,4 +794,93 @@ With EN low every narrow NMOS that holds VIN leaked about 2.5 nA at ff_70c whate
 14.8 Cost
 ~~~~~~~~~
 
-The driver cell has 62 devices, one of them the start plate, and 16 isolboxes. The edge runs of the size verb take about 50 s on three cores. With the smaller time step a driver bench runs 60, 120 and 200 periods of 1,000 steps at most at ss_0c, tt and ff_70c, and drv_rl100 took 180 s at ss_0c in a hand run. The README gives the cost a time point and CI's wall time.
+The driver cell has 62 devices, one of them the start plate, and 16 isolboxes. The edge runs of the size verb take about 50 s on three cores. With the smaller time step a driver bench runs 60, 80 and 100 periods of 1,000 steps at most at ss_0c, tt and ff_70c (section 15). The README gives each bench's time points and CI's wall time.
+
+15. Cost of the benches
+-----------------------
+
+CI must end within 60 minutes on two cores, and its budget is 40 minutes until the whole block exists, which leaves room for the VNEG pump, the pump variants and the ring. A clean clone of b7474a0 held to two cores took 86 min 29 s. Most of it went to the driver benches, which ran a thousandth of the period a step, and to `make crosscheck`, which ran every bench a second time on signoff's own netlist. This section gives the bench lengths, the time step of the driver benches and the form of the crosscheck. The README gives the budget table and the run that made it.
+
+15.1 Bench lengths
+~~~~~~~~~~~~~~~~~~
+
+A transient bench runs a whole number of clock periods at each corner and reads its settled figures over the last 20 (section 11.4). The lengths were 60, 120 and 200 periods at ss_0c, tt and ff_70c (100 at ss_0c for the 100 kOhm benches). At tt and ff_70c the pump settles long before that. The table below gives the mean VOUT over 20 periods and its drift between their halves, as a function of the period at which that window ends, on the isolbox netlists (generated decks of 2026-12-23 run at full length through the crosscheck's deck handling, hand runs).
+
+==============  =======  ===================  ===================  ===================
+bench           corner   window ending at 60  at 80                at 100
+==============  =======  ===================  ===================  ===================
+pump_rl500      tt       785.2 mV, 0.00%      785.2 mV, 0.00%      785.2 mV, 0.00%
+pump_rl500      ff_70c   767.2 mV, 2.52%      777.3 mV, 0.00%      777.2 mV, 0.00%
+drv_rl500       tt       698.4 mV, 0.00%      698.4 mV, 0.00%      698.4 mV, 0.00%
+drv_rl500       ff_70c   613.5 mV, 9.41%      638.6 mV, 0.01%      638.6 mV, 0.00%
+==============  =======  ===================  ===================  ===================
+
+The benches now run 60, 80 and 100 periods at ss_0c, tt and ff_70c, and pump_enstep settles for the same lengths before its EN-low window, so it runs 92, 140 and 260 periods. pump_rl100 and drv_rl100 ran 100 periods at ss_0c. At 60 they gave VOUT within 0.05 mV and pce_pct within 0.012 points of those runs, with a drift of 0.018% and 0.024%, and fwd_mv and nw_margin_mv unchanged. The generated decks of pump_rl500, pump_load2u, pump_rl100, pump_enstep and the three driver benches were run at tt and ff_70c with these lengths on the schematic netlists, and every figure that they print agreed with the runs of `signoff run` at the old lengths to its last printed digit (hand runs of signoff's decks, 2026-12-23). On the isolbox netlists pump_rl500, pump_enstep, drv_rl500 and drv_load2u agreed with their full-length runs within 1e-4 of each figure. Lengths of 60 and 80 periods at tt and ff_70c were also tried. They left the pump benches unchanged, but the stepped driver benches then change their load during the cold start, and fwd_mv moved by up to 6.5 mV and nw_margin_mv by up to 9.1 mV, so those lengths were not taken. The drift rows hold every settled window at each run.
+
+The size verb's edge run keeps the old lengths. At 100 periods at ff_70c its edge charge read 30.64 pC against 30.61 pC, which moved the pull-up from 60.2 um to 60.27 um, and the sized drivers were kept as they are.
+
+15.2 Time step of the driver benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump benches take a largest time step of a two hundredth of the period and accept 215 to 224 points a period. The driver benches take a thousandth with a truncation tolerance of 1 and accept 1,034 to 1,073 (section 14.4). With the pump benches' step ngspice stops with "Timestep too small". The node that it names is only the first free node of the deck (VOUT, or ENB in clk_drv when the load lines are moved after the instances), which is where its convergence test looks first. With ngspice's debug flag set, every retry after the first failure reports NaN node voltages.
+
+The cause was found with a probe outside the project: a wrapper of the PSP103 evaluation, loaded into ngspice with LD_PRELOAD, that printed the terminal voltages of every instance at each Newton iteration of the failing time point. The failing points fall where the inner chain of clk_drv switches: the level shift, the two buffers and the pre-driver, whose nodes hold a few femtofarads and slew in nanoseconds, and the stack midpoints MBANX and MPANX, which hold a fraction of a femtofarad. They switch when the sense of the other clock fires, between breakpoints and with the step at its largest. In a copy of the phase-A chain driven by a sine, the first iteration put PA1 at -0.28 V, the next PA2 at 1.02 V and MPANX at 0.43 V, and each later iteration swung the chain further until its nodes stood near 1e12 V, where PSP103 returns NaN. ngspice starts each shorter step from that iterate, so every retry fails. The kit's PSP103 source holds no $limit, so no voltage limiting is applied to its terminals, and it does not read gmin. The same chain driven by a PULSE, whose edges are breakpoints, ran about 116 periods without a stop.
+
+The attempts are listed below. Unless stated, each ran drv_rl500 at ss_0c with the largest step at a two hundredth of the period (hand runs of signoff's decks, 2026-12-23). Perturbed runs move the phase frequency by 3 Hz to 12 Hz, which moves the switching instants against the steps.
+
+===================================================================  ==================================================
+attempt                                                              result
+===================================================================  ==================================================
+trtol 1, reltol 1e-4 and 3e-3, abstol 1e-14 and 1e-10, vntol 1e-7    every run stops, between 58.8 us and 651.9 us; gmin
+and 1e-5, chgtol 1e-16 and 1e-12, gmin 1e-15 and 1e-10, rshunt       and itl4 leave the stop where it was
+1e12 and 1e10, pivtol, pivrel, itl4 2 to 100
+trap, trap with trtol 1, gear with maxord 1, KLU, newtrunc,          every run stops, between 60.1 us and 160.2 us
+nodedamping
+phase edges of an eighth of the period, a dead time of 12% of the    stops at 312 us (tt 243 us), dead time stops at
+period between the phases                                            ss_0c and tt
+cshunt of 1 fF, 5 fF and 20 fF on every node                         1 fF stops; 5 fF stops in drv_rl500 at ss_0c and
+                                                                     moves VOUT by 8 mV to 9 mV at tt; 20 fF runs but
+                                                                     moves VOUT by 23 mV to 110 mV
+5 fF on the four stack midpoints, 5 fF on 19 inner nets of clk_drv   midpoints stop in 6 of 6 perturbed runs, inner nets
+                                                                     in 1 of 6
+single devices of twice the length in place of the first-buffer      tt and ff_70c run; ss_0c stops on the level shift,
+and pre-driver stacks (a change of clk_drv)                          and at a four hundredth 4 of 4 perturbed runs stop
+largest step alone, default trtol: a three, four, five, seven and    /300 stops, /400 4 of 4, /500 3 of 4, /700 4 of 4
+eight hundredth (drv_rl100, perturbed)                               and /800 2 of 4 perturbed runs stop
+a thousandth with trtol 1, today's (drv_rl100, perturbed)            4 of 4 run, 106,957 to 107,003 points
+===================================================================  ==================================================
+
+A driver bench at twice the pump benches' points a period cannot be reached with this kit's PSP103 in ngspice 45, because any step that lets the inner chain switch within it can send the Newton iteration to a NaN, and the stop then depends on where the switching instants fall against the steps. The driver benches keep a thousandth of the period with trtol 1, which ran every perturbed run, and the miss stands in signoff/pending with its best figure. A step of an eight hundredth already stopped in half of the perturbed runs, so the benches run with little margin. A change of the drivers' sizes can move a switching instant onto a bad step, and such a stop then fails CI.
+
+15.3 Crosscheck
+~~~~~~~~~~~~~~~
+
+`make crosscheck` runs the stage benches on the klayout-pex netlist of cp_stage1, and pump_rl500, pump_standby, pump_enstep, drv_rl500 and drv_load2u on the generator's isolbox netlists, at every corner. It runs no bench on signoff's own netlist. It reads signoff's figures from build/signoff/startup/spec/values.csv and judges each row on both. A row that signoff finds met and that is missed with the junctions fails unless its test:isolbox: row stands in signoff/pending, and a row missed on both is signoff's own item. A values file that lacks a figure that a row needs, gives a row twice or holds an unread value stops the command before any run. Its runs share the cores that the process may use, two under `taskset -c 0,1`, and start in the order of their time steps, longest first, so that no long run starts last.
+
+The crosscheck writes its decks with the project's own corner header, while signoff writes its own, which also loads the high-voltage MOS, HBT and bond-pad libraries and sets a seed. That the two give the same figures is shown once, on committed files: an inverter deck and cell of the project's own, run by `signoff sim` at the three corners, and the four figures that signoff printed (2026-12-23). A test runs the same deck through the crosscheck's deck handling and holds every figure to signoff's within 1e-3 of its value and 0.01 in its unit, and fails on any pair of swapped corners. In that run every figure agreed to its last printed digit.
+
+Every crosscheck bench carries at least one row read on the settled window, so each runs the length of its bench (section 15.1), and a shorter form for the rows decided in the first periods would add runs rather than save them. The rows are listed below by the part of the run that decides them.
+
+============  ========================================  ==============================================
+bench         rows read on the settled window           rows decided from the start
+============  ========================================  ==============================================
+stage         stage_vout                                stage_fwd, stage_nw_margin
+stage_step    stage_step_vout                           stage_step_fwd, stage_step_nw_margin,
+                                                        stage_step_nwb_ready
+pump_rl500    pump_vce, pump_rl500_drift                pump_t_cross, pump_nwb_ready, pump_rl500_fwd,
+                                                        pump_rl500_nw_margin
+pump_enstep   every row, from the EN step after the     none
+              settled cold start
+drv_rl500     drv_vce, drv_rl500_drift,                 drv_t_cross, drv_rl500_fwd,
+              drv_rl500_swing, drv_rl500_overlap        drv_rl500_nw_margin
+drv_load2u    drv_vout, drv_load2u_drift,               drv_load2u_fwd, drv_load2u_nw_margin
+              drv_load2u_swing, drv_load2u_overlap,
+              drv_load2u_drop
+============  ========================================  ==============================================
+
+pump_standby takes DC points and has no length. On the isolbox netlists the shorter lengths of section 15.1 gave the full-length figures within 1e-4, so the crosscheck takes them too.
+
+15.4 Budget
+~~~~~~~~~~~
+
+The README's time budget gives each step of `make test` and each bench with its steps a period, its periods at each corner and its cost at the slowest corner, from one clean-clone run of .ci/run held to two cores. A test reads the steps a period and the periods at each corner from the generated decks and holds them to that table, so a bench that grows fails until the table grows with it. The test counts steps and periods, not seconds.

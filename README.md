@@ -22,68 +22,47 @@ The flow needs ngspice, xschem, KLayout and the IHP SG13G2 kit under PDK_ROOT. S
 
 ## 3. Time budget
 
-The stage bench runs 40 clock periods (400 us) with one ngspice thread. signoff extracts cp_stage1 with wire resistance and capacitance (214 resistors and 161 capacitors besides the devices). The seconds per time point on that netlist are listed below, one corner at a time (`signoff sim signoff/startup.toml stage --corner C` and `coldstart timing`, in a clean clone on this machine, 2026-12-22).
-
-| corner | time points | seconds | ms per point |
-|---|---|---|---|
-| tt | 20,488 | 4.41 | 0.215 |
-| ss_0c | 20,493 | 4.79 | 0.234 |
-| ff_70c | 20,485 | 4.67 | 0.228 |
-
-The same bench on the extraction with capacitance only took 0.12 ms to 0.14 ms a point, so the wire resistance costs about 1.8 times. The plan's estimate for an extracted netlist was 3 ms to 10 ms a point.
-
-The pump benches run on cp_dbb's schematic netlist (122 device instances) for 60, 120 and 200 clock periods at ss_0c, tt and ff_70c (100 at ss_0c for pump_rl100). Their cost is listed below (`coldstart timing` on the runs of `signoff run signoff/startup.toml` on eight cores, 2026-12-23). pump_rl500 also runs on the isolbox netlist in `make crosscheck`, at 1.10 ms to 1.13 ms a point.
-
-| bench | tt points, s | ss_0c points, s | ff_70c points, s | ms per point |
-|---|---|---|---|---|
-| pump_rl500 | 26,620, 27.7 | 13,437, 13.5 | 42,925, 44.7 | 1.00 to 1.04 |
-| pump_load2u | 26,620, 28.6 | 13,501, 13.8 | 42,925, 45.6 | 1.02 to 1.08 |
-| pump_load2u at 90% swing | 26,188, 27.7 | 13,332, 14.1 | 42,910, 45.3 | 1.06 |
-| pump_rl100 | 26,621, 29.9 | 22,189, 27.2 | 43,147, 46.1 | 1.07 to 1.23 |
-
-Inside `make test` the corners of a bench run at once, and `make timing` prints the cost of each run. The slowest corner of each bench, in a clean clone held to two cores with taskset (the run of the step table below), is listed below. The klayout-pex runs of `make crosscheck` are slower there because six runs share the two cores.
-
-| bench | netlist | slowest corner | ms per point |
-|---|---|---|---|
-| stage | signoff's (Magic, R-C) | ff_70c | 0.259 |
-| stage_step | signoff's (Magic, R-C) | ss_0c | 0.247 |
-| stage | klayout-pex, capacitance and isolbox | ff_70c | 0.470 |
-| stage_step | klayout-pex, capacitance and isolbox | ss_0c | 0.472 |
-
-The gm/ID tables are swept by `make tables` in 54 ngspice runs (one a device, corner and length). Each run holds one device per finger width (1, 2, 4, 5 and 10 um) and VSB value, and every point stores ID, gm/ID, gds, gmb, cgg, VTH and the gate current per um of width. The six tables hold 849,420 points each, 47.6 MB a file and 286 MB in all, under build/gmid, and are never committed. The capacitor tables (three constructions at three corners, four lengths, 121 voltages) take 9 runs and 10.8 kB a file. The table below gives the wall time of each part of `make tables` in a clean clone held to two cores with taskset, and on eight cores in the whole .ci/run below (2026-12-22).
-
-| part | runs | two cores | eight cores |
-|---|---|---|---|
-| gm/ID sweep | 54 | 103.9 s | 39.9 s |
-| capacitor sweep | 9 | 0.6 s | 0.4 s |
-| capacitor hand check | 2 | 0.3 s | 0.4 s |
-| cap_cmim read | 3 | 0.03 s | 0.04 s |
-
-Each step of `make test` was timed on its own in a clean clone with an empty HOME, held to two cores with taskset (2026-12-22), before the pump was added. The table below gives the wall time of each. The tables and the tests together take 2 min 16 s of the 5 minutes that the plan gives them.
+CI must end within 60 minutes on a machine of two cores, and the project holds it to 40 minutes until the whole block exists, which leaves room for the VNEG pump, the pump variants and the ring. `make test` runs its steps in the order below. klayout-pex runs beside the proof and pytest beside signoff, because each of them keeps one core busy. The wall time of each step comes from one run of .ci/run in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, named under the table.
 
 | step | wall time | contents |
 |---|---|---|
-| install | 0.3 s | pytest was already present |
-| generate | 0.3 s | schematic and symbol of cp_stage1 |
-| netlists | 0.4 s | xschem netlist |
-| layout | 2.4 s | klayout.db layout |
-| extract | 36.2 s | klayout-pex install into a new environment and extraction |
-| tables | 105.9 s | gm/ID and capacitor tables, capacitor hand check, cap_cmim read |
-| proof | 7.4 s | model fits and single-device benches |
-| tests | 29.9 s | pytest cases (262 in that run) |
-| signoff | 28.0 s | startup (DRC, LVS, R-C extraction, two benches at three corners) and chopper |
-| crosscheck | 29.9 s | two benches at three corners on both netlists |
-| timing | 1.3 s | run costs |
+| install, tables, size, generate, netlists, layout | | pytest check, 54 gm/ID and 9 capacitor runs, three edge runs of the drivers, schematics, netlists, cp_stage1 layout |
+| extract beside proof | | klayout-pex of cp_stage1; model fits, switch and pump proof, short knee sweep (20 runs) |
+| tests beside signoff | | pytest; `signoff run` on startup (DRC, LVS, R-C extraction, 11 benches at three corners, faults) and chopper |
+| crosscheck | | 21 runs on the klayout-pex and isolbox netlists |
+| timing, pending | | run costs and open items |
+| whole .ci/run | | |
 
-A whole run of .ci/run in a clean clone with an empty HOME took 137 s of wall time on eight cores (2026-12-22), with the gm/ID sweep at 39.9 s and the 263 pytest cases at 27.3 s.
+Every bench is listed below with its largest time step (steps a period), its length in clock periods at each corner and, from the same run, its time points, cost a point and seconds at its slowest corner in `signoff run`. A test reads the steps and periods from the generated decks and holds them to this table, so a bench that grows fails until the table grows with it (design notes, section 15.4). pump_standby and drv_standby take DC ramps of 10 mV.
 
-With the pump, its sizing, its benches and its crosscheck, a whole run of .ci/run in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, took 10 min 16 s of wall time (2026-12-23), against the plan's 60 minutes. Its 419 pytest cases took 79 s, and signoff's spec check of startup (five benches at three corners, and pump_load2u again at 90% clock swing) took 217 s. The pump benches were not shortened.
+| bench | steps a period | periods at ss_0c | periods at tt | periods at ff_70c | points | ms a point | seconds |
+|---|---|---|---|---|---|---|---|
+| stage | 500 | 40 | 40 | 40 | | | |
+| stage_step | 500 | 41 | 41 | 41 | | | |
+| pump_rl500 | 200 | 60 | 80 | 100 | | | |
+| pump_load2u | 200 | 60 | 80 | 100 | | | |
+| pump_rl100 | 200 | 60 | 80 | 100 | | | |
+| pump_enstep | 200 | 92 | 140 | 260 | | | |
+| pump_standby | DC | - | - | - | | | |
+| drv_rl500 | 1,000 | 60 | 80 | 100 | | | |
+| drv_load2u | 1,000 | 60 | 80 | 100 | | | |
+| drv_rl100 | 1,000 | 60 | 80 | 100 | | | |
+| drv_standby | DC | - | - | - | | | |
 
-With the EN-low benches, pump_standby and pump_enstep, in signoff's run and again on the isolbox netlist in `make crosscheck`, the same run held to two cores took 17 min 0 s of wall time (2026-12-23). Its 462 pytest cases took 98 s, and signoff's spec check of startup took 364 s. pump_enstep ran 20,520 to 77,247 time points at 1.06 ms to 1.18 ms a point on the schematic there, and pump_standby runs two ramps of DC points in about a second a corner (design notes, section 12.7).
+The crosscheck runs the stage benches on the klayout-pex netlist and five benches on the isolbox netlists, with the same decks. Their cost at the slowest corner of each, from the same run, is listed below.
 
-With the proof of the pump, the short knee sweep and the two planted faults, the same run held to two cores took 23 min 35 s of wall time (2026-12-23, on a commit that the final one changes only in comments, alignment and documents). Its 543 pytest cases took 118 s, signoff's spec check of startup 373 s and its faults check 116 s. The short knee sweep took 185 s of it (20 runs, 856,976 time points), and the full sweep of `make knee`, which runs outside CI, took 488 s on eight jobs (design notes, section 13.8).
+| bench | netlist | points | ms a point | seconds |
+|---|---|---|---|---|
+| stage | klayout-pex, capacitance and isolbox | | | |
+| stage_step | klayout-pex, capacitance and isolbox | | | |
+| pump_rl500 | cp_dbb isolbox | | | |
+| pump_enstep | cp_dbb isolbox | | | |
+| drv_rl500 | cp_dbb and clk_drv isolbox | | | |
+| drv_load2u | cp_dbb and clk_drv isolbox | | | |
 
-With the clock drivers and their four benches, the whole run of .ci/run in a clean clone with an empty HOME and a bare environment on eight cores took 31 min 18 s of wall time (commit 20c0db8, 2026-12-23). Its 587 pytest cases took 156 s and signoff's spec check of startup 488 s, and both sign-off runs ended SIGNOFF OPEN. A run held to two cores was not made in this session, and it stands as build:cost:two_core_ci in signoff/pending. The driver benches alone take about 2,300 s of one core in signoff's run and as much again in `make crosscheck`, so such a run would take well over the 60 minutes that CI is given. On the isolbox netlists in `make crosscheck` of that run drv_rl500 cost 1.74 ms to 1.78 ms a point (113 s to 359 s a run).
+The driver benches take a thousandth of the period a step against the pump benches' two hundredth, because a longer step lets the drivers' inner chain switch within one step and stop ngspice (design notes, section 15.2). That cost stands in signoff/pending. The bench lengths at tt and ff_70c were cut from 120 and 200 periods to 80 and 100 where every figure had settled (design notes, section 15.1). A clean clone of b7474a0 held to two cores took 86 min 29 s, and one of db230a8, without the crosscheck's second runs on signoff's netlist but with the earlier lengths, took 60 min 12 s while hand runs shared the machine's other cores (2026-12-23).
+
+The gm/ID tables hold 849,420 points a file, 286 MB in all under build/gmid, and are never committed. The capacitor tables (three constructions at three corners) take 10.8 kB a file.
 
 ## 4. Models and proof
 
@@ -163,10 +142,4 @@ clk_drv drives CLK and CLKB from the logic-level phases PHI and PHIB through a g
 
 fwd_mv misses at ss_0c and nw_margin_mv at every corner, and both stand in signoff/pending. The drivers cannot pump before VNEG arrives, and the pump's input switch is boosted at the same moment, while VD1 is still near 0 V. A hand run with the pump's switch gates held unboosted until the pump had run met both, so the start-up order belongs to the VNEG pump.
 
-The driver benches take a largest time step of a thousandth of the period, against the pump benches' two hundredth, because ngspice stopped on VOUT with the larger step. In the run of `signoff run` of 2026-12-23 on eight cores they cost the figures below (`coldstart timing`).
-
-| bench | tt | ss_0c | ff_70c |
-|---|---|---|---|
-| drv_rl500 | 2.03 ms, 128,279 points, 260 s | 2.37 ms, 64,355 points, 153 s | 1.84 ms, 206,805 points, 380 s |
-| drv_load2u | 2.03 ms, 128,191 points, 260 s | 2.36 ms, 64,230 points, 151 s | 1.84 ms, 206,808 points, 380 s |
-| drv_rl100 | 1.90 ms, 127,523 points, 242 s | 1.84 ms, 106,937 points, 196 s | 1.65 ms, 206,808 points, 341 s |
+The driver benches take a largest time step of a thousandth of the period, against the pump benches' two hundredth. With the longer step the Newton iteration of the drivers' inner chain, whose PSP103 devices have no voltage limiting, can run to NaN and stop ngspice (design notes, section 15.2). Section 3 gives their cost.
