@@ -102,9 +102,11 @@ knee-short:
 tests:
 	$(PYTHON) -m pytest -q tests
 
+# signoff's fault builds call make with their steps in order, so they must not
+# inherit the parallel jobs of make test, which ran generate before size
 signoff:
-	signoff run signoff/startup.toml
-	signoff run signoff/chopper.toml
+	env -u MAKEFLAGS -u MFLAGS signoff run signoff/startup.toml
+	env -u MAKEFLAGS -u MFLAGS signoff run signoff/chopper.toml
 
 # signoff cannot simulate the isolbox junctions, so its stage rows are run
 # again on the klayout-pex netlist that keeps them, and the pump's cold start,
