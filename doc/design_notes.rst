@@ -815,7 +815,7 @@ drv_rl500       tt       698.4 mV, 0.00%      698.4 mV, 0.00%      698.4 mV, 0.0
 drv_rl500       ff_70c   613.5 mV, 9.41%      638.6 mV, 0.01%      638.6 mV, 0.00%
 ==============  =======  ===================  ===================  ===================
 
-The benches now run 60, 80 and 100 periods at ss_0c, tt and ff_70c, and pump_enstep settles for the same lengths before its EN-low window, so it runs 92, 140 and 260 periods. pump_rl100 and drv_rl100 ran 100 periods at ss_0c. At 60 they gave VOUT within 0.05 mV and pce_pct within 0.012 points of those runs, with a drift of 0.018% and 0.024%, and fwd_mv and nw_margin_mv unchanged. The generated decks of pump_rl500, pump_load2u, pump_rl100, pump_enstep and the three driver benches were run at tt and ff_70c with these lengths on the schematic netlists, and every figure that they print agreed with the runs of `signoff run` at the old lengths to its last printed digit (hand runs of signoff's decks, 2026-12-23). On the isolbox netlists pump_rl500, pump_enstep, drv_rl500 and drv_load2u agreed with their full-length runs within 1e-4 of each figure. Lengths of 60 and 80 periods at tt and ff_70c were also tried. They left the pump benches unchanged, but the stepped driver benches then change their load during the cold start, and fwd_mv moved by up to 6.5 mV and nw_margin_mv by up to 9.1 mV, so those lengths were not taken. The drift rows hold every settled window at each run.
+The benches now run 60, 80 and 100 periods at ss_0c, tt and ff_70c, and pump_enstep settles for the same lengths before its EN-low window, so it runs 92, 140 and 260 periods. pump_rl100 and drv_rl100 ran 100 periods at ss_0c. At 60 they gave VOUT within 0.05 mV and pce_pct within 0.012 points of those runs, with a drift of 0.018% and 0.024%, and fwd_mv and nw_margin_mv unchanged. The generated decks of pump_rl500, pump_load2u, pump_rl100, pump_enstep and the three driver benches were run at tt and ff_70c with these lengths on the schematic netlists, and every figure that they print agreed with the runs of `signoff run` at the old lengths to its last printed digit (hand runs of signoff's decks, 2026-12-23). On the isolbox netlists pump_rl500, pump_enstep, drv_rl500 and drv_load2u agreed with their full-length runs of `make crosscheck` (2026-12-23) within 1e-4 of each figure but two of pump_enstep: fwd_mv at tt read 320.77 mV against 320.87 mV and iin_off_na at ff_70c 1.0079 nA against 1.0088 nA. The drift rose to at most 0.0003%. Lengths of 60 and 80 periods at tt and ff_70c were also tried. They left the pump benches unchanged, but the stepped driver benches then change their load during the cold start, and fwd_mv moved by up to 6.5 mV and nw_margin_mv by up to 9.1 mV, so those lengths were not taken. The drift rows hold every settled window at each run.
 
 The size verb's edge run keeps the old lengths. At 100 periods at ff_70c its edge charge read 30.64 pC against 30.61 pC, which moved the pull-up from 60.2 um to 60.27 um, and the sized drivers were kept as they are.
 
@@ -878,7 +878,7 @@ drv_load2u    drv_vout, drv_load2u_drift,               drv_load2u_fwd, drv_load
               drv_load2u_drop
 ============  ========================================  ==============================================
 
-pump_standby takes DC points and has no length. On the isolbox netlists the shorter lengths of section 15.1 gave the full-length figures within 1e-4, so the crosscheck takes them too.
+pump_standby takes DC points and has no length. On the isolbox netlists the shorter lengths of section 15.1 gave the full-length figures within the spread given there, so the crosscheck takes them too.
 
 15.4 Budget
 ~~~~~~~~~~~

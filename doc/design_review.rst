@@ -16,7 +16,7 @@ id     failing case                                                         seve
 DR1    VSS and VD3 DSCC rails forward-bias junctions by up to 0.7 V          high      DSCC rails from adjacent pump nodes, gated at stage level    rows stage_fwd, stage_nw_margin, stage_step_fwd and stage_step_nw_margin (cp_stage1); pump_*_fwd and pump_*_nw_margin on cp_dbb; build:DR1
 DR2    one gated rail cannot hold standby at ff_70c and the clock at ss_0c   high      separate switches with dynamic n-well bias                   build:DR2
 DR3    EN falling while running collapses VD3 and returns charge to VIN     high      EN-low state, NWell selector, enstep bench                   pump_enstep rows on cp_dbb; build:bench:enstep for the block
-DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            README, section 3 (make timing)
+DR4    extracted benches take hours against a 60-minute CI                  high      seconds per time point measured on the first cell            README, section 3: .ci/run held to two cores on 5fc95ac in 37 min 38 s (2026-12-24), and the budget test of steps and periods
 DR5    standby transient from 0 V reads capacitor charging                  medium    standby at the DC operating point                            pump_standby rows on cp_dbb; build:bench:standby for the block
 DR6    three planted faults could not fail as first entered                 medium    faults re-aimed and tried with --only faults                 faults quarter_switch_width and swapped_dscc_phases in signoff run --only faults; the second is not caught (startup:faults:swapped_dscc_phases)
 DR7    kick bench passes on stored charge or overruns                       medium    bisection, each run from 0 V                                 build:DR7

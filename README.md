@@ -22,43 +22,43 @@ The flow needs ngspice, xschem, KLayout and the IHP SG13G2 kit under PDK_ROOT. S
 
 ## 3. Time budget
 
-CI must end within 60 minutes on a machine of two cores, and the project holds it to 40 minutes until the whole block exists, which leaves room for the VNEG pump, the pump variants and the ring. `make test` runs its steps in the order below. klayout-pex runs beside the proof and pytest beside signoff, because each of them keeps one core busy. The wall time of each step comes from one run of .ci/run in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, named under the table.
+CI must end within 60 minutes on a machine of two cores, and the project holds it to 40 minutes until the whole block exists, which leaves room for the VNEG pump, the pump variants and the ring. `make test` runs its steps in the order below. klayout-pex runs beside the proof and pytest beside signoff, because each of them keeps one core busy. The wall time of each step comes from one run of .ci/run in a clean clone of commit 5fc95ac with an empty HOME and a bare environment, held to two cores with `taskset -c 0,1`, on an otherwise idle machine (2026-12-24). It took 37 min 38 s in all.
 
 | step | wall time | contents |
 |---|---|---|
-| install, tables, size, generate, netlists, layout | | pytest check, 54 gm/ID and 9 capacitor runs, three edge runs of the drivers, schematics, netlists, cp_stage1 layout |
-| extract beside proof | | klayout-pex of cp_stage1; model fits, switch and pump proof, short knee sweep (20 runs) |
-| tests beside signoff | | pytest; `signoff run` on startup (DRC, LVS, R-C extraction, 11 benches at three corners, faults) and chopper |
-| crosscheck | | 21 runs on the klayout-pex and isolbox netlists |
-| timing, pending | | run costs and open items |
-| whole .ci/run | | |
+| install, tables, size, generate, netlists, layout | 2 min 58 s | pytest check, 54 gm/ID and 9 capacitor runs, three edge runs of the drivers, schematics, netlists, cp_stage1 layout |
+| extract beside proof | 3 min 47 s | klayout-pex of cp_stage1; model fits, switch and pump proof, short knee sweep (20 runs) |
+| tests beside signoff | 20 min 37 s | pytest (666 cases, 302 s); `signoff run` on startup (DRC, LVS, R-C extraction, 11 benches at three corners in 1,086 s, two faults in 149 s) and chopper |
+| crosscheck | 10 min 12 s | 21 runs on the klayout-pex and isolbox netlists |
+| timing, pending | 4 s | run costs and open items |
+| whole .ci/run | 37 min 38 s | exit status 0, both sign-off runs SIGNOFF OPEN |
 
-Every bench is listed below with its largest time step (steps a period), its length in clock periods at each corner and, from the same run, its time points, cost a point and seconds at its slowest corner in `signoff run`. A test reads the steps and periods from the generated decks and holds them to this table, so a bench that grows fails until the table grows with it (design notes, section 15.4). pump_standby and drv_standby take DC ramps of 10 mV.
+Every bench is listed below with its largest time step (steps a period), its length in clock periods at each corner and, from the same run, its time points, milliseconds a point and seconds at the corner where its run took longest in `signoff run` (`make timing`). pytest shared the two cores with signoff for its first five minutes, so the pump benches that ran then cost 1.7 ms to 2.9 ms a point, against 1.0 ms to 1.2 ms in runs of their own (design notes, section 11.6). A test reads the steps and periods from the generated decks and holds them to this table, so a bench that grows fails until the table grows with it (design notes, section 15.4). pump_standby and drv_standby take DC ramps of 10 mV.
 
 | bench | steps a period | periods at ss_0c | periods at tt | periods at ff_70c | points | ms a point | seconds |
 |---|---|---|---|---|---|---|---|
-| stage | 500 | 40 | 40 | 40 | | | |
-| stage_step | 500 | 41 | 41 | 41 | | | |
-| pump_rl500 | 200 | 60 | 80 | 100 | | | |
-| pump_load2u | 200 | 60 | 80 | 100 | | | |
-| pump_rl100 | 200 | 60 | 80 | 100 | | | |
-| pump_enstep | 200 | 92 | 140 | 260 | | | |
-| pump_standby | DC | - | - | - | | | |
-| drv_rl500 | 1,000 | 60 | 80 | 100 | | | |
-| drv_load2u | 1,000 | 60 | 80 | 100 | | | |
-| drv_rl100 | 1,000 | 60 | 80 | 100 | | | |
-| drv_standby | DC | - | - | - | | | |
+| stage | 500 | 40 | 40 | 40 | 20,485 at ff_70c | 0.467 | 9.6 |
+| stage_step | 500 | 41 | 41 | 41 | 21,000 at tt | 0.467 | 9.8 |
+| pump_rl500 | 200 | 60 | 80 | 100 | 13,420 at ss_0c | 1.945 | 26.1 |
+| pump_load2u | 200 | 60 | 80 | 100 | 17,734 at tt | 1.777 | 31.5 |
+| pump_rl100 | 200 | 60 | 80 | 100 | 21,646 at ff_70c | 2.904 | 62.9 |
+| pump_enstep | 200 | 92 | 140 | 260 | 30,871 at tt | 2.939 | 90.7 |
+| pump_standby | DC | - | - | - | - | - | - |
+| drv_rl500 | 1,000 | 60 | 80 | 100 | 102,905 at ff_70c | 1.841 | 189.5 |
+| drv_load2u | 1,000 | 60 | 80 | 100 | 102,908 at ff_70c | 1.692 | 174.1 |
+| drv_rl100 | 1,000 | 60 | 80 | 100 | 102,885 at ff_70c | 1.774 | 182.5 |
+| drv_standby | DC | - | - | - | - | - | - |
 
-The crosscheck runs the stage benches on the klayout-pex netlist and five benches on the isolbox netlists, with the same decks. Their cost at the slowest corner of each, from the same run, is listed below.
+The crosscheck runs the stage benches on the klayout-pex netlist and five benches on the isolbox netlists, with the same decks. Their cost at the corner where each took longest, from the same run, is listed below.
 
 | bench | netlist | points | ms a point | seconds |
 |---|---|---|---|---|
-| stage | klayout-pex, capacitance and isolbox | | | |
-| stage_step | klayout-pex, capacitance and isolbox | | | |
-| pump_rl500 | cp_dbb isolbox | | | |
-| pump_enstep | cp_dbb isolbox | | | |
-| drv_rl500 | cp_dbb and clk_drv isolbox | | | |
-| drv_load2u | cp_dbb and clk_drv isolbox | | | |
+| stage | klayout-pex, capacitance and isolbox | 20,771 at tt | 0.158 | 3.3 |
+| stage_step | klayout-pex, capacitance and isolbox | 21,223 at tt | 0.173 | 3.7 |
+| pump_rl500 | cp_dbb isolbox | 22,995 at ff_70c | 1.333 | 30.7 |
+| pump_enstep | cp_dbb isolbox | 57,714 at ff_70c | 1.326 | 76.5 |
+| drv_rl500 | cp_dbb and clk_drv isolbox | 102,787 at ff_70c | 1.922 | 197.6 |
+| drv_load2u | cp_dbb and clk_drv isolbox | 102,745 at ff_70c | 1.966 | 202.0 |
 
 The driver benches take a thousandth of the period a step against the pump benches' two hundredth, because a longer step lets the drivers' inner chain switch within one step and stop ngspice (design notes, section 15.2). That cost stands in signoff/pending. The bench lengths at tt and ff_70c were cut from 120 and 200 periods to 80 and 100 where every figure had settled (design notes, section 15.1). A clean clone of b7474a0 held to two cores took 86 min 29 s, and one of db230a8, without the crosscheck's second runs on signoff's netlist but with the earlier lengths, took 60 min 12 s while hand runs shared the machine's other cores (2026-12-23).
 
