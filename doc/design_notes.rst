@@ -834,10 +834,11 @@ attempt                                                              result
 trtol 1, reltol 1e-4 and 3e-3, abstol 1e-14 and 1e-10, vntol 1e-7    every run stops, between 58.8 us and 651.9 us; gmin
 and 1e-5, chgtol 1e-16 and 1e-12, gmin 1e-15 and 1e-10, rshunt       and itl4 leave the stop where it was
 1e12 and 1e10, pivtol, pivrel, itl4 2 to 100
-trap, trap with trtol 1, gear with maxord 1, KLU, newtrunc,          every run stops, between 60.1 us and 160.2 us
+trap, trap with trtol 1, gear with maxord 1, KLU, newtrunc,          every run stops, between 68.4 us and 160.2 us
 nodedamping
-phase edges of an eighth of the period, a dead time of 12% of the    stops at 312 us (tt 243 us), dead time stops at
-period between the phases                                            ss_0c and tt
+phase edges of an eighth of the period, a dead time of 12% of the    stops at 312 us (tt 243 us); dead time stops at
+period between the phases                                            ss_0c and tt and moves VOUT by 59 mV to 68 mV
+                                                                     at ff_70c
 cshunt of 1 fF, 5 fF and 20 fF on every node                         1 fF stops; 5 fF stops in drv_rl500 at ss_0c and
                                                                      moves VOUT by 8 mV to 9 mV at tt; 20 fF runs but
                                                                      moves VOUT by 23 mV to 110 mV
@@ -883,4 +884,4 @@ pump_standby takes DC points and has no length. On the isolbox netlists the shor
 15.4 Budget
 ~~~~~~~~~~~
 
-The README's time budget gives each step of `make test` and each bench with its steps a period, its periods at each corner and its cost at the slowest corner, from one clean-clone run of .ci/run held to two cores. A test reads the steps a period and the periods at each corner from the generated decks and holds them to that table, so a bench that grows fails until the table grows with it. The test counts steps and periods, not seconds.
+The README's time budget gives each step of `make test` and each bench with its steps a period, its periods at each corner and its cost at the corner where it took longest, from one clean-clone run of .ci/run held to two cores. A test reads the steps a period and the periods at each corner from the generated decks and holds them to that table, so a bench that grows fails until the table grows with it. The test counts steps and periods, not seconds.
