@@ -6,6 +6,8 @@ import math
 from pathlib import Path
 import re
 
+from . import extract
+
 CORNERS = {"ss_0c": 0, "tt": 27, "ff_70c": 70}      # corner: temperature in C
 DC      = "DC"
 HEADER  = ("| bench | steps a period | periods at ss_0c | periods at tt "
@@ -21,17 +23,14 @@ class BudgetError(Exception):
 #  Numbers
 # ------------------------------------------------------------------------------
 
-SCALE   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-           "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER  = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
 INTEGER = re.compile(r"\d{1,3}(?:,\d{3})+|\d+")
 
 
 def number(text, where):
-    match = NUMBER.fullmatch(text.strip())
-    if match is None:
+    try:
+        return extract.number(text.strip())
+    except extract.ExtractError:
         raise BudgetError(f"{where}: '{text.strip()}' is not a number")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def count(value, where, least=1):

@@ -156,11 +156,9 @@ def edge_run(data, limits, corner, edge_share, folder, pdk_root):
     netlist = folder / "cp_dbb_isolbox.spice"
     schematic.isolbox_netlist(cell, netlist, "coldstart size (edge run)")
     temp = float(corners[corner]["temp"])
-    if round(temp) not in EDGE_PERIODS or abs(temp - round(temp)) > 0.01:
-        raise SizingError(f"edge run at {corner}: no run length at {temp:g} C")
     text = benches.deck("pump_load2u", {temp: data["clock_hz"][corner]},
                         schematic.junctions(cell), schematic.margins(cell),
-                        periods={temp: EDGE_PERIODS[round(temp)]},
+                        periods=EDGE_PERIODS,
                         generator="coldstart size (edge run)")
     deck = folder / "edge.spice"
     deck.write_text(edge_deck(text, edge_share))
