@@ -822,7 +822,7 @@ The size verb's edge run keeps the old lengths. At 100 periods at ff_70c its edg
 15.2 Time step of the driver benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pump benches take a largest time step of a two hundredth of the period and accept 215 to 224 points a period. The driver benches take a thousandth with a truncation tolerance of 1 and accept 1,034 to 1,073 (section 14.4). With the pump benches' step ngspice stops with "Timestep too small". The node that it names is only the first free node of the deck (VOUT, or ENB in clk_drv when the load lines are moved after the instances), which is where its convergence test looks first. With ngspice's debug flag set, every retry after the first failure reports NaN node voltages.
+The pump benches take a largest time step of a two hundredth of the period and accept 215 to 224 points a period. The driver benches take a thousandth with a truncation tolerance of 1 and accept 1,029 to 1,073 (section 14.4, and `make timing` in the run of .ci/run held to two cores on 5fc95ac, 2026-12-24). With the pump benches' step ngspice stops with "Timestep too small". The node that it names is only the first free node of the deck (VOUT, or ENB in clk_drv when the load lines are moved after the instances), which is where its convergence test looks first. With ngspice's debug flag set, every retry after the first failure reports NaN node voltages.
 
 The cause was found with a probe outside the project: a wrapper of the PSP103 evaluation, loaded into ngspice with LD_PRELOAD, that printed the terminal voltages of every instance at each Newton iteration of the failing time point. The failing points fall where the inner chain of clk_drv switches: the level shift, the two buffers and the pre-driver, whose nodes hold a few femtofarads and slew in nanoseconds, and the stack midpoints MBANX and MPANX, which hold a fraction of a femtofarad. They switch when the sense of the other clock fires, between breakpoints and with the step at its largest. In a copy of the phase-A chain driven by a sine, the first iteration put PA1 at -0.28 V, the next PA2 at 1.02 V and MPANX at 0.43 V, and each later iteration swung the chain further until its nodes stood near 1e12 V, where PSP103 returns NaN. ngspice starts each shorter step from that iterate, so every retry fails. The kit's PSP103 source holds no $limit, so no voltage limiting is applied to its terminals, and it does not read gmin. The same chain driven by a PULSE, whose edges are breakpoints, ran about 116 periods without a stop.
 
