@@ -112,7 +112,6 @@ R6.2  the 2 uA row at ss_0c collapsed with 90% clock swing (98.6 mV)  high      
       and fell to 453.7 mV at 50 kHz                                            osc_swing row allows; 623 mV at 90% swing and 651 mV at        50 kHz by hand deck only, build:R6.2:lowest_clock
                                                                                 50 kHz and ss_0c after the change, on cp_dbb alone with bench
                                                                                 clocks (hand deck, 2026-12-22); through clk_drv the row fails
-                                                                                at 50 kHz and ss_0c, so the ring must run at 60 kHz or more
                                                                                 there
 R6.3  NWB reached 97% of VIN after the first clock edge at ss_0c      medium    a 20 um VIN pair in the selector, whose gate no longer floats  row pump_nwb_ready; with the isolbox junctions about three
       (17.8 us), and VNEG at 1 us left the VD0 p-wells 114 mV over              up with VIN through its own overlap; GSW held at NWB until     periods (test:isolbox:pump_nwb_ready); build:R6.3:early_vneg
